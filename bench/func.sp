@@ -1,38 +1,22 @@
 krestel_bias func: 10 us supply ramp, centred codes, outputs at 100 us
 .include cells/krestel_bias.spice
 .include bench/loads.sp
-.include bench/codes.sp
+.include bench/dut.sp
 
-* supply through 1 ohm, vdd_su through its own ammeter
 vsup sup 0 pwl(0 0 10u {vdd})
-rsup sup vdd 1
-vsu vdd vdd_su 0
-
-xpins vdd tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 trim_pins tc=16 r1=16
-
-xdut vdd vdd_su 0 iout0 iout1 iout2 iout3 tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 krestel_bias
-
-* loads behind 0 V sense sources
-vs0 iout0 l0 0
-vs1 iout1 l1 0
-vs2 iout2 l2 0
-vs3 iout3 l3 0
-xl0 l0 0 load_lna
-xl1 l1 0 load_mixer
-xl2 l2 0 load_vco
-xl3 l3 0 load_lobuf
+xf sup krestel_fixture tc=16 r1=16
 
 .options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
-save i(vs0) i(vs1) i(vs2) i(vs3)
+option numdgt=12
+save i(v.xf.vs0) i(v.xf.vs1) i(v.xf.vs2) i(v.xf.vs3)
 tran 100n 100u
-let iout0 = i(vs0)
-let iout1 = i(vs1)
-let iout2 = i(vs2)
-let iout3 = i(vs3)
+let iout0 = i(v.xf.vs0)
+let iout1 = i(v.xf.vs1)
+let iout2 = i(v.xf.vs2)
+let iout3 = i(v.xf.vs3)
 wrdata func.dat iout0 iout1 iout2 iout3
 .endc
 .end

@@ -1,24 +1,15 @@
 krestel_bias stab: core loop gain by double injection at x
 .include cells/krestel_bias.spice
 .include bench/loads.sp
+.include bench/dut.sp
 
 vsup sup 0 {vdd}
 rsup sup vdd 1
 vsu vdd vdd_su 0
-
-rtc4 vdd tc4 2k
-rtc3 tc3 0 2k
-rtc2 tc2 0 2k
-rtc1 tc1 0 2k
-rtc0 tc0 0 2k
-rr14 vdd r14 2k
-rr13 r13 0 2k
-rr12 r12 0 2k
-rr11 r11 0 2k
-rr10 r10 0 2k
+xpins vdd tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 trim_pins tc=16 r1=16
 
 * blocks instanced apart, mp_a's drain (xo) broken from the rest of x
-xstartup vdd_su 0 x krestel_startup
+xstartup vdd_su 0 x vp krestel_startup
 xcore x vp sb tap 0 krestel_core
 xtrim vdd 0 x sb tap tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 krestel_trim
 xmirror vdd 0 vp xo iout0 iout1 iout2 iout3 krestel_mirror
@@ -44,7 +35,7 @@ xl3 l3 0 load_lobuf
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 op
 let iout0 = i(vs0)
 let iout1 = i(vs1)

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import measure  # noqa: E402
+from gen_codes import CodeError, codes_of  # noqa: E402
 from trim import TrimError, trim  # noqa: E402
 
 # centred box of the typical curve at its trimmed tap: I(85) sits this far below I(25)
@@ -28,32 +29,21 @@ POINT = """krestel_bias trim point
 .include {netlist}
 .include {root}/cells/krestel_bias.spice
 .include {root}/bench/loads.sp
-.include {root}/bench/codes.sp
+.include {root}/bench/dut.sp
 .param vdd={vdd}
 
 vsup sup 0 pwl(0 0 10u {vdd})
-rsup sup vdd 1
-vsu vdd vdd_su 0
-xpins vdd tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 trim_pins tc={tc} r1={r1}
-xdut vdd vdd_su 0 iout0 iout1 iout2 iout3 tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 krestel_bias
-vs0 iout0 l0 0
-vs1 iout1 l1 0
-vs2 iout2 l2 0
-vs3 iout3 l3 0
-xl0 l0 0 load_lna
-xl1 l1 0 load_mixer
-xl2 l2 0 load_vco
-xl3 l3 0 load_lobuf
+xf sup krestel_fixture tc={tc} r1={r1}
 
 * trapezoidal integration rings by 0.3% on these outputs, gear does not
 .options method=gear
 .control
-save i(vs0) i(vs1) i(vs2) i(vs3)
+save i(v.xf.vs0) i(v.xf.vs1) i(v.xf.vs2) i(v.xf.vs3)
 tran 100n {settle}
-meas tran i0 find i(vs0) at={settle}
-meas tran i1 find i(vs1) at={settle}
-meas tran i2 find i(vs2) at={settle}
-meas tran i3 find i(vs3) at={settle}
+meas tran i0 find i(v.xf.vs0) at={settle}
+meas tran i1 find i(v.xf.vs1) at={settle}
+meas tran i2 find i(v.xf.vs2) at={settle}
+meas tran i3 find i(v.xf.vs3) at={settle}
 echo "point_iout = $&i0 $&i1 $&i2 $&i3"
 .endc
 .end
@@ -96,21 +86,6 @@ class Transistors:
         return float(self.outputs(temp, vdd, tc_code, r1_code)[0])
 
 
-def typed_codes(vdd):
-    """The corner's codes as bench/codes.sp types them for the other benches."""
-    with open(os.path.join(ROOT, "bench", "codes.sp")) as handle:
-        text = handle.read()
-    codes = []
-    for name in ("trimmed_tc", "trimmed_r1"):
-        found = re.search(rf"^\.param {name} = \{{vdd < 1.7 \? (\d+) : \(vdd > 1.9 \? (\d+) : (\d+)\)\}}",
-                          text, flags=re.M)
-        if found is None:
-            raise TrimError(f"bench/codes.sp has no readable {name}")
-        low, high, typical = (int(value) for value in found.groups())
-        codes.append(low if vdd < 1.7 else high if vdd > 1.9 else typical)
-    return codes
-
-
 def main():
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     circuit = Transistors()
@@ -121,8 +96,8 @@ def main():
     print(f"slope_pct = {result.slope * 100:.4g}")
     print(f"trim_current_ua = {result.current * 1e6:.5g}")
     print(f"clamped = {int(result.clamped)}")
-    typed = typed_codes(corner_vdd)
-    print(f"codes_stale = {int(typed != [result.tc_code, result.r1_code])}")
+    typed = codes_of(os.environ["SIGNOFF_CORNER"])
+    print(f"codes_stale = {int(typed != (result.tc_code, result.r1_code))}")
 
     sweep = np.array([circuit.outputs(temp, corner_vdd, result.tc_code, result.r1_code) for temp in TEMPERATURES])
     with open(os.path.join(circuit.folder, "trim_sweep.dat"), "w") as handle:
@@ -138,6 +113,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TrimError, measure.MeasureError) as error:
+    except (TrimError, measure.MeasureError, CodeError) as error:
         print(f"error: {error}")
         sys.exit(1)

@@ -1,4 +1,4 @@
-.subckt krestel_startup vdd_su vss x
+.subckt krestel_startup vdd_su vss x vp
 
 * reference, about 50 nA
 * a resistor sets it so that the trip does not rise with the supply
