@@ -202,3 +202,16 @@ def test_pair_mismatch():
 def test_pair_mismatch_bad(currents):
     with pytest.raises(ValueError):
         measure.pair_mismatch_pct(currents)
+
+
+def test_repeated_time_stamps_fail():
+    # seven digits print three solver steps 20 fs apart as one time
+    table = measure.read_table(cases / "wrdata_time_7digits.dat")
+    with pytest.raises(measure.MeasureError, match="strictly increasing"):
+        measure.settling_time(table["time"], table["iout0"], 0.0)
+
+
+def test_twelve_digits_keep_the_steps_apart():
+    table = measure.read_table(cases / "wrdata_time_12digits.dat")
+    settle = measure.settling_time(table["time"], table["iout0"], 0.0)
+    assert settle == pytest.approx(25.443e-6, rel=1e-3)
