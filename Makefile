@@ -3,7 +3,7 @@ CONFIG := signoff/krestel_bias.toml
 CORNER ?= tt
 BENCHES := func trim line psrr startup iq stab noise
 
-.PHONY: deps test signoff cells mismatch $(BENCHES)
+.PHONY: deps test signoff cells layout mismatch $(BENCHES)
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -17,6 +17,11 @@ signoff:
 
 cells:
 	$(PYTHON) cells/gen_trim.py cells/krestel_trim.spice
+
+# klayout.db is in the EDA environment's python, named by $PYTHON_EXE
+layout:
+	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name a python with the klayout module))
+	$(PYTHON_EXE) layout/krestel_bias.py build/gds
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
