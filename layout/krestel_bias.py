@@ -246,6 +246,156 @@ def strap(cell, device, columns, y0, y1, layer_top="met2"):
     return rect(cell, layer_top, boxes[0][0], y0, boxes[-1][2], y1)
 
 
+def draw_core():
+    cell = layout.create_cell("krestel_core")
+
+    # divider array: 2 dummies, 64 strips in A B B A order, 2 dummies
+    pitch, strip_w, strip_l = 0.83, 0.35, 500
+    count = 68
+    first_x, body_y = 0.29 + 0.48, 0.29 + 0.48 + 2.08
+    strips = [res_high_po(cell, first_x + i * pitch, body_y, strip_w, strip_l) for i in range(count)]
+    array_ring = ring(cell, "p", (first_x - 0.48, body_y - 2.56,
+                                  first_x + (count - 1) * pitch + strip_w + 0.48, body_y + strip_l + 2.56))
+    rect(cell, "psdm", *grow(array_ring, 0.125))
+    rect(cell, "rpm", first_x - 0.46, body_y - 2.28, first_x + (count - 1) * pitch + strip_w + 0.46,
+         body_y + strip_l + 2.28)
+
+    def head(k, end):
+        return strips[k + 2][end]
+
+    def bridge(k, end):
+        a, b = head(k, end), head(k + 1, end)
+        return rect(cell, "met1", a[0], a[1], b[2], b[3])
+
+    def jump(k, end):
+        a, b = head(k, end), head(k + 3, end)
+        via_stack(cell, a, "met1", "met2")
+        via_stack(cell, b, "met1", "met2")
+        return rect(cell, "met2", a[0], a[1], b[2], b[3])
+
+    # serpentines: divider a takes k = 0, 3, 4, 7, 8 .. and divider b k = 1, 2, 5, 6 ..,
+    # so each end alternates met1 bridges of neighbours with met2 jumps over two strips.
+    # ga is a's 11th link (bottom jump k 20 to 23), gb b's 2nd (top jump k 2 to 5).
+    for j in range(31):
+        if j % 2:
+            bridge(2 * j + 1, "top")
+            jump(2 * j, "top")
+        else:
+            jump(2 * j, "bottom")
+            bridge(2 * j + 1, "bottom")
+    x_node = bridge(0, "top")
+    tap_node = bridge(62, "top")
+
+    # dummies tied to the ring at both heads
+    inner = grow(array_ring, -0.29)
+    for end in ("bottom", "top"):
+        left, right = strips[1][end], strips[count - 2][end]
+        rect(cell, "met1", inner[0], left[1], left[2], left[3])
+        rect(cell, "met1", right[0], right[1], inner[2], right[3])
+
+    def strip_x(i):
+        return first_x + i * pitch
+
+    top_edge, right_edge = 510.0, 110.0
+
+    # ma and mb: d b b a b b d, each its own diffusion
+    row_x, row_y, unit_pitch = 64.0, 492.0, 5.18
+    units = [mos(cell, "n", row_x + d * unit_pitch, row_y, 10, 4) for d in range(7)]
+    dummy_l, b1, b2, ma, b3, b4, dummy_r = units
+    rect(cell, "nsdm", row_x - 0.125, row_y - 0.125, units[-1]["box"][2] + 0.125, row_y + 10.125)
+    row_inner = (units[0]["ring"][0], units[0]["ring"][1], units[-1]["ring"][2], units[0]["ring"][3])
+    ring(cell, "p", row_inner)
+
+    rect(cell, "met1", row_inner[0], 500.0, dummy_l["sd"][1][2], 500.5)
+    rect(cell, "met1", dummy_r["sd"][0][0], 500.0, row_inner[2], 500.5)
+    for dummy in (dummy_l, dummy_r):
+        middle = (dummy["gate"][0] + dummy["gate"][2]) / 2
+        rect(cell, "met1", middle - 0.25, dummy["gate"][1], middle + 0.25, row_inner[3])
+
+    def tie(columns, y0, y1, x0, x1):
+        for column in columns:
+            via_stack(cell, (column[0], y0, column[2], y1), "met1", "met2")
+        return rect(cell, "met2", x0, y0, x1, y1)
+
+    # source and drain tracks, mirrored about ma
+    vp_cols = [b1["sd"][1], b2["sd"][1], b3["sd"][0], b4["sd"][0]]
+    sb_cols = [b1["sd"][0], b2["sd"][0], b3["sd"][1], b4["sd"][1]]
+    tie(vp_cols, 493.0, 493.5, vp_cols[0][0], 101.75)
+    tie(sb_cols, 494.5, 495.0, sb_cols[0][0], 102.75)
+    tie([dummy_l["sd"][0], dummy_l["sd"][1], ma["sd"][0]], 496.0, 496.5, array_ring[2] - 0.29, ma["sd"][0][2])
+    via_stack(cell, (array_ring[2] - 0.29, 496.0, array_ring[2], 496.5), "met1", "met2")
+    tie([ma["sd"][1]], 497.5, 498.0, ma["sd"][1][0], right_edge)
+
+    # gate stubs: gb on met4 above the row, ga on met3
+    def stub(device, height, top):
+        middle = (device["gate"][0] + device["gate"][2]) / 2
+        box = (middle - 0.3, device["gate"][1], middle + 0.3, device["gate"][3])
+        via_stack(cell, box, "met1", "met2")
+        rect(cell, "met2", box[0], box[1], box[2], height)
+        return via_stack(cell, (box[0], height - 0.5, box[2], height), "met2", top)
+
+    gb_stubs = [stub(device, 506.7, "met4") for device in (b1, b2, b3, b4)]
+    ga_stub = stub(ma, 504.5, "met3")
+
+    # mim column: cgb, cga, cd1, cd2
+    column_x = 62.5
+    cgb = cap_mim(cell, column_x, 445.0, 45, 45)
+    cga = cap_mim(cell, column_x, 410.0, 28, 28)
+    cd1 = cap_mim(cell, column_x, 355.0, 40, 50)
+    cd2 = cap_mim(cell, column_x, 300.0, 40, 50)
+
+    # x: array top to the right-hand met4 drop, ma's drain, both gate caps' met3 and the dampers' capm
+    via_stack(cell, x_node, "met1", "met4")
+    rect(cell, "met4", x_node[0], x_node[1], x_node[2], top_edge)
+    rect(cell, "met4", x_node[0], 507.6, right_edge, 508.1)
+    rect(cell, "met4", right_edge - 1.0, 324.5, right_edge, 508.1)
+    via_stack(cell, (right_edge - 1.0, 497.5, right_edge, 498.0), "met2", "met4")
+    for cap, middle in ((cgb, 467.5), (cga, 424.0)):
+        rect(cell, "met3", cap["bottom"][2] - 0.1, middle - 0.5, right_edge, middle + 0.5)
+        via_stack(cell, (right_edge - 1.0, middle - 0.5, right_edge, middle + 0.5), "met3", "met4")
+    for cap, middle in ((cd1, 380.0), (cd2, 325.0)):
+        rect(cell, "met4", cap["top"][2] - 0.3, middle - 0.5, right_edge, middle + 0.5)
+    x_port = via_stack(cell, (x_node[0], top_edge - 1.1, x_node[2], top_edge), "met3", "met4")
+
+    # gb: array top to the mb stubs and cgb's capm
+    gb_via = (strip_x(5), 503.2, strip_x(6) + strip_w, 504.5)
+    via_stack(cell, gb_via, "met2", "met4")
+    rect(cell, "met4", gb_via[0], gb_via[1], gb_via[2], 506.7)
+    rect(cell, "met4", gb_via[0], 506.2, gb_stubs[-1][2], 506.7)
+    rect(cell, "met4", 60.5, 466.0, 61.5, 506.7)
+    rect(cell, "met4", 60.5, 466.0, cgb["top"][0] + 0.3, 467.0)
+
+    # ga: array bottom, up the channel to cga's capm and ma's stub
+    ga_via = (strip_x(23), 1.3, strip_x(24) + strip_w, 2.3)
+    via_stack(cell, ga_via, "met2", "met3")
+    rect(cell, "met3", ga_via[0], 1.3, 59.8, 1.9)
+    rect(cell, "met3", 59.2, 1.3, 59.8, 504.5)
+    rect(cell, "met3", 59.2, 504.0, ga_stub[2], 504.5)
+    via_stack(cell, (59.2, 423.5, 59.8, 424.5), "met3", "met4")
+    rect(cell, "met4", 59.2, 423.5, cga["top"][0] + 0.3, 424.5)
+
+    # damper plates to the array ring on met2, under the ga channel
+    for cap, middle in ((cd1, 380.0), (cd2, 325.0)):
+        rect(cell, "met3", 61.1, middle - 0.3, cap["bottom"][0] + 0.1, middle + 0.3)
+        via_stack(cell, (61.1, middle - 0.3, 61.9, middle + 0.3), "met2", "met3")
+        rect(cell, "met2", array_ring[2] - 0.29, middle - 0.3, 61.9, middle + 0.3)
+        via_stack(cell, (array_ring[2] - 0.29, middle - 0.3, array_ring[2], middle + 0.3), "met1", "met2")
+
+    # ports on met3 at the top edge
+    via_stack(cell, tap_node, "met1", "met3")
+    rect(cell, "met3", tap_node[0], tap_node[1], tap_node[2], top_edge)
+    via_stack(cell, (98.5, row_inner[3], 99.3, row_inner[3] + 0.6), "met1", "met3")
+    rect(cell, "met3", 98.5, row_inner[3], 99.3, top_edge)
+    via_stack(cell, (101.25, 493.0, 101.75, 493.5), "met2", "met3")
+    rect(cell, "met3", 101.25, 493.0, 101.75, top_edge)
+    via_stack(cell, (102.25, 494.5, 102.75, 495.0), "met2", "met3")
+    rect(cell, "met3", 102.25, 494.5, 102.75, top_edge)
+    for name, x in (("x", (x_port[0] + x_port[2]) / 2), ("tap", (tap_node[0] + tap_node[2]) / 2),
+                    ("vss", 98.9), ("vp", 101.5), ("sb", 102.5)):
+        label(cell, "met3", x, top_edge - 0.3, name)
+    return cell
+
+
 def write(cell, folder):
     options = db.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
@@ -259,7 +409,7 @@ def main():
         write(draw(), folder)
 
 
-DRAWN = []
+DRAWN = [draw_core]
 
 if __name__ == "__main__":
     main()
