@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/krestel_bias.toml
+CONFIGS := signoff/krestel_bias.toml signoff/krestel_layout.toml
 CORNER ?= tt
 BENCHES := func trim line psrr startup iq stab noise
 
@@ -11,8 +12,8 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 cells:
