@@ -91,11 +91,10 @@ def cuts(cell, name, box, size, space, margin_x, margin_y=None):
 def pad(cell, name, box):
     """A metal rectangle grown to its layer's minimum width and area."""
     x0, y0, x1, y1 = box
-    low = MIN_WIDTH[name]
-    if x1 - x0 < low:
-        x0, x1 = x0 - snap((low - x1 + x0) / 2 + 0.005), x1 + snap((low - x1 + x0) / 2 + 0.005)
-    if y1 - y0 < low:
-        y0, y1 = y0 - snap((low - y1 + y0) / 2 + 0.005), y1 + snap((low - y1 + y0) / 2 + 0.005)
+    while x1 - x0 < MIN_WIDTH[name] - 1e-9:
+        x0, x1 = x0 - 0.005, x1 + 0.005
+    while y1 - y0 < MIN_WIDTH[name] - 1e-9:
+        y0, y1 = y0 - 0.005, y1 + 0.005
     while (x1 - x0) * (y1 - y0) < MIN_AREA[name] + 1e-6:
         x0, y0, x1, y1 = x0 - 0.005, y0 - 0.005, x1 + 0.005, y1 + 0.005
     return rect(cell, name, x0, y0, x1, y1)
@@ -119,6 +118,8 @@ def mos(cell, kind, x, y, w, l, nf=1):
     (x, y) is the diffusion's lower left corner; the fingers run up, and a
     poly bar above the diffusion joins their gates. Source and drain columns
     alternate from the left, each on met1 over the diffusion's height.
+    Neighbouring devices closer than 0.63 um need one implant drawn over
+    them all, because their own implants would sit under 0.38 um apart.
     """
     contact = 0.17
     gap = 0.06 + contact + 0.06
@@ -197,8 +198,10 @@ def ring(cell, kind, box, width=0.29):
 def res_high_po(cell, x, y, w, l):
     """res_high_po strip; (x, y) is the body's lower left corner, heads above and below.
 
-    Returns the met1 of the bottom and top heads. The rpm and psdm drawn here
-    are each strip's own; an array merges them.
+    Returns the met1 of the bottom and top heads and the closest inner edge
+    of a guard ring. The rpm and psdm drawn here are each strip's own; an
+    array merges them, and psdm drawn over the whole guard ring keeps the
+    ring's own implant from landing just short of the strips'.
     """
     head = 2.08
     rect(cell, "poly", x, y - head, x + w, y + l + head)
