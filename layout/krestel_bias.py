@@ -320,11 +320,13 @@ def draw_core():
             via_stack(cell, (column[0], y0, column[2], y1), "met1", "met2")
         return rect(cell, "met2", x0, y0, x1, y1)
 
-    # source and drain tracks, mirrored about ma
-    vp_cols = [b1["sd"][1], b2["sd"][1], b3["sd"][0], b4["sd"][0]]
-    sb_cols = [b1["sd"][0], b2["sd"][0], b3["sd"][1], b4["sd"][1]]
-    tie(vp_cols, 493.0, 493.5, vp_cols[0][0], 101.75)
-    tie(sb_cols, 494.5, 495.0, sb_cols[0][0], 102.75)
+    # source and drain tracks, mirrored about ma; each pair of b units shares
+    # its facing drains so that vp's met1 borders only vp and gb, because
+    # every femtofarad from vp to ground costs supply rejection
+    vp_cols = [b1["sd"][1], b2["sd"][0], b3["sd"][1], b4["sd"][0]]
+    sb_cols = [b1["sd"][0], b2["sd"][1], b3["sd"][0], b4["sd"][1]]
+    tie(vp_cols, 493.0, 493.32, vp_cols[0][0], 101.5)
+    tie(sb_cols, 494.5, 494.82, sb_cols[0][0], 103.5)
     tie([dummy_l["sd"][0], dummy_l["sd"][1], ma["sd"][0]], 496.0, 496.5, array_ring[2] - 0.29, ma["sd"][0][2])
     via_stack(cell, (array_ring[2] - 0.29, 496.0, array_ring[2], 496.5), "met1", "met2")
     tie([ma["sd"][1]], 497.5, 498.0, ma["sd"][1][0], right_edge)
@@ -389,12 +391,12 @@ def draw_core():
     rect(cell, "met3", tap_node[0], tap_node[1], tap_node[2], top_edge)
     via_stack(cell, (98.5, row_inner[3], 99.3, row_inner[3] + 0.6), "met1", "met3")
     rect(cell, "met3", 98.5, row_inner[3], 99.3, top_edge)
-    via_stack(cell, (101.25, 493.0, 101.75, 493.5), "met2", "met3")
-    rect(cell, "met3", 101.25, 493.0, 101.75, top_edge)
-    via_stack(cell, (102.25, 494.5, 102.75, 495.0), "met2", "met3")
-    rect(cell, "met3", 102.25, 494.5, 102.75, top_edge)
+    via_stack(cell, (101.0, 493.0, 101.5, 493.5), "met2", "met3")
+    rect(cell, "met3", 101.0, 493.0, 101.5, top_edge)
+    via_stack(cell, (103.0, 494.5, 103.5, 495.0), "met2", "met3")
+    rect(cell, "met3", 103.0, 494.5, 103.5, top_edge)
     for name, x in (("x", (x_port[0] + x_port[2]) / 2), ("tap", (tap_node[0] + tap_node[2]) / 2),
-                    ("vss", 98.9), ("vp", 101.5), ("sb", 102.5)):
+                    ("vss", 98.9), ("vp", 101.25), ("sb", 103.25)):
         label(cell, "met3", x, top_edge - 0.3, name)
     return cell
 
