@@ -110,8 +110,54 @@ make test       # installs numpy, scipy and pytest, then runs the tests
 make signoff    # the whole sign-off run, then the pending list
 ```
 
+`make layout` needs `$PYTHON_EXE` to name a python that has the klayout module, and `make signoff` runs it first.
 `bash .ci/run` runs both. A whole CI run from a fresh clone took 101 s on 8 cores. `make func CORNER=slow_cold`
 runs one bench at one corner, and `make mismatch` runs the 30-sample mismatch bench.
+
+## Layout
+
+One klayout.db script, `layout/krestel_bias.py`, draws each block as its own cell and writes
+`build/gds/CELL.gds`. Only krestel_core is drawn so far. `signoff/krestel_layout.toml` holds it to zero DRC errors
+(the kit's KLayout deck and Magic's full rules), an LVS match and its own row, core_divider_ratio, whose bench
+(`bench/core_divider.sp`) forces x to 0.8 V and the tap to 0.34 V and compares both gate ratios with 21/32 and 30/32.
+`signoff/krestel_bias.toml` gives the core its layout, so every locked row simulates the extracted core.
+
+The device helpers at the top of the script are drawn from layers and are DRC-clean by construction for every
+size that the blocks use:
+
+| helper | draws |
+|---|---|
+| `mos(cell, kind, x, y, w, l, nf)` | nfet_01v8 or pfet_01v8, nf fingers on one diffusion, a poly bar joining the gates above it, source and drain columns on met1; returns the columns, the gate's met1 and the closest ring edge |
+| `strap(cell, device, columns, y0, y1)` | met2 across chosen source and drain columns |
+| `tap_strip(cell, kind, box)`, `ring(cell, kind, box)` | substrate or n-well tap with contacts to met1, and a ring of four such strips (an n ring fills its inside with n-well) |
+| `res_high_po(cell, x, y, w, l)` | res_high_po strip with its 0.19 x 2.0 um head contacts, li and met1 heads |
+| `cap_mim(cell, x, y, w, l)` | cap_mim_m3_1, capm reached on met4, bottom plate on the surrounding met3 |
+| `via_stack(cell, box, bottom, top)`, `rect`, `wire`, `label` | cuts and pads from li to met4, rectangles, manhattan wires and port labels |
+
+The core is 110 by 510 um (56,178 um²). Its divider array holds 68 identical 0.35 x 500 um strips in one guard
+ring, two dummies at each end and dividers a and b in a b b a order, so that both serpentines have the same
+centroid. MA and MB form one row (dummy, b, b, a, b, b, dummy) in its own ring, mirrored about MA. The MIMs stand
+in a column beside the array: cgb and cga with their met3 plates on x, the two dampers with theirs on vss. Every
+port is on met3 at the top edge.
+
+| port | x (um) | metal |
+|---|---|---|
+| x | 3.02 | met3 |
+| tap | 54.48 | met3 |
+| vss | 98.9 | met3 |
+| vp | 101.25 | met3 |
+| sb | 103.25 | met3 |
+
+With the extracted core and the other blocks as schematics, `signoff sim` gives:
+
+| bench figure | tt | slow_cold | fast_hot | schematic core, tt / slow_cold / fast_hot |
+|---|---|---|---|---|
+| stab.loop_gain_peak | 0.3506 | 0.3279 | 0.3662 | 0.3479 / 0.3251 / 0.3641 |
+| func.iout_err_pct | 2.637 | 19.78 | 18.92 | 2.638 / 19.78 / 18.92 |
+| psrr.ripple_pct_per_v | 3.983 | 7.731 | 3.132 | 3.755 / 7.406 / 2.954 |
+
+The ripple rises mostly through vp, whose extracted capacitance to other nets is 11 fF in the core (4 fF to
+gb and 4 fF to vss); each femtofarad on vp adds about 0.04 %/V at slow_cold.
 
 ## Sizing R1 by hand
 
