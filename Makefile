@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/krestel_bias.toml
+CONFIGS := signoff/krestel_bias.toml signoff/krestel_layout.toml
 CORNER ?= tt
 BENCHES := func trim line psrr startup iq stab noise
 
-.PHONY: deps test signoff cells codes crossings mismatch $(BENCHES)
+.PHONY: deps test signoff cells codes layout crossings mismatch $(BENCHES)
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -11,8 +12,8 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 cells:
@@ -22,9 +23,14 @@ codes:
 	$(PYTHON) bench/gen_codes.py
 
 # outside CI: each block's shortest bench where the ranges cross
-crossings:
+crossings: layout
 	@status=0; signoff run signoff/krestel_crossings.toml || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# klayout.db is in the EDA environment's python, named by $PYTHON_EXE
+layout:
+	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name a python with the klayout module))
+	$(PYTHON_EXE) layout/krestel_bias.py build/gds
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
