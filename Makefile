@@ -27,10 +27,8 @@ crossings: layout
 	@status=0; signoff run signoff/krestel_crossings.toml || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# klayout.db is in the EDA environment's python, named by $PYTHON_EXE
-layout:
-	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name a python with the klayout module))
-	$(PYTHON_EXE) layout/krestel_bias.py build/gds
+layout: deps
+	$(PYTHON) layout/krestel_bias.py build/gds
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -110,7 +110,7 @@ make test       # installs numpy, scipy and pytest, then runs the tests
 make signoff    # the whole sign-off run, then the pending list
 ```
 
-`make layout` needs `$PYTHON_EXE` to name a python that has the klayout module, and `make signoff` runs it first.
+`make layout` draws every cell into `build/gds/` (klayout.db, from PyPI's klayout package), and `make signoff` runs it first.
 `bash .ci/run` runs both. A whole CI run from a fresh clone took 101 s on 8 cores. `make func CORNER=slow_cold`
 runs one bench at one corner, and `make mismatch` runs the 30-sample mismatch bench.
 
