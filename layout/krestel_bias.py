@@ -401,6 +401,62 @@ def draw_core():
     return cell
 
 
+def ports_of(cell):
+    """Port name and x of each met3 label on a block's top edge."""
+    found = {}
+    for shape in cell.shapes(layer("met3", LABEL_PURPOSE)).each():
+        text = shape.text
+        found[text.string] = text.x / 1000
+    return found
+
+
+def draw_top(blocks):
+    """Blocks side by side, top edges level; a channel of met2 tracks above them joins the shared nets.
+
+    Each block brings its ports to its top edge on met3. A net that joins blocks
+    gets a met2 track across the channel; a port that is also a pin of the top
+    cell runs on up to the top cell's edge and is labelled there.
+    """
+    cell = layout.create_cell("krestel_bias")
+    gap = 8.0
+    widths = [block.bbox().width() / 1000 for block in blocks]
+    heights = [block.bbox().height() / 1000 for block in blocks]
+    edge = max(heights)
+
+    stubs = {}
+    x = 0.0
+    for block, width, height in zip(blocks, widths, heights):
+        left = block.bbox().left / 1000
+        offset = (x - left, edge - block.bbox().top / 1000)
+        cell.insert(db.CellInstArray(block.cell_index(), db.Trans(nm(snap(offset[0])), nm(snap(offset[1])))))
+        for name, px in ports_of(block).items():
+            stubs.setdefault(name, []).append(snap(px + offset[0]))
+        x += width + gap
+
+    # vp, the ripple-critical net, runs between two vdd tracks
+    tracks = ["tap", "sb", "x", "vss", "vdd", "vp", "vdd"]
+    pins = ["vdd", "vdd_su", "vss", "iout0", "iout1", "iout2", "iout3",
+            "tc4", "tc3", "tc2", "tc1", "tc0", "r14", "r13", "r12", "r11", "r10"]
+    pitch, width = 1.6, 0.6
+    levels = {}
+    for index, name in enumerate(tracks):
+        levels.setdefault(name, []).append(edge + 2.0 + index * pitch)
+    top_edge = edge + 2.0 + len(tracks) * pitch + 1.0
+
+    for name, xs in stubs.items():
+        reach = top_edge if name in pins else max(levels.get(name, [edge]))
+        for px in xs:
+            rect(cell, "met3", px - 0.25, edge - 0.5, px + 0.25, reach + (0 if name in pins else width / 2))
+        for y in levels.get(name, []):
+            if len(xs) > 1 or name in pins:
+                rect(cell, "met2", min(xs) - 0.3, y - width / 2, max(xs) + 0.3, y + width / 2)
+                for px in xs:
+                    via_stack(cell, (px - 0.25, y - width / 2, px + 0.25, y + width / 2), "met2", "met3")
+        if name in pins:
+            label(cell, "met3", xs[0], top_edge - 0.3, name)
+    return cell
+
+
 def write(cell, folder):
     options = db.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
@@ -410,10 +466,15 @@ def write(cell, folder):
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(folder, exist_ok=True)
-    for draw in DRAWN:
-        write(draw(), folder)
+    blocks = [draw() for draw in DRAWN]
+    for block in blocks:
+        write(block, folder)
+    if len(blocks) == len(BLOCKS):
+        write(draw_top(blocks), folder)
 
 
+# left to right in the top cell: the trim network beside the core, the start-up beside the mirror
+BLOCKS = ["krestel_trim", "krestel_core", "krestel_mirror", "krestel_startup"]
 DRAWN = [draw_core]
 
 if __name__ == "__main__":
