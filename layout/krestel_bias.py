@@ -401,6 +401,176 @@ def draw_core():
     return cell
 
 
+def draw_mirror():
+    cell = layout.create_cell("krestel_mirror")
+    port_metal = "met2"
+
+    def tie(column, gate):
+        rect(cell, "met1", column[0], column[3] - 0.1, column[2], gate[3])
+        rect(cell, "met1", min(column[0], gate[0]), gate[1], max(column[2], gate[2]), gate[3])
+
+    # unit rows: row 1 holds slots -5..5 left to right, row 2 the same units turned about the centre
+    row_units = ["mo3b", "mo2b", "mo1a", "mo0a", "mpa", "mob", "mpb", "mo3a", "mo2a", "mo1b", "mo0b"]
+    drain_net = {"mpa": "na", "mpb": "nd", "mob": "vn"}
+    for k in range(4):
+        drain_net[f"mo{k}a"] = drain_net[f"mo{k}b"] = f"no{k}"
+    tracks = ["na", "nd", "vn", "no0", "no1", "no2", "no3"]
+    unit_w, unit_l = 16, 6.4
+    finger = unit_l + 0.29
+    track_pitch, track_w = 0.8, 0.4
+
+    # frame: p ring outside, n ring around every pfet
+    p_inner_x0, p_inner_y0 = 0.415, 0.415
+    n_inner_x0 = n_inner_y0 = p_inner_x0 + 0.5 + 0.18 + 0.29
+    bus_x = [n_inner_x0 + 0.5 + track_pitch * k for k in range(len(tracks))]
+    array_x0 = bus_x[-1] + track_w + 0.7
+
+    # channel 2 below row 2, channel 1 between the rows
+    strap_y = n_inner_y0 + 0.5
+    channel2 = {net: n_inner_y0 + 1.5 + track_pitch * (len(tracks) - 1 - i) for i, net in enumerate(tracks)}
+    row2_y = max(channel2.values()) + track_w + 0.6
+    tap1_y = row2_y + unit_w + 0.835
+    channel1 = {net: tap1_y + 1.1 + track_pitch * (len(tracks) - 1 - i) for i, net in enumerate(tracks)}
+    row1_y = max(channel1.values()) + track_w + 0.6
+    n_inner_y1 = row1_y + unit_w + 0.885
+
+    # unit rows
+    array_x1 = array_x0 + 24 * finger + 0.29
+    vp_straps = []
+    for row_y, units, channel in ((row1_y, row_units, channel1), (row2_y, row_units[::-1], channel2)):
+        top = row_y + unit_w
+        left = mos(cell, "p", array_x0, row_y, unit_w, unit_l)
+        right = mos(cell, "p", array_x0 + 23 * finger, row_y, unit_w, unit_l)
+        halves = [mos(cell, "p", array_x0 + (1 + 2 * i) * finger, row_y, unit_w, unit_l, nf=2)
+                  for i in range(len(units))]
+        for half, unit in zip(halves, units):
+            net = drain_net[unit]
+            strap(cell, half, [1], channel[net], channel[net] + track_w)
+        sources = [left["sd"][0]] + [half["sd"][0] for half in halves] + [halves[-1]["sd"][2], right["sd"][1]]
+        floor = n_inner_y0 - 0.1 if channel is channel2 else tap1_y + 0.1
+        for box in sources:
+            rect(cell, "met1", box[0], floor, box[2], box[1])
+
+        # dummies: gate tied to their outer source
+        tie(left["sd"][0], left["gate"])
+        tie(right["sd"][1], right["gate"])
+
+        # vp: one poly line over the units, met1 on top of it
+        first, last = halves[0]["gate"], halves[-1]["gate"]
+        rect(cell, "poly", array_x0 + finger + 0.29, top + 0.155, array_x0 + 23 * finger, top + 0.485)
+        vp_straps.append(rect(cell, "met1", first[0], first[1], last[2], last[3]))
+
+    # cascodes beside row 2, their sources on channel 2
+    spine_x0 = array_x1 + 0.7
+    spine_x1 = spine_x0 + 1.0
+    cascode_x = spine_x1 + 0.8
+    cascode_sizes = [("mpcb", "nd", 4), ("mpca", "na", 4), ("mc0", "no0", 8), ("mc1", "no1", 8),
+                     ("mc2", "no2", 8), ("mc3", "no3", 8)]
+    cascodes = {}
+    x = cascode_x
+    for name, net, nf in cascode_sizes:
+        device = mos(cell, "p", x, row2_y, 10, 1, nf=nf)
+        cascodes[name] = device
+        strap(cell, device, list(range(0, nf + 1, 2)), channel2[net], channel2[net] + track_w)
+        strap(cell, device, list(range(1, nf, 2)), strap_y, strap_y + 0.5)
+        x = device["box"][2] + 1.0
+    bias = mos(cell, "p", x, row2_y + 2, 8, 4)
+    n_inner_x1 = bias["box"][2] + 0.8
+
+    # channel 1 tap strip reaches the n ring on the right, clear of the bus
+    tap_strip(cell, "n", (bus_x[-1] + track_w + 0.4, tap1_y, n_inner_x1, tap1_y + 0.6))
+    frame_n = ring(cell, "n", (n_inner_x0, n_inner_y0, n_inner_x1, n_inner_y1))
+
+    # sink bias: mnd and mns share their source
+    sink_x = frame_n[2] + 0.18 + 1.0
+    sink = mos(cell, "n", sink_x, row2_y + 2, 8, 4, nf=2)
+    vn_col, vss_col, vc_col = sink["sd"]
+    tie(vn_col, sink["gate"])
+    strap(cell, sink, [0], channel2["vn"], channel2["vn"] + track_w)
+
+    # bus: joins each drain net's tracks in both channels
+    for net, bx in zip(tracks, bus_x):
+        rect(cell, "met1", bx, channel2[net], bx + track_w, channel1[net] + track_w)
+        for channel in (channel1, channel2):
+            via_stack(cell, (bx, channel[net], bx + track_w, channel[net] + track_w), "met1", "met2")
+    ends = {net: cascodes[name]["box"][2] for name, net, _ in cascode_sizes}
+    ends["vn"] = vn_col[2]
+    for net, bx in zip(tracks, bus_x):
+        rect(cell, "met2", bx, channel1[net], array_x1, channel1[net] + track_w)
+        rect(cell, "met2", bx, channel2[net], ends[net], channel2[net] + track_w)
+
+    # cascode gates and bias diode on vc
+    gates = [cascodes[name]["gate"] for name, _, _ in cascode_sizes] + [bias["gate"]]
+    vc = rect(cell, "met1", gates[0][0], gates[0][1], gates[-1][2], gates[0][3])
+    tie(bias["sd"][1], bias["gate"])
+    source = bias["sd"][0]
+    rect(cell, "met1", source[0], n_inner_y0 - 0.1, source[2], source[1])
+
+    # vc crosses the n ring on met2 to the sink's drain
+    hop_y = row2_y + 0.6
+    strap(cell, sink, [2], hop_y, hop_y + 0.5)
+    riser_x = vc_col[2] + 0.6
+    via_stack(cell, (vc[2] - 0.5, vc[1], vc[2], vc[3]), "met1", "met2")
+    rect(cell, "met2", vc[2] - 0.5, vc[1] - 0.05, riser_x + 0.5, vc[3] + 0.05)
+    rect(cell, "met2", riser_x, hop_y, riser_x + 0.5, vc[3] + 0.05)
+    rect(cell, "met2", vc_col[0], hop_y, riser_x + 0.5, hop_y + 0.5)
+    p_inner_x1 = riser_x + 1.0
+
+    # vp spine: cascode diode drain, both rows' gates, the mim
+    spine_top = n_inner_y1 + 1.2
+    rect(cell, "met3", spine_x0, strap_y, spine_x1, spine_top)
+    diode = cascodes["mpcb"]["sd"]
+    rect(cell, "met2", spine_x0, strap_y, diode[1][2], strap_y + 0.5)
+    via_stack(cell, (spine_x0, strap_y, spine_x1, strap_y + 0.5), "met2", "met3")
+    for strap_box in vp_straps:
+        middle = (strap_box[1] + strap_box[3]) / 2
+        via_stack(cell, (strap_box[2] - 0.6, strap_box[1], strap_box[2], strap_box[3]), "met1", "met2")
+        rect(cell, "met2", strap_box[2] - 0.6, middle - 0.25, spine_x1, middle + 0.25)
+        via_stack(cell, (spine_x0, middle - 0.25, spine_x1, middle + 0.25), "met2", "met3")
+
+    # vp mim: capm on vp through met4, met3 plate on vdd
+    # capm.10 allows no diff, poly, li or met1 edge under a capm, so the mim sits above the array.
+    # The plate reaches 3 um past the top plates so that their fringe lands on vdd, not on the substrate.
+    cap_size, cap_space, shield = 50, 1.0, 3.0
+    cap_y = n_inner_y1 + 2.6
+    cap_x0 = n_inner_x0 + 2.0
+    plates = [cap_mim(cell, cap_x0 + i * (cap_size + cap_space), cap_y, cap_size, cap_size) for i in range(4)]
+    bottom = (cap_x0 - shield, n_inner_y1 + 1.6, plates[-1]["top"][2] + shield, cap_y + cap_size + shield)
+    rect(cell, "met3", *bottom)
+    flanges = [(bottom[0], spine_x0 - 1.0)]
+    if bottom[2] > spine_x1 + 1.0:
+        flanges.append((spine_x1 + 1.0, bottom[2]))
+    for x0, x1 in flanges:
+        rect(cell, "met3", x0, n_inner_y1 - 0.2, x1, bottom[1])
+        via_stack(cell, (max(x0, n_inner_x0) + 0.5, n_inner_y1 - 0.055, x1 - 0.5, n_inner_y1 + 0.345), "met1", "met3")
+    tops = [plate["top"] for plate in plates]
+    rect(cell, "met4", tops[0][0], tops[0][1], tops[-1][2], tops[0][1] + 2.0)
+    rect(cell, "met4", spine_x0, spine_top - 1.0, spine_x1, tops[0][1] + 2.0)
+    via_stack(cell, (spine_x0, spine_top - 1.0, spine_x1, spine_top), "met3", "met4")
+    p_inner_y1 = bottom[3] + 0.5
+
+    frame_p = ring(cell, "p", (p_inner_x0, p_inner_y0, p_inner_x1, p_inner_y1))
+    rect(cell, "met1", vss_col[0], frame_p[1], vss_col[2], vss_col[1])
+
+    # ports on the bottom edge
+    edge = frame_p[1] - 0.125
+    ports = [("vp", cascodes["mpcb"]), ("x", cascodes["mpca"])] + \
+        [(f"iout{k}", cascodes[f"mc{k}"]) for k in range(4)]
+    for name, device in ports:
+        middle = snap((device["box"][0] + device["box"][2]) / 2)
+        rect(cell, port_metal, middle - 0.25, edge, middle + 0.25, strap_y + 0.5)
+        label(cell, port_metal, middle, edge + 0.2, name)
+    vdd_x = array_x0 + 3.0
+    via_stack(cell, (vdd_x, n_inner_y0 - 0.29, vdd_x + 1.0, n_inner_y0), "met1", "met2")
+    rect(cell, port_metal, vdd_x, edge, vdd_x + 1.0, n_inner_y0)
+    label(cell, port_metal, vdd_x + 0.5, edge + 0.2, "vdd")
+    vss_x = array_x0 + 6.0
+    via_stack(cell, (vss_x, frame_p[1], vss_x + 1.0, frame_p[1] + 0.29), "met1", "met2")
+    rect(cell, port_metal, vss_x, edge, vss_x + 1.0, frame_p[1] + 0.29)
+    label(cell, port_metal, vss_x + 0.5, edge + 0.2, "vss")
+    return cell
+
+
 def write(cell, folder):
     options = db.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
@@ -414,7 +584,7 @@ def main():
         write(draw(), folder)
 
 
-DRAWN = [draw_core]
+DRAWN = [draw_core, draw_mirror]
 
 if __name__ == "__main__":
     main()
