@@ -43,8 +43,4 @@ xcv2 vp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcv3 vp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcv4 vp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* estimated wire loads across the array
-cwvp vp vss 20f
-cwvc vc vss 20f
-
 .ends krestel_mirror
