@@ -530,10 +530,11 @@ def draw_mirror():
 
     # vp mim: capm on vp through met4, met3 plate on vdd
     # capm.10 allows no diff, poly, li or met1 edge under a capm, so the mim sits above the array.
-    # The plate reaches 3 um past the top plates so that their fringe lands on vdd, not on the substrate.
-    cap_size, cap_space, shield = 50, 1.0, 3.0
+    # The n-well runs on under the mim so that the fringe of the row 1 gate line lands on vdd,
+    # not on the substrate.
+    cap_size, cap_space, shield = 50, 1.0, 1.0
     cap_y = n_inner_y1 + 2.6
-    cap_x0 = n_inner_x0 + 2.0
+    cap_x0 = n_inner_x0 + shield
     plates = [cap_mim(cell, cap_x0 + i * (cap_size + cap_space), cap_y, cap_size, cap_size) for i in range(4)]
     bottom = (cap_x0 - shield, n_inner_y1 + 1.6, plates[-1]["top"][2] + shield, cap_y + cap_size + shield)
     rect(cell, "met3", *bottom)
@@ -547,7 +548,8 @@ def draw_mirror():
     rect(cell, "met4", tops[0][0], tops[0][1], tops[-1][2], tops[0][1] + 2.0)
     rect(cell, "met4", spine_x0, spine_top - 1.0, spine_x1, tops[0][1] + 2.0)
     via_stack(cell, (spine_x0, spine_top - 1.0, spine_x1, spine_top), "met3", "met4")
-    p_inner_y1 = bottom[3] + 0.5
+    well = rect(cell, "nwell", frame_n[0] - 0.18, n_inner_y1, bottom[2] + 1.0, bottom[3] + 1.0)
+    p_inner_y1 = well[3] + 0.5
 
     frame_p = ring(cell, "p", (p_inner_x0, p_inner_y0, p_inner_x1, p_inner_y1))
     rect(cell, "met1", vss_col[0], frame_p[1], vss_col[2], vss_col[1])
