@@ -403,7 +403,7 @@ def draw_core():
 
 def draw_mirror():
     cell = layout.create_cell("krestel_mirror")
-    port_metal = "met2"
+    port_metal = "met3"
 
     def tie(column, gate):
         rect(cell, "met1", column[0], column[3] - 0.1, column[2], gate[3])
@@ -554,20 +554,22 @@ def draw_mirror():
     frame_p = ring(cell, "p", (p_inner_x0, p_inner_y0, p_inner_x1, p_inner_y1))
     rect(cell, "met1", vss_col[0], frame_p[1], vss_col[2], vss_col[1])
 
-    # ports on the bottom edge
+    # ports on met3 at the bottom edge; vp is the spine's own foot
     edge = frame_p[1] - 0.125
-    ports = [("vp", cascodes["mpcb"]), ("x", cascodes["mpca"])] + \
-        [(f"iout{k}", cascodes[f"mc{k}"]) for k in range(4)]
+    rect(cell, port_metal, spine_x0, edge, spine_x1, strap_y)
+    label(cell, port_metal, (spine_x0 + spine_x1) / 2, edge + 0.2, "vp")
+    ports = [("x", cascodes["mpca"])] + [(f"iout{k}", cascodes[f"mc{k}"]) for k in range(4)]
     for name, device in ports:
         middle = snap((device["box"][0] + device["box"][2]) / 2)
-        rect(cell, port_metal, middle - 0.25, edge, middle + 0.25, strap_y + 0.5)
+        via_stack(cell, (middle - 0.3, strap_y, middle + 0.3, strap_y + 0.5), "met2", port_metal)
+        rect(cell, port_metal, middle - 0.3, edge, middle + 0.3, strap_y + 0.5)
         label(cell, port_metal, middle, edge + 0.2, name)
     vdd_x = array_x0 + 3.0
-    via_stack(cell, (vdd_x, n_inner_y0 - 0.29, vdd_x + 1.0, n_inner_y0), "met1", "met2")
-    rect(cell, port_metal, vdd_x, edge, vdd_x + 1.0, n_inner_y0)
+    via_stack(cell, (vdd_x, n_inner_y0 - 0.29, vdd_x + 1.0, n_inner_y0 + 0.05), "met1", port_metal)
+    rect(cell, port_metal, vdd_x, edge, vdd_x + 1.0, n_inner_y0 + 0.05)
     label(cell, port_metal, vdd_x + 0.5, edge + 0.2, "vdd")
     vss_x = array_x0 + 6.0
-    via_stack(cell, (vss_x, frame_p[1], vss_x + 1.0, frame_p[1] + 0.29), "met1", "met2")
+    via_stack(cell, (vss_x, frame_p[1] - 0.05, vss_x + 1.0, frame_p[1] + 0.29), "met1", port_metal)
     rect(cell, port_metal, vss_x, edge, vss_x + 1.0, frame_p[1] + 0.29)
     label(cell, port_metal, vss_x + 0.5, edge + 0.2, "vss")
     return cell
