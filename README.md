@@ -117,7 +117,7 @@ runs one bench at one corner, and `make mismatch` runs the 30-sample mismatch be
 ## Layout
 
 One klayout.db script, `layout/krestel_bias.py`, draws each block as its own cell and writes
-`build/gds/CELL.gds`. Only krestel_core is drawn so far. `signoff/krestel_layout.toml` holds it to zero DRC errors
+`build/gds/CELL.gds`. krestel_core and krestel_mirror are drawn so far. `signoff/krestel_layout.toml` holds it to zero DRC errors
 (the kit's KLayout deck and Magic's full rules), an LVS match and its own row, core_divider_ratio, whose bench
 (`bench/core_divider.sp`) forces x to 0.8 V and the tap to 0.34 V and compares both gate ratios with 21/32 and 30/32.
 `signoff/krestel_bias.toml` gives the core its layout, so every locked row simulates the extracted core.
@@ -158,6 +158,41 @@ With the extracted core and the other blocks as schematics, `signoff sim` gives:
 
 The ripple rises mostly through vp, whose extracted capacitance to other nets is 11 fF in the core (4 fF to
 gb and 4 fF to vss); each femtofarad on vp adds about 0.04 %/V at slow_cold.
+
+The mirror is 248.2 by 104.8 um (26,016 um²). Its eleven 64/6.4 units (MP_A, MP_B, MOB and the eight output
+units) are split into halves of two 16 um fingers and placed in two rows on one diffusion each, with a dummy finger
+at both ends of every row. Row 2 holds the units of row 1 turned about the centre, so every unit has its centroid
+at the centre of the array. One poly line carries vp along each row under a met1 strap. The drains run down to
+met2 tracks under each row, and a met1 bus at the left joins the two channels. The cascodes and MCB stand beside
+row 2 inside the same n-well ring, and MND and MNS share one diffusion outside it. The vp MIM (4 x 50 x 50 um) is
+placed above the array, not over it, because capm.10 of the periphery rules allows no diff, poly, li or met1 edge
+under a capm (the kit's sky130A.lydrc checks it, the sky130A_mr.drc deck that signoff runs does not). Its met3
+plate is on vdd and the n-well runs on under it. The mirror's own row, mirror_ratio (`bench/mirror.sp`), pulls
+5 uA from vp, holds x and the outputs at 0.8 V and compares each output with twice the input.
+
+| port | x (um) | metal |
+|---|---|---|
+| vdd | 11.29 | met3 |
+| vss | 14.29 | met3 |
+| vp | 169.84 | met3 |
+| x | 180.31 | met3 |
+| iout0 | 189.34 | met3 |
+| iout1 | 200.95 | met3 |
+| iout2 | 212.56 | met3 |
+| iout3 | 224.17 | met3 |
+
+Every port reaches the bottom edge. Extracted, vp has 98.5 fF to nets other than vdd: 73.5 fF to the six
+cascoded drain nodes (na, nd, no0 to no3, mostly each unit's drain contacts beside its own gate), 16.1 fF to vss,
+6.1 fF to vn and 2.6 fF to vc. Its capacitance to vdd is the 20.1 pF MIM and 1.06 pF of wiring, and the whole node
+shows 41.5 pF at 1 MHz with the gates (tt). About 12 fF of the 16 fF to vss is the fringe that Magic gives the
+capm edges, which a lone 50 um cap on n-well shows too (4 fF).
+
+| bench figure | schematic, wire loads | schematic, no wire loads | mirror extracted | core and mirror extracted |
+|---|---|---|---|---|
+| mirror.ratio_err_pct, tt / slow_cold / fast_hot | | 0.0111 (tt) | 0.0037 / 0.0131 / 0.0028 | |
+| func.iout_err_pct, tt | 2.638 | 2.638 | 2.624 | 2.624 |
+| psrr.ripple_pct_per_v, slow_cold | 7.406 | 6.687 | 7.974 | 8.289 |
+| mismatch.pair_pct sigma, tt, 30 samples | | | 0.362 | 0.382 |
 
 ## Sizing R1 by hand
 
