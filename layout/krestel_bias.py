@@ -112,7 +112,7 @@ def via_stack(cell, box, bottom, top):
     return box
 
 
-def mos(cell, kind, x, y, w, l, nf=1):
+def mos(cell, kind, x, y, w, l, nf=1, contact_width=0.17):
     """nfet_01v8 ('n') or pfet_01v8 ('p') with nf fingers on one diffusion.
 
     (x, y) is the diffusion's lower left corner; the fingers run up, and a
@@ -120,9 +120,11 @@ def mos(cell, kind, x, y, w, l, nf=1):
     alternate from the left, each on met1 over the diffusion's height.
     Neighbouring devices closer than 0.63 um need one implant drawn over
     them all, because their own implants would sit under 0.38 um apart.
+    A contact_width of 0.53 puts two licon and two mcon columns in every
+    source and drain, for switches whose contact resistance matters.
     """
     contact = 0.17
-    gap = 0.06 + contact + 0.06
+    gap = 0.06 + contact_width + 0.06
     pitch = l + gap
     x1 = x + nf * l + (nf + 1) * gap
     top = y + w
@@ -134,11 +136,11 @@ def mos(cell, kind, x, y, w, l, nf=1):
     columns = []
     for i in range(nf + 1):
         cx = x + i * pitch + 0.06
-        _, ys = cuts(cell, "licon", (cx, y, cx + contact, top), contact, contact, 0, 0.06)
-        li = rect(cell, "li", cx, ys[0] - 0.08, cx + contact, ys[-1] + contact + 0.08)
-        cuts(cell, "mcon", (cx, max(li[1], y + 0.06), cx + contact, min(li[3], top - 0.06)),
+        _, ys = cuts(cell, "licon", (cx, y, cx + contact_width, top), contact, contact, 0, 0.06)
+        li = rect(cell, "li", cx, ys[0] - 0.08, cx + contact_width, ys[-1] + contact + 0.08)
+        cuts(cell, "mcon", (cx, max(li[1], y + 0.06), cx + contact_width, min(li[3], top - 0.06)),
              contact, 0.19, 0, 0)
-        columns.append(rect(cell, "met1", cx - 0.045, y, cx + contact + 0.045, top))
+        columns.append(rect(cell, "met1", cx - 0.045, y, cx + contact_width + 0.045, top))
 
     gates = [x + gap + i * pitch for i in range(nf)]
     for gx in gates:
@@ -449,8 +451,10 @@ def draw_trim():
     r1_x = inner_x + 0.48
     r1_centre = r1_x + 14 * r1_pitch + snap(r1_w / 2)
     switch_y, switch_w = 496.5, 5.0
-    switches = [mos(cell, "n", r1_centre - 1.905 + (i - 2) * 4.81, switch_y, switch_w, 0.15, nf=8)
-                for i in range(5)]
+    switch_size = 8 * 0.15 + 9 * (0.12 + 0.53)
+    switch_x = r1_centre + 4.1 - 2.5 * switch_size - 2.0
+    switches = [mos(cell, "n", switch_x + i * (switch_size + 1.0), switch_y, switch_w, 0.15, nf=8,
+                    contact_width=0.53) for i in range(5)]
     even, odd = [0, 2, 4, 6, 8], [1, 3, 5, 7]
     band_low = (switch_y + 0.3, switch_y + 2.2)
     band_high = (switch_y + 2.8, switch_y + 4.7)
@@ -464,6 +468,11 @@ def draw_trim():
     switch_ring = ring(cell, "p", switch_inner)
     rect(cell, "met2", switches[-1]["sd"][7][0], band_high[0], switch_ring[2], band_high[1])
     via_stack(cell, (switch_inner[2], band_high[0], switch_ring[2], band_high[1]), "met1", "met2")
+
+    # r1's current leaves on its own met3 straight above sw0, not round the thin ring
+    vss_x = switches[-1]["box"][2] + 0.6
+    via_stack(cell, (vss_x - 0.4, band_high[0], vss_x + 0.4, band_high[1]), "met2", "met3")
+    rect(cell, "met3", vss_x - 0.4, band_high[0], vss_x + 0.4, top_edge)
 
     ports = []
     for bit, device in zip(range(4, -1, -1), switches):
@@ -481,8 +490,9 @@ def draw_trim():
              ("n2", "n1"), ("b5", "b6"), ("a2", "a3"), ("b7", "b6"), ("n2", "c1"), ("b7", "b8"),
              ("n3", "a3"), ("b9", "b8"), ("n0", "n1"), ("b9", "nh"), ("n0", "vss"), ("n4", "nh"),
              ("n0", "vss")]
-    exits = {"n4": centre(switches[0]["box"]), "n3": switches[1]["box"][0] - 0.5, "n2": r1_centre + 0.9,
-             "n1": switches[3]["box"][0] - 0.5, "n0": switches[4]["box"][0] - 0.5}
+    exits = {"n4": centre(switches[0]["box"])}
+    for net, device in zip(("n3", "n2", "n1", "n0"), switches[1:]):
+        exits[net] = device["box"][0] - 0.5
     track_h, track_pitch, stub = 0.8, 1.2, 0.6
 
     def unit_x(position):
@@ -711,13 +721,10 @@ def draw_trim():
     rect(cell, "met3", channel_x - 0.25, upper_a_y + tc_l + 0.6, channel_x + 0.25, top_edge)
     ports.append(("x", channel_x))
 
-    # vss: the spine, bridges to the right-aligned rbot ring, and the port on the switch ring
+    # vss spine, and bridges to the right-aligned rbot ring
     rect(cell, "met1", feed_ring[2] - 0.1, upper_a_ring[1], column_x + 0.1, switch_ring[3])
     rect(cell, "met1", step_ring[2] - 0.29, lower_ring[3] - 0.1, step_ring[2], step_ring[1] + 0.1)
     rect(cell, "met1", lower_ring[0], upper_b_ring[3] - 0.1, lower_ring[0] + 0.29, lower_ring[1] + 0.1)
-    vss_x = column_x + 3.0
-    via_stack(cell, (vss_x - 0.3, switch_ring[3] - 0.29, vss_x + 0.3, switch_ring[3] + 0.3), "met1", "met3")
-    rect(cell, "met3", vss_x - 0.3, switch_ring[3] - 0.29, vss_x + 0.3, top_edge)
     ports.append(("vss", vss_x))
 
     # vdd: the feed's top, and across on met4 to the inverters' n-tap
