@@ -117,17 +117,19 @@ runs one bench at one corner, and `make mismatch` runs the 30-sample mismatch be
 ## Layout
 
 One klayout.db script, `layout/krestel_bias.py`, draws each block as its own cell and writes
-`build/gds/CELL.gds`. Only krestel_core is drawn so far. `signoff/krestel_layout.toml` holds it to zero DRC errors
-(the kit's KLayout deck and Magic's full rules), an LVS match and its own row, core_divider_ratio, whose bench
-(`bench/core_divider.sp`) forces x to 0.8 V and the tap to 0.34 V and compares both gate ratios with 21/32 and 30/32.
-`signoff/krestel_bias.toml` gives the core its layout, so every locked row simulates the extracted core.
+`build/gds/CELL.gds`. krestel_core and krestel_trim are drawn so far. `signoff/krestel_layout.toml` holds each to
+zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and a row of its own. The core's row,
+core_divider_ratio, has a bench (`bench/core_divider.sp`) that forces x to 0.8 V and the tap to 0.34 V and compares
+both gate ratios with 21/32 and 30/32. The trim network's row, trim_r1_match, is described below.
+`signoff/krestel_bias.toml` gives both blocks their layouts, so every locked row simulates the extracted core and
+trim network.
 
 The device helpers at the top of the script are drawn from layers and are DRC-clean by construction for every
 size that the blocks use:
 
 | helper | draws |
 |---|---|
-| `mos(cell, kind, x, y, w, l, nf)` | nfet_01v8 or pfet_01v8, nf fingers on one diffusion, a poly bar joining the gates above it, source and drain columns on met1; returns the columns, the gate's met1 and the closest ring edge |
+| `mos(cell, kind, x, y, w, l, nf, contact_width)` | nfet_01v8 or pfet_01v8, nf fingers on one diffusion, a poly bar joining the gates above it, source and drain columns on met1 (a contact_width of 0.53 gives each column two licon and two mcon columns); returns the columns, the gate's met1 and the closest ring edge |
 | `strap(cell, device, columns, y0, y1)` | met2 across chosen source and drain columns |
 | `tap_strip(cell, kind, box)`, `ring(cell, kind, box)` | substrate or n-well tap with contacts to met1, and a ring of four such strips (an n ring fills its inside with n-well) |
 | `res_high_po(cell, x, y, w, l)` | res_high_po strip with its 0.19 x 2.0 um head contacts, li and met1 heads |
@@ -158,6 +160,64 @@ With the extracted core and the other blocks as schematics, `signoff sim` gives:
 
 The ripple rises mostly through vp, whose extracted capacitance to other nets is 11 fF in the core (4 fF to
 gb and 4 fF to vss); each femtofarad on vp adds about 0.04 %/V at slow_cold.
+
+The trim network is 85.8 by 510 um (43,746 um²). The feed-forward's 16 strips of 0.35 x 500 um stand in one
+column at the left with two dummies at each end, and both of its ends are at the top. The rest of the block is a
+column of rings on a vss spine: the five R1 switches at the top, the R1 array, the tap tree with its inverters, and
+the TC string in four tiers. The R1 array holds the 25 units of 1.41 x 8.8 um and two dummies at each end. The base
+and the segments are interleaved symmetrically about s2, so that every segment has the base's centroid; from the
+left edge to the centre the units are s0, half pair, s0, then base units alternating with s1, s4, s3 and s4. Each
+head reaches its net on met2 tracks above or below the array, and each segment node rises on 1 um of met3 to the
+strap of its switch. The switches (nf 8, two contact columns) stand in chain order, so neighbours share a strap and
+the switch current stays inside the row, and R1's current returns on its own vss port above sw0. The TC string's
+strips are 1.66 um apart, so that each of the 32 taps rises in its own column into level 0 of the tree above the
+step tier (s31 to s0, 31 units). rbot (21 units) and rtop (52 units, in two tiers) fill the tiers below. Each
+level of the tree is one row with its tc and tcb lines on met2, and each level's inverter stands at the end of its
+row with the five pfets in one n-well.
+
+| port | x (um) | metal |
+|---|---|---|
+| vdd | 2.605 | met3 |
+| x | 18.16 | met3 |
+| sb | 29.585 | met3 |
+| r14, r13, r12, r11, r10 | 34.595, 42.645, 50.695, 58.745, 66.795 | met3 |
+| vss | 70.92 | met3 |
+| tap | 80.87 | met3 |
+| tc4, tc3, tc2, tc1, tc0 | 81.77, 82.67, 83.57, 84.47, 85.37 | met3 |
+
+Every port is at the top edge. The trim network's row, trim_r1_match, has a bench (`bench/trim_r1.sp`) that holds sb
+and vdd at 0.17 V, so that the feed-forward carries no current. It compares R1 at codes 0, 16 and 31 with 18.25,
+14.25 and 10.5 units of the kit's 1.41 x 8.8 um resistor plus none, one and five of the kit's 40/0.15 switch, both
+simulated in the same deck. The limit of 0.1% is under a tenth of the smallest step (a quarter unit, 1.4% of R1 at
+code 0).
+
+| corner | R1 at codes 0, 16, 31 (kohm) | error, extracted | error, schematic |
+|---|---|---|---|
+| tt | 42.02, 32.83, 24.27 | 0.0019% | 0.0049% |
+| slow_cold | 34.75, 27.15, 20.08 | 0.0075% | 0.0069% |
+| fast_hot | 49.66, 38.80, 28.69 | 0.029% | 0.0044% |
+
+With the extracted core and the other blocks as schematics, `signoff sim` at tt gives the same trim with the trim
+network extracted as with its schematic:
+
+| bench figure | trim network schematic | trim network extracted |
+|---|---|---|
+| trim.tc_code, trim.r1_code | 17, 18 | 17, 18 |
+| trim.slope_pct | -0.2015 | -0.2018 |
+| trim.trim_current_ua | 10.018 | 10.018 |
+| trim.iout_err_pct | 0.179 | 0.178 |
+| trim.tc_ppm | 13.34 | 13.26 |
+| func.iout_err_pct | 2.637 | 2.638 |
+| stab.loop_gain_peak | 0.3506 | 0.3509 |
+| psrr.ripple_pct_per_v at slow_cold | 7.731 | 7.679 |
+
+The extracted wiring adds 25 fF to x (22 fF of it to vss, along x's met3 up the left edge), 12 fF to the tap
+(4.2 fF to tc4 and 2.9 fF to vdd on the neighbouring met3) and 8 fF to sb. Sign-off extracts capacitance only.
+Magic's resistance extraction (`parasitics = "rc"`, tried outside sign-off) puts the switch row's wiring at 27 ohm
+at code 31, mostly licon contacts, against 93 ohm for the five switches themselves. Together that is 0.49% of R1
+at that code. The plan budgets 0.2%, and the schematic's switches alone take 0.38%. The same extraction adds about
+10 ohm at the top head of every res_high_po strip and under 1 ohm at the bottom head, even for two strips joined
+by plain met1. The kit's model already counts the heads, so trim_r1_match runs on the capacitance-only netlist.
 
 ## Sizing R1 by hand
 
