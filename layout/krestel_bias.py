@@ -452,6 +452,7 @@ def draw_trim():
     r1_centre = r1_x + 14 * r1_pitch + snap(r1_w / 2)
     switch_y, switch_w = 496.5, 5.0
     switch_size = 8 * 0.15 + 9 * (0.12 + 0.53)
+    # the row sits 4.1 um right of the array's centre to clear sb's met3 at unit 4
     switch_x = r1_centre + 4.1 - 2.5 * switch_size - 2.0
     switches = [mos(cell, "n", switch_x + i * (switch_size + 1.0), switch_y, switch_w, 0.15, nf=8,
                     contact_width=0.53) for i in range(5)]
