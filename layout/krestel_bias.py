@@ -984,6 +984,8 @@ def draw_top(blocks):
     shield = rect(cell, "met1", min(stubs["vp"]) - 0.3, low, max(stubs["vp"]) + 0.3, high)
     for y in levels["vdd"]:
         via_stack(cell, (shield[0], y - width / 2, shield[2], y + width / 2), "met1", "met2")
+    return cell
+
 
 def write(cell, folder):
     options = db.SaveLayoutOptions()
