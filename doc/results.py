@@ -23,12 +23,27 @@ def limit_of(row):
     return f"≥ {row['min']:g}"
 
 
+def worse(row, a, b):
+    """The value nearer the row's limit, so that a row over samples shows its worst sample."""
+    if a is None:
+        return b
+    return max(a, b, key=float) if "max" in row else min(a, b, key=float)
+
+
 def main(values_path):
-    values = {}
+    records = {}
     with open(values_path) as handle:
         for record in csv.DictReader(handle):
-            where = record["where"].split(",")[0]
-            values.setdefault(record["row"], {})[where] = (record["value"], record["netlist"])
+            # "tt sample 3" and "tt, sigma of 30 samples" both belong to the tt column
+            where = record["where"].split(",")[0].split(" sample")[0]
+            records.setdefault(record["row"], []).append((where, record["value"], record["netlist"]))
+
+    rows = {row["name"]: row for row in rows_of(CONFIGURATIONS)}
+    values = {}
+    for name, found in records.items():
+        for where, value, netlist in found:
+            old = values.setdefault(name, {}).get(where, (None, netlist))[0]
+            values[name][where] = (worse(rows.get(name, {}), old, value) if value else old, netlist)
 
     print("| row | limit | unit | " + " | ".join(CORNERS) + " | source |")
     print("|---|---|---|" + "---|" * (len(CORNERS) + 1))
