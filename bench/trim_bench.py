@@ -21,7 +21,8 @@ TARGET_SLOPE = -0.0016
 
 TEMPERATURES = np.union1d(np.linspace(-40.0, 85.0, 11), [25.0])
 NOMINAL = 10e-6
-SETTLE_TIME = "100u"
+# an output below this is the core's zero-current state, not a trim point
+RUNNING_FLOOR = 1e-6
 
 POINT = """krestel_bias trim point
 .include {header}
@@ -32,18 +33,17 @@ POINT = """krestel_bias trim point
 .include {root}/bench/dut.sp
 .param vdd={vdd}
 
-vsup sup 0 pwl(0 0 10u {vdd})
+vsup sup 0 {vdd}
 xf sup krestel_fixture tc={tc} r1={r1}
 
-* trapezoidal integration rings by 0.3% on these outputs, gear does not
-.options method=gear
+* an operating point from near the running state; the current floor below rejects the zero-current state
+.nodeset v(xf.xdut.vp)={vp_guess} v(xf.xdut.x)=0.8
 .control
-save i(v.xf.vs0) i(v.xf.vs1) i(v.xf.vs2) i(v.xf.vs3)
-tran 100n {settle}
-meas tran i0 find i(v.xf.vs0) at={settle}
-meas tran i1 find i(v.xf.vs1) at={settle}
-meas tran i2 find i(v.xf.vs2) at={settle}
-meas tran i3 find i(v.xf.vs3) at={settle}
+op
+let i0 = i(v.xf.vs0)
+let i1 = i(v.xf.vs1)
+let i2 = i(v.xf.vs2)
+let i3 = i(v.xf.vs3)
 echo "point_iout = $&i0 $&i1 $&i2 $&i3"
 .endc
 .end
@@ -51,7 +51,7 @@ echo "point_iout = $&i0 $&i1 $&i2 $&i3"
 
 
 class Transistors:
-    """Whole-circuit transient start-ups at chosen temperature, supply and codes."""
+    """Operating points of the whole circuit at chosen temperature, supply and codes."""
 
     def __init__(self):
         self.folder = os.environ["SIGNOFF_DIR"]
@@ -72,7 +72,7 @@ class Transistors:
         name = os.path.join(self.folder, f"point{self.runs}")
         with open(name + ".sp", "w") as handle:
             handle.write(POINT.format(header=self.header, netlist=self.netlist, root=ROOT, temp=temp,
-                                      vdd=vdd, tc=tc_code, r1=r1_code, settle=SETTLE_TIME))
+                                      vdd=vdd, tc=tc_code, r1=r1_code, vp_guess=round(vdd - 1.1, 3)))
         result = subprocess.run(["ngspice", "-b", name + ".sp"], capture_output=True, text=True,
                                 cwd=self.folder)
         with open(name + ".log", "w") as handle:
@@ -80,7 +80,10 @@ class Transistors:
         found = re.search(r"^point_iout = (\S+) (\S+) (\S+) (\S+)\s*$", result.stdout, flags=re.M)
         if result.returncode != 0 or found is None:
             raise TrimError(f"ngspice failed at {temp} C, {vdd} V, tc {tc_code}, r1 {r1_code}; see {name}.log")
-        return np.array([float(value) for value in found.groups()])
+        currents = np.array([float(value) for value in found.groups()])
+        if np.any(currents < RUNNING_FLOOR):
+            raise TrimError(f"outputs {currents} at {temp} C, {vdd} V, tc {tc_code}, r1 {r1_code} are not the running state")
+        return currents
 
     def measure(self, temp, vdd, tc_code, r1_code):
         return float(self.outputs(temp, vdd, tc_code, r1_code)[0])
