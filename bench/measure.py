@@ -260,3 +260,32 @@ def value_at(x, y, point):
         raise MeasureError(f"{point:g} lies outside the sweep {x.min():g}..{x.max():g}")
     order = np.argsort(x)
     return float(np.interp(point, x[order], y[order]))
+
+
+def window_mean(t, y, start, stop):
+    """Time average of y from start to stop, by the trapezoid rule on a non-uniform time axis."""
+    t, y = _time_axis(t, y)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if not start < stop:
+        raise MeasureError(f"window {start:g}..{stop:g} is empty")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} lies outside {t[0]:g}..{t[-1]:g}")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    return float(area / (stop - start))
+
+
+def trip_margins_pct(sustain, trip, operating):
+    """How far the start-up's trip current lies above the core's self-holding current and below its
+    operating current, each in percent of that current; a trip outside the two gives a negative margin."""
+    sustain = _scalar("sustain", sustain)
+    trip = _scalar("trip", trip)
+    operating = _scalar("operating", operating)
+    if min(sustain, trip, operating) <= 0:
+        raise MeasureError("currents must be positive")
+    if not sustain < operating:
+        raise MeasureError(f"sustain current {sustain:g} is not below the operating current {operating:g}")
+    return (trip / sustain - 1) * 100, (1 - trip / operating) * 100

@@ -28,6 +28,12 @@ def table(name):
     return measure.read_table(os.path.join(folder, f"{name}.dat"))
 
 
+def column(columns, name):
+    if name not in columns:
+        raise measure.MeasureError(f"no column {name}")
+    return columns[name]
+
+
 def outputs(columns, prefix="iout"):
     missing = [f"{prefix}{k}" for k in range(4) if f"{prefix}{k}" not in columns]
     if missing:
@@ -122,22 +128,59 @@ def startup():
     print(f"final_match_pct = {match:.4g}")
     print(f"branch_ua = {max(branch) * 1e6:.4g}")
 
-    # the net current that the core draws from a source forcing x: zero at x_u and at x_op
+    # the core with x forced: equilibria where its net current is zero, trip where the detector's enable crosses half
     core = table("startup_core")
-    crossings = measure.zero_crossings(core["v-sweep"], core["core_net"])
-    if len(crossings) != 2:
-        raise measure.MeasureError(f"core with x forced has {len(crossings)} equilibria, not two")
-    sustain, operating = crossings
-    detector = table("startup_detector")
-    trip = measure.crossing_time(detector["v-sweep"], detector["detector"], detector["detector"][0] / 2, rising=False)
-    print(f"x_sustain_v = {sustain:.4g}")
-    print(f"x_operating_v = {operating:.4g}")
-    print(f"x_trip_v = {trip:.4g}")
-    print(f"trip_above_sustain_mv = {(trip - sustain) * 1e3:.4g}")
-    print(f"trip_below_operating_mv = {(operating - trip) * 1e3:.4g}")
+    x = core["v-sweep"]
+    equilibria = measure.zero_crossings(x, core["core_net"])
+    if len(equilibria) != 2:
+        raise measure.MeasureError(f"core with x forced has {len(equilibria)} equilibria, not two")
+    sustain, operating = (measure.value_at(x, core["core_current"], point) for point in equilibria)
+    trip_x = measure.crossing_time(x, core["enable"], core["supply"][0] / 2)
+    trip = measure.value_at(x, core["core_current"], trip_x)
+    above, below = measure.trip_margins_pct(sustain, trip, operating)
+    print(f"sustain_ua = {sustain * 1e6:.4g}")
+    print(f"operating_ua = {operating * 1e6:.4g}")
+    print(f"trip_ua = {trip * 1e6:.4g}")
+    print(f"trip_above_sustain_pct = {above:.4g}")
+    print(f"trip_below_operating_pct = {below:.4g}")
 
 
-BENCHES = {"func": func, "iq": iq, "line": line, "mismatch": mismatch, "noise": noise, "psrr": psrr,
+# start and step codes of the five fixtures in bench/code_extremes.sp
+CODE_RUNS = [((0, 0), (31, 31)), ((31, 31), (0, 0)), ((0, 31), (31, 0)), ((31, 0), (0, 31)), ((16, 16), (0, 0))]
+CODE_STEP = 50e-6
+CODE_WINDOW = 10e-6
+
+
+def codes():
+    columns = table("codes")
+    t = columns["time"]
+    start = measure.crossing_time(t, column(columns, "supply"), CROSSING)
+    branch = []
+    floor = []
+    settle = []
+    step_settle = []
+    for k, (first, second) in enumerate(CODE_RUNS):
+        currents = outputs(columns, f"c{k}out")
+        supply_current = column(columns, f"branch{k}")
+        first = "_".join(str(code) for code in first)
+        second = "_".join(str(code) for code in second)
+        for name, end in ((first, CODE_STEP), (f"{first}_to_{second}", t[-1])):
+            window = (end - CODE_WINDOW, end)
+            branch.append(measure.window_mean(t, supply_current, *window))
+            floor.append(min(measure.window_mean(t, current, *window) for current in currents))
+            print(f"branch_{name}_ua = {branch[-1] * 1e6:.4g}")
+            print(f"floor_{name}_ua = {floor[-1] * 1e6:.4g}")
+        before = t <= CODE_STEP
+        settle.append(measure.worst_settling_time(t[before], [c[before] for c in currents], start))
+        step_settle.append(measure.worst_settling_time(t, currents, CODE_STEP))
+        print(f"settle_{first}_us = {settle[-1] * 1e6:.4g}")
+    print(f"settle_us = {max(settle) * 1e6:.4g}")
+    print(f"step_settle_us = {max(step_settle) * 1e6:.4g}")
+    print(f"branch_ua = {max(branch) * 1e6:.4g}")
+    print(f"output_floor_ua = {min(floor) * 1e6:.4g}")
+
+
+BENCHES = {"codes": codes, "func": func, "iq": iq, "line": line, "mismatch": mismatch, "noise": noise, "psrr": psrr,
            "startup": startup, "stab": stab}
 
 if __name__ == "__main__":

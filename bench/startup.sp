@@ -1,4 +1,4 @@
-krestel_bias startup: 10 us and 1 ms supply ramps, start-up branch current, detector trip
+krestel_bias startup: 10 us and 1 ms supply ramps, start-up branch current, detector trip current
 .include cells/krestel_bias.spice
 .include bench/loads.sp
 .include bench/dut.sp
@@ -8,10 +8,12 @@ xff supf krestel_fixture tc=16 r1=16
 vramps sups 0 pwl(0 0 1m {vdd})
 xfs sups krestel_fixture tc=16 r1=16
 
-* detector rule: the core with x forced, and the start-up block alone
+* trip against the core's equilibria: the core with x forced, mb's current through vmb,
+* and a start-up block on the same vp with its own x held at a running level
 vdc vddc 0 {vdd}
 xpinsc vddc ctc4 ctc3 ctc2 ctc1 ctc0 cr14 cr13 cr12 cr11 cr10 trim_pins tc=16 r1=16
-xcorec xc vpc sbc tapc 0 krestel_core
+xcorec xc vpb sbc tapc 0 krestel_core
+vmb vpc vpb 0
 xtrimc vddc 0 xc sbc tapc ctc4 ctc3 ctc2 ctc1 ctc0 cr14 cr13 cr12 cr11 cr10 krestel_trim
 xmirrorc vddc 0 vpc xc cout0 cout1 cout2 cout3 krestel_mirror
 xlc0 cout0 0 load_lna
@@ -19,9 +21,8 @@ xlc1 cout1 0 load_mixer
 xlc2 cout2 0 load_vco
 xlc3 cout3 0 load_lobuf
 vxc xc 0 0.8
-xstartupc vddc 0 xd vpd krestel_startup
-vpd vpd 0 {vdd-1.1}
-vxd xd 0 0.8
+xstartupc vddc 0 xs vpc krestel_startup
+vxs xs 0 0.8
 
 .options method=gear
 .control
@@ -44,12 +45,12 @@ let fsupply = v(supf)
 let ssupply = v(sups)
 wrdata startup.dat fsupply ssupply fout0 fout1 fout2 fout3 sout0 sout1 sout2 sout3 fbranch sbranch
 
-save all
-dc vxc 0.2 1.0 5m
+save i(vxc) i(vmb) v(xstartupc.en) v(vddc)
+dc vxc 0.2 1.1 2m
 let core_net = i(vxc)
-wrdata startup_core.dat core_net
-dc vxd 0.2 1.0 5m
-let detector = v(xstartupc.det)
-wrdata startup_detector.dat detector
+let core_current = i(vmb)
+let enable = v(xstartupc.en)
+let supply = v(vddc)
+wrdata startup_core.dat core_net core_current enable supply
 .endc
 .end

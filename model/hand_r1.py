@@ -18,7 +18,6 @@ class Core:
     string_top: int = 52
     steps: int = 31
     divider: float = 16e6       # each divider, x to tap
-    detector: float = 20.5e6    # start-up detector's divider, x to vss
     feed: float = 8.0e6         # vdd to sb
     vdd: float = 1.8
 
@@ -43,7 +42,7 @@ def operating_point(core, i_b, code=16):
     g_a = core.a_a + (1 - core.a_a) * t
     g_b = core.a_b + (1 - core.a_b) * t
     above, _ = string_split(core, code)
-    conductance = (1 - t) * (1 / above + 2 / core.divider) + 1 / core.detector
+    conductance = (1 - t) * (1 / above + 2 / core.divider)
 
     x = (core.vt + math.sqrt(2 * i_b / core.beta)) / g_a
     for _ in range(50):

@@ -7,7 +7,7 @@ from hand_r1 import Core, current_for, hand_r1, tap_ratio
 
 def plain_core():
     # equal plain gates, no bleed, no body term and no feed: the textbook beta-multiplier
-    return Core(body=0.0, a_a=1.0, a_b=1.0, divider=1e30, string_unit=1e30, feed=1e30, detector=1e30)
+    return Core(body=0.0, a_a=1.0, a_b=1.0, divider=1e30, string_unit=1e30, feed=1e30)
 
 
 def test_textbook_limit():
@@ -20,7 +20,7 @@ def test_textbook_limit():
 def test_threshold_weight_raises_current():
     # a lower a_a puts part of vt into the loop, so one R1 carries more current
     plain = current_for(plain_core(), 30e3)
-    weighted = current_for(Core(body=0.0, a_a=0.9, a_b=1.0, divider=1e30, feed=1e30, detector=1e30), 30e3)
+    weighted = current_for(Core(body=0.0, a_a=0.9, a_b=1.0, divider=1e30, feed=1e30), 30e3)
     assert weighted > 1.5 * plain
 
 

@@ -202,3 +202,52 @@ def test_pair_mismatch():
 def test_pair_mismatch_bad(currents):
     with pytest.raises(ValueError):
         measure.pair_mismatch_pct(currents)
+
+
+# window mean
+
+def test_window_mean_of_a_ramp():
+    t = np.array([0.0, 1e-6, 1.5e-6, 4e-6, 10e-6])
+    assert measure.window_mean(t, t * 2e5, 2e-6, 6e-6) == pytest.approx(0.8)
+    assert measure.window_mean(t, -t * 2e5, 2e-6, 6e-6) == pytest.approx(-0.8)
+
+
+def test_window_mean_weights_by_time():
+    t = np.array([0.0, 1e-6, 1.01e-6, 1.02e-6, 2e-6])
+    y = np.array([1.0, 1.0, 5.0, 1.0, 1.0])
+    assert measure.window_mean(t, y, 0.0, 2e-6) == pytest.approx(1.02)
+
+
+@pytest.mark.parametrize("start, stop", [(3e-6, 2e-6), (2e-6, 2e-6), (-1e-6, 2e-6), (2e-6, 11e-6), (math.nan, 2e-6)])
+def test_window_mean_bad_window(start, stop):
+    t = np.linspace(0, 10e-6, 11)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, t, start, stop)
+
+
+def test_window_mean_bad_series():
+    t = np.linspace(0, 10e-6, 11)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, t[:-1], 1e-6, 2e-6)
+    with pytest.raises(ValueError):
+        measure.window_mean(t[::-1], t, 1e-6, 2e-6)
+
+
+# start-up trip margins
+
+def test_trip_margins():
+    assert measure.trip_margins_pct(0.2e-6, 0.5e-6, 5e-6) == pytest.approx((150.0, 90.0))
+    assert measure.trip_margins_pct(0.2e-6, 0.1e-6, 5e-6) == pytest.approx((-50.0, 98.0))
+    assert measure.trip_margins_pct(0.2e-6, 6e-6, 5e-6) == pytest.approx((2900.0, -20.0))
+
+
+@pytest.mark.parametrize("currents", [
+    (5e-6, 0.5e-6, 0.2e-6),
+    (0.2e-6, 0.0, 5e-6),
+    (-0.2e-6, 0.5e-6, 5e-6),
+    (0.2e-6, math.nan, 5e-6),
+    (0.2e-6, "0.5u", 5e-6),
+])
+def test_trip_margins_bad(currents):
+    with pytest.raises(ValueError):
+        measure.trip_margins_pct(*currents)

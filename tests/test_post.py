@@ -89,6 +89,15 @@ def test_stab_peak_of_a_known_loop(folder, capsys):
     assert figures(capsys)["loop_gain_peak"] == pytest.approx(g / (1 / 5e6 + 1 / 150e3), rel=1e-3)
 
 
+def write_core(folder, trip=0.6, supply=1.8):
+    # equilibria at x = 0.45 and 0.82 V, mb's current 0.2 uA at the lower one and e-fold every 0.1 V
+    x = np.linspace(0.2, 1.0, 161)
+    enable = supply / (1 + np.exp(-(x - trip) / 0.01))
+    write(folder, "startup_core", {"v-sweep": x, "core_net": -(x - 0.45) * (x - 0.82),
+                                   "core_current": 0.2e-6 * np.exp((x - 0.45) / 0.1),
+                                   "enable": enable, "supply": np.full(x.size, supply)})
+
+
 def test_startup_known_settling(folder, capsys):
     time = np.linspace(0, 1.2e-3, 120001)
     fast = np.clip(time / 10e-6, 0, 1) * 1.8
@@ -108,19 +117,18 @@ def test_startup_known_settling(folder, capsys):
     columns["sbranch"] = np.full(time.size, 0.3e-6)
     write(folder, "startup", columns)
 
-    x = np.linspace(0.2, 1.0, 161)
-    write(folder, "startup_core", {"v-sweep": x, "core_net": -(x - 0.45) * (x - 0.82)})
-    write(folder, "startup_detector", {"v-sweep": x, "detector": np.where(x < 0.7, 1.8, 0.0)})
+    write_core(folder)
     post.startup()
 
     found = figures(capsys)
     assert found["settle_10us_us"] == pytest.approx(tau * np.log(100) * 1e6, rel=0.01)
     assert found["settle_1ms_us"] == 0
     assert found["branch_ua"] == pytest.approx(0.3, rel=1e-6)
-    assert found["x_sustain_v"] == pytest.approx(0.45, abs=1e-3)
-    assert found["x_operating_v"] == pytest.approx(0.82, abs=1e-3)
-    assert found["trip_above_sustain_mv"] == pytest.approx(250, abs=6)
-    assert found["trip_below_operating_mv"] == pytest.approx(120, abs=6)
+    assert found["sustain_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert found["operating_ua"] == pytest.approx(0.2 * np.exp(3.7), rel=1e-3)
+    assert found["trip_ua"] == pytest.approx(0.2 * np.exp(1.5), rel=1e-3)
+    assert found["trip_above_sustain_pct"] == pytest.approx((np.exp(1.5) - 1) * 100, rel=1e-3)
+    assert found["trip_below_operating_pct"] == pytest.approx((1 - np.exp(-2.2)) * 100, rel=1e-3)
     assert found["final_match_pct"] < 0.01
 
 
@@ -133,9 +141,7 @@ def test_startup_flags_a_stuck_slow_ramp(folder, capsys):
         columns[f"fout{k}"] = np.where(time > 12e-6, 10e-6, 0.0)
         columns[f"sout{k}"] = np.where(time > 0.9e-3, 0.4e-6, 0.0)
     write(folder, "startup", columns)
-    x = np.linspace(0.2, 1.0, 161)
-    write(folder, "startup_core", {"v-sweep": x, "core_net": -(x - 0.45) * (x - 0.82)})
-    write(folder, "startup_detector", {"v-sweep": x, "detector": np.where(x < 0.7, 1.8, 0.0)})
+    write_core(folder)
     post.startup()
     assert figures(capsys)["final_match_pct"] == pytest.approx(96.0, rel=1e-6)
 
@@ -153,3 +159,124 @@ def test_value_at_refuses_points_outside_the_sweep():
     assert measure.value_at([3, 2, 1], [30, 20, 10], 2.5) == pytest.approx(25)
     with pytest.raises(measure.MeasureError):
         measure.value_at([1, 2, 3], [10, 20, 30], 3.5)
+
+
+def test_startup_trip_below_sustain_is_negative(folder, capsys):
+    time = np.linspace(0, 1.2e-3, 1201)
+    columns = {"time": time, "fsupply": np.clip(time / 10e-6, 0, 1) * 1.8,
+               "ssupply": np.clip(time / 1e-3, 0, 1) * 1.8,
+               "fbranch": np.full(time.size, 0.2e-6), "sbranch": np.full(time.size, 0.2e-6)}
+    for k in range(4):
+        columns[f"fout{k}"] = np.where(time > 12e-6, 10e-6, 0.0)
+        columns[f"sout{k}"] = np.where(time > 0.9e-3, 10e-6, 0.0)
+    write(folder, "startup", columns)
+    write_core(folder, trip=0.4)
+    post.startup()
+    found = figures(capsys)
+    assert found["trip_above_sustain_pct"] == pytest.approx((np.exp(-0.5) - 1) * 100, rel=1e-3)
+    assert found["trip_below_operating_pct"] > 0
+
+
+def test_startup_needs_the_trip(folder):
+    time = np.linspace(0, 1.2e-3, 1201)
+    columns = {"time": time, "fsupply": np.clip(time / 10e-6, 0, 1) * 1.8,
+               "ssupply": np.clip(time / 1e-3, 0, 1) * 1.8,
+               "fbranch": np.full(time.size, 0.2e-6), "sbranch": np.full(time.size, 0.2e-6)}
+    for k in range(4):
+        columns[f"fout{k}"] = np.where(time > 12e-6, 10e-6, 0.0)
+        columns[f"sout{k}"] = np.where(time > 0.9e-3, 10e-6, 0.0)
+    write(folder, "startup", columns)
+    write_core(folder, trip=1.5)
+    with pytest.raises(measure.MeasureError):
+        post.startup()
+
+
+def codes_columns(time):
+    return {"time": time, "supply": np.clip(time / 10e-6, 0, 1) * 1.8}
+
+
+def write_codes(folder, branches, floors):
+    # fixture k holds branches[k] and floors[k] on output 2 before the step, and the reverse order after it
+    time = np.linspace(0, 120e-6, 1201)
+    after = time > post.CODE_STEP
+    columns = codes_columns(time)
+    for k in range(5):
+        columns[f"branch{k}"] = np.where(after, branches[4 - k], branches[k])
+        for j in range(4):
+            low = np.where(after, floors[4 - k], floors[k])
+            columns[f"c{k}out{j}"] = low if j == 2 else np.full(time.size, 10e-6)
+    write(folder, "codes", columns)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_codes_takes_the_worst(folder, capsys, order):
+    branches = [0.1e-6, 0.15e-6, 0.2e-6, 0.4e-6, 0.3e-6][::order]
+    floors = [6e-6, 5e-6, 3e-6, 7e-6, 8e-6][::order]
+    write_codes(folder, branches, floors)
+    post.codes()
+    found = figures(capsys)
+    assert found["branch_ua"] == pytest.approx(0.4, rel=1e-6)
+    assert found["output_floor_ua"] == pytest.approx(3.0, rel=1e-6)
+    assert found["branch_0_0_ua"] == pytest.approx(branches[0] * 1e6, rel=1e-6)
+    assert found["branch_16_16_to_0_0_ua"] == pytest.approx(branches[0] * 1e6, rel=1e-6)
+    assert found["floor_31_0_ua"] == pytest.approx(floors[3] * 1e6, rel=1e-6)
+
+
+def test_codes_branch_window_is_the_settled_end(folder, capsys):
+    time = np.linspace(0, 120e-6, 1201)
+    columns = codes_columns(time)
+    for k in range(5):
+        # a start-up pulse early in each phase must not count once it has ended
+        pulse = ((time > 12e-6) & (time < 20e-6)) | ((time > 50e-6) & (time < 60e-6))
+        columns[f"branch{k}"] = np.where(pulse, 5e-6, 0.1e-6)
+        for j in range(4):
+            columns[f"c{k}out{j}"] = np.full(time.size, 10e-6)
+    write(folder, "codes", columns)
+    post.codes()
+    assert figures(capsys)["branch_ua"] == pytest.approx(0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("missing", ["branch4", "c4out3", "supply"])
+def test_codes_needs_every_fixture(folder, missing):
+    time = np.linspace(0, 120e-6, 1201)
+    columns = codes_columns(time)
+    for k in range(5):
+        columns[f"branch{k}"] = np.full(time.size, 0.1e-6)
+        for j in range(4):
+            columns[f"c{k}out{j}"] = np.full(time.size, 10e-6)
+    del columns[missing]
+    write(folder, "codes", columns)
+    with pytest.raises(measure.MeasureError):
+        post.codes()
+
+
+def test_codes_needs_the_whole_run(folder):
+    time = np.linspace(0, 45e-6, 451)
+    columns = codes_columns(time)
+    for k in range(5):
+        columns[f"branch{k}"] = np.full(time.size, 0.1e-6)
+        for j in range(4):
+            columns[f"c{k}out{j}"] = np.full(time.size, 10e-6)
+    write(folder, "codes", columns)
+    with pytest.raises(measure.MeasureError):
+        post.codes()
+
+
+def test_codes_settling_after_start_and_step(folder, capsys):
+    time = np.linspace(0, 120e-6, 12001)
+    columns = codes_columns(time)
+    crossing = 1.62 / 1.8 * 10e-6
+    for k in range(5):
+        columns[f"branch{k}"] = np.full(time.size, 0.1e-6)
+        # outputs rise 3 us after the crossing with a 1 us time constant, then halve at the step
+        rise = np.clip(time - crossing - 3e-6, 0, None)
+        level = np.where(time > post.CODE_STEP, 5e-6, 10e-6)
+        tau = 2e-6 if k == 3 else 1e-6
+        fall = np.exp(-np.clip(time - post.CODE_STEP, 0, None) / tau) * (time > post.CODE_STEP) * 5e-6
+        for j in range(4):
+            columns[f"c{k}out{j}"] = level * (1 - np.exp(-rise / 1e-6)) * (time > crossing + 3e-6) + fall
+    write(folder, "codes", columns)
+    post.codes()
+    found = figures(capsys)
+    assert found["settle_us"] == pytest.approx(3 + np.log(100), rel=0.01)
+    assert found["step_settle_us"] == pytest.approx(2 * np.log(100), rel=0.01)
