@@ -1000,6 +1000,7 @@ def main():
     for block in blocks:
         write(block, folder)
     if len(blocks) == len(BLOCKS):
+        blocks.sort(key=lambda block: BLOCKS.index(block.name))
         write(draw_top(blocks), folder)
 
 
