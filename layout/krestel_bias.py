@@ -920,6 +920,142 @@ def draw_trim():
     return cell
 
 
+def draw_startup():
+    cell = layout.create_cell("krestel_startup")
+
+    def centre(box):
+        return snap((box[0] + box[2]) / 2)
+
+    def tie(column, gate):
+        rect(cell, "met1", column[0], column[3] - 0.1, column[2], gate[3])
+        rect(cell, "met1", min(column[0], gate[0]), gate[1], max(column[2], gate[2]), gate[3])
+
+    def drop(box, floor):
+        rect(cell, "met1", box[0], floor, box[2], box[1])
+
+    def hop(a, b):
+        """Two columns one above the other joined on met2."""
+        via_stack(cell, a, "met1", "met2")
+        via_stack(cell, b, "met1", "met2")
+        rect(cell, "met2", a[0], min(a[1], b[1]), a[2], max(a[3], b[3]))
+
+    def gate_via(device):
+        middle = centre(device["gate"])
+        return via_stack(cell, (middle - 0.2, device["gate"][1], middle + 0.2, device["gate"][3]), "met1", "met2")
+
+    # n-well ring: the vp copy on top, the pull-up in eight rows of two below it,
+    # and the inverter's pfet, the injector and the det mim in the right-hand bay
+    n_x0, copy_y = 0.5, 25.0
+    copy = mos(cell, "p", n_x0 + 0.34, copy_y, 4, 6.4, nf=6)
+    n_x1, n_y1 = copy["ring"][2], copy["ring"][3]
+    rows = [mos(cell, "p", n_x0 + 0.34, copy_y - 3.9 - 2.0 * r, 0.5, 15, nf=2) for r in range(8)]
+    bottom_y = rows[-1]["box"][1]
+    n_y0 = bottom_y - 0.34
+    inverter_p = mos(cell, "p", 32.4, bottom_y, 0.42, 1)
+    injector = mos(cell, "p", 34.7, bottom_y, 2, 1)
+    n_ring = ring(cell, "n", (n_x0, n_y0, n_x1, n_y1))
+
+    # substrate ring below: detector pair and the inverter's nfet
+    device_y = n_ring[1] - 0.18 - 0.6 - 0.29 - 1.07
+    detector = mos(cell, "n", 20.0, device_y, 0.42, 2, nf=4)
+    inverter_n = mos(cell, "n", 32.4, device_y, 0.42, 1)
+    p_ring = ring(cell, "p", (n_x0, device_y - 0.34, n_x1, device_y + 1.07))
+
+    # vdd_su: sources to the n ring
+    for column in (copy["sd"][0], rows[0]["sd"][0]):
+        rect(cell, "met1", n_ring[0], column[1], column[2], column[3])
+    for device in (inverter_p, injector):
+        drop(device["sd"][0], n_y0 - 0.1)
+
+    # pull-up chain: rows joined at alternate ends, gates on a vss spine down the middle
+    for r in range(7):
+        end = 0 if r % 2 else 2
+        hop(rows[r + 1]["sd"][end], rows[r]["sd"][end])
+    spine_x = centre(rows[0]["gate"])
+    for row in rows:
+        gate_via(row)
+    rect(cell, "met2", spine_x - 0.2, p_ring[3] - 0.29, spine_x + 0.2, rows[0]["gate"][3])
+    via_stack(cell, (spine_x - 0.2, p_ring[3] - 0.29, spine_x + 0.2, p_ring[3]), "met1", "met2")
+
+    # detector: det, vss, det, vss, nd from the left; the diode finger is the last
+    det_c0, vss_c1, det_c2, vss_c3, nd_c4 = detector["sd"]
+    tie(nd_c4, detector["gate"])
+    for column in (vss_c1, vss_c3, inverter_n["sd"][0]):
+        drop(column, device_y - 0.44)
+
+    # det: the chain's end, the detector drains, both inverter gates and the mim's capm
+    det_line = (rows[-1]["sd"][0][0], detector["gate"][1], gate_via(inverter_n)[2], detector["gate"][3])
+    rect(cell, "met2", *det_line)
+    for column in (rows[-1]["sd"][0], det_c0, det_c2):
+        via_stack(cell, column, "met1", "met2")
+        rect(cell, "met2", column[0], min(column[1], det_line[1]), column[2], max(column[3], det_line[3]))
+    det_p = gate_via(inverter_p)
+    jog_y = bottom_y + 5.5
+    rect(cell, "met2", det_p[0], det_line[1], det_p[2], jog_y + 0.4)
+    rect(cell, "met2", det_p[0], jog_y, 34.9, jog_y + 0.4)
+    via_stack(cell, (34.5, jog_y, 34.9, jog_y + 0.4), "met2", "met4")
+    det_cap = cap_mim(cell, 33.4, bottom_y + 7.5, 5, 5)
+    rect(cell, "met4", 34.5, jog_y, 34.9, det_cap["top"][1] + 0.5)
+
+    # en: both inverter drains to the injector's gate
+    en_n, en_p = inverter_n["sd"][1], inverter_p["sd"][1]
+    en_gate = gate_via(injector)
+    hop(en_n, en_p)
+    rect(cell, "met2", en_p[0], en_p[1], en_p[2], en_gate[3])
+    rect(cell, "met2", en_p[0], en_gate[1], en_gate[2], en_gate[3])
+
+    # series resistor in its own guard ring, x at the top head and ni at the bottom
+    res_y = n_y1 - 2.56 - 24
+    resistor = res_high_po(cell, n_ring[2] + 0.18 + 0.5 + 0.29 + 0.48, res_y, 0.35, 24)
+    res_inner = resistor["ring"]
+    res_ring = ring(cell, "p", (res_inner[0], res_inner[1], res_inner[2] + 1.5, res_inner[3]))
+    rect(cell, "psdm", *grow(res_ring, 0.125))
+    res_x = centre(resistor["bottom"])
+    head = resistor["bottom"]
+    ni = injector["sd"][1]
+    via_stack(cell, ni, "met1", "met2")
+    rect(cell, "met2", ni[0], bottom_y + 0.2, res_x + 0.2, bottom_y + 0.6)
+    via_stack(cell, (res_x - 0.2, head[1] + 0.3, res_x + 0.2, head[3] - 0.3), "met1", "met2")
+    rect(cell, "met2", res_x - 0.2, head[1] + 0.3, res_x + 0.2, bottom_y + 0.6)
+
+    # vss: substrate ring to the resistor's ring
+    rect(cell, "met1", p_ring[2] - 0.29, device_y, res_ring[0] + 0.29, device_y + 0.42)
+
+    # nd on met3: the copy's drain down the bay and across to the diode
+    nd_x = centre(copy["sd"][-1])
+    via_stack(cell, (nd_x - 0.2, copy_y + 1.5, nd_x + 0.2, copy_y + 2.5), "met1", "met3")
+    diode_x = centre(nd_c4)
+    via_stack(cell, (diode_x - 0.2, device_y, diode_x + 0.2, device_y + 0.42), "met1", "met3")
+    rect(cell, "met3", nd_x - 0.25, device_y - 0.05, nd_x + 0.25, copy_y + 2.5)
+    rect(cell, "met3", diode_x - 0.25, device_y - 0.05, nd_x + 0.25, device_y + 0.45)
+
+    # ports on met3 at the top edge
+    top_edge = n_y1 + 1.5
+    ports = []
+    vp_x = copy["gate"][0] + 0.9
+    via_stack(cell, (vp_x - 0.3, copy["gate"][1], vp_x + 0.3, copy["gate"][3]), "met1", "met2")
+    rect(cell, "met2", vp_x - 0.3, copy["gate"][1], vp_x + 0.3, n_ring[3] + 0.8)
+    via_stack(cell, (vp_x - 0.3, n_ring[3] + 0.2, vp_x + 0.3, n_ring[3] + 0.8), "met2", "met3")
+    ports.append(("vp", vp_x, n_ring[3] + 0.2))
+
+    # vdd_su takes the mim's plate up through the copy row
+    su_x = 36.0
+    via_stack(cell, (su_x - 0.3, n_y1, su_x + 0.3, n_y1 + 0.6), "met1", "met3")
+    rect(cell, "met3", su_x - 0.5, det_cap["bottom"][3] - 0.5, su_x + 0.5, n_y1 + 0.6)
+    ports.append(("vdd_su", su_x, n_y1))
+
+    top = resistor["top"]
+    via_stack(cell, (res_x - 0.2, top[1] + 0.3, res_x + 0.2, top[3] - 0.3), "met1", "met3")
+    ports.append(("x", res_x, top[1] + 0.3))
+    vss_x = res_ring[2] - 0.6
+    via_stack(cell, (vss_x - 0.3, res_ring[3] - 0.29, vss_x + 0.3, res_ring[3] + 0.31), "met1", "met3")
+    ports.append(("vss", vss_x, res_ring[3] - 0.29))
+    for name, x, y in ports:
+        rect(cell, "met3", x - 0.3, y, x + 0.3, top_edge)
+        label(cell, "met3", x, top_edge - 0.3, name)
+    return cell
+
+
 def ports_of(cell):
     """Port name and position of each met3 label of a block."""
     found = {}
@@ -1007,7 +1143,7 @@ def main():
 # left to right in the top cell: the trim network beside the core, the start-up between the core and
 # the mirror, so that the vp track stays short
 BLOCKS = ["krestel_trim", "krestel_core", "krestel_startup", "krestel_mirror"]
-DRAWN = [draw_core, draw_mirror, draw_trim]
+DRAWN = [draw_core, draw_mirror, draw_trim, draw_startup]
 
 if __name__ == "__main__":
     main()
