@@ -1102,10 +1102,15 @@ def draw_top(blocks):
         levels.setdefault(name, []).append(edge + 2.0 + index * pitch)
     top_edge = edge + 2.0 + len(tracks) * pitch + 1.0
 
+    # a pin with a track leaves the channel only at its labelled stub, so that the
+    # start-up's vss does not cross the vp track on its way to the edge
     for name, xs in stubs.items():
-        reach = top_edge if name in pins else max(levels.get(name, [edge]))
-        for px in xs:
-            rect(cell, "met3", px - 0.25, edge - 0.5, px + 0.25, reach + (0 if name in pins else width / 2))
+        for index, px in enumerate(xs):
+            if name in pins and (index == 0 or name not in levels):
+                reach = top_edge
+            else:
+                reach = max(levels.get(name, [edge])) + width / 2
+            rect(cell, "met3", px - 0.25, edge - 0.5, px + 0.25, reach)
         for y in levels.get(name, []):
             if len(xs) > 1 or name in pins:
                 rect(cell, "met2", min(xs) - 0.3, y - width / 2, max(xs) + 0.3, y + width / 2)
