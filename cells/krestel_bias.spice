@@ -5,10 +5,4 @@ xstartup vdd_su vss x vp krestel_startup
 xcore x vp sb tap vss krestel_core
 xtrim vdd vss x sb tap tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 krestel_trim
 xmirror vdd vss vp x iout0 iout1 iout2 iout3 krestel_mirror
-
-* estimated wire loads between blocks
-cwx x vss 30f
-cwvp vp vss 30f
-cwsb sb vss 20f
-cwtap tap vss 20f
 .ends krestel_bias
