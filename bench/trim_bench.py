@@ -28,7 +28,6 @@ POINT = """krestel_bias trim point
 .include {header}
 .temp {temp}
 .include {netlist}
-.include {root}/cells/krestel_bias.spice
 .include {root}/bench/loads.sp
 .include {root}/bench/dut.sp
 .param vdd={vdd}
