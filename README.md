@@ -12,8 +12,8 @@ x to each gate keeps that ratio above the divider's pole. The second input of ea
 reference's own string from x to vss, never the supply. The tap sets how much of the threshold voltage enters
 the loop, which trims the temperature coefficient, and a 5-bit R1 code then trims the magnitude.
 
-The whole circuit is transistor level and works at the three locked corners. It is not drawn yet, and the
-model, the trim register and the planted faults are not built yet (see `signoff/pending`).
+The whole circuit is transistor level and works at the three locked corners. Every block and the top cell are
+drawn. The model, the trim register and three of the four planted faults are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -116,17 +116,14 @@ runs one bench at one corner, and `make mismatch` runs the 30-sample mismatch be
 
 ## Layout
 
-One klayout.db script, `layout/krestel_bias.py`, draws each block as its own cell and writes
-`build/gds/CELL.gds`. krestel_core and krestel_mirror are drawn so far. `signoff/krestel_layout.toml` holds it to zero DRC errors
-(the kit's KLayout deck and Magic's full rules), an LVS match and its own row, core_divider_ratio, whose bench
-(`bench/core_divider.sp`) forces x to 0.8 V and the tap to 0.34 V and compares both gate ratios with 21/32 and 30/32.
-`signoff/krestel_bias.toml` gives the core its layout, so every locked row simulates the extracted core.
-`build/gds/CELL.gds`. krestel_core and krestel_trim are drawn so far. `signoff/krestel_layout.toml` holds each to
-zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and a row of its own. The core's row,
-core_divider_ratio, has a bench (`bench/core_divider.sp`) that forces x to 0.8 V and the tap to 0.34 V and compares
-both gate ratios with 21/32 and 30/32. The trim network's row, trim_r1_match, is described below.
-`signoff/krestel_bias.toml` gives both blocks their layouts, so every locked row simulates the extracted core and
-trim network.
+One klayout.db script, `layout/krestel_bias.py`, draws each block as its own cell and the top cell krestel_bias
+that places and wires them, and writes `build/gds/CELL.gds`. `signoff/krestel_layout.toml` holds every cell to
+zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and a row of its own on that cell
+alone. The core's row, core_divider_ratio, has a bench (`bench/core_divider.sp`) that forces x to 0.8 V and the
+tap to 0.34 V and compares both gate ratios with 21/32 and 30/32. The other rows are described with their blocks
+below. `signoff/krestel_bias.toml` gives every cell its layout, so every locked row simulates extracted netlists.
+A bench that instances the top gets the top's flat extraction, wires between blocks included, and the blocks stay
+listed for the benches that instance them alone.
 
 The device helpers at the top of the script are drawn from layers and are DRC-clean by construction for every
 size that the blocks use:
@@ -256,6 +253,84 @@ at code 31, mostly licon contacts, against 93 ohm for the five switches themselv
 at that code. The plan budgets 0.2%, and the schematic's switches alone take 0.38%. The same extraction adds about
 10 ohm at the top head of every res_high_po strip and under 1 ohm at the bottom head, even for two strips joined
 by plain met1. The kit's model already counts the heads, so trim_r1_match runs on the capacitance-only netlist.
+
+The start-up is 46.1 by 31.0 um (1,430 um²). One n-well ring on vdd_su holds every pfet. The six 4/6.4 units
+of the vp copy share one diffusion along the top, under the port edge. The sixteen 0.5/15 pull-up units follow
+in eight rows of two, joined on met2 at alternate ends, with their gates on a vss spine down the middle of the
+rows. The bay at the right holds the inverter's pfet, the injector and the 5 x 5 um det MIM, whose met3 plate is
+on vdd_su. The detector (the diode and its three 0.42/2 units on one diffusion) and the inverter's nfet stand in
+a substrate ring below, and the injector's 0.35/24 resistor has a guard ring of its own at the right, with x at
+its top head. nd runs on met3 from the copy's drain down the bay to the diode.
+
+| port | x (um) | metal |
+|---|---|---|
+| vp | 1.98 | met3 |
+| vdd_su | 35.97 | met3 |
+| x | 43.495 | met3 |
+| vss | 45.34 | met3 |
+
+vp is the copy's gate bar and a short riser to its port, nearly all of it over the n-well. Extracted, it has 15.9 fF to vdd_su,
+3.6 fF to the copy's own inner nodes, 0.5 fF to nd and 1.9 fF to vss. The pull-up rows stand 2.8 um below the
+copy because their gates are on vss. At 0.8 um, vp had 3.2 fF to vss. Most of the rest is the fringe that Magic
+gives the gate poly over the n-well, since a copy alone in its ring shows 1.6 fF.
+
+The start-up's own row, startup_branch_alone (`bench/startup_block.sp`), holds vp with one 64/6.4 mirror unit
+as a diode at 5 uA, which is the running vsg at each corner, and x at 0.8 V. It measures the current from vdd_su
+against the specification's 1 uA. A second copy of the block with vp on vdd_su sees no mirror current, so its
+injector turns on. Its current into x is compared with the kit's own 2/1 pfet and 0.35/24 resistor in series
+with the gate on vss.
+
+| corner | vsg (V) | branch while running (uA) | injector, mirror off (uA) | injector against the kit's devices |
+|---|---|---|---|---|
+| tt | 1.149 | 0.117 | 27.42 | 1.5e-6% |
+| slow_cold | 1.252 | 0.094 | 20.21 | 4.8e-6% |
+| fast_hot | 1.050 | 0.145 | 29.89 | 1.0e-6% |
+
+The extracted block and its schematic give the same figures to the digits shown.
+
+The top cell is 514.1 by 524.3 um (269,576 um²). The blocks stand 8 um apart with their port edges level, from
+the left the trim network, the core, the start-up and the mirror. The mirror is turned by 180 degrees because its
+ports are on its bottom edge. A channel of met2 tracks above the blocks (tap, sb, x, vss, vdd, vp, vdd) joins the
+shared nets, and a met1 plate on vdd lies under the vp track and its two vdd neighbours. The start-up stands
+between the core and the mirror, so the vp track is 149 um long. Each pin rises on met3 to the top edge and is
+labelled there. A pin that also has a track leaves the channel only at its labelled stub. The start-up's vss
+therefore ends on the vss track below vp, which takes 0.16 fF off vp's capacitance to vss.
+
+| pin | x (um) | metal |
+|---|---|---|
+| vdd | 2.73 | met3 |
+| r14, r13, r12, r11, r10 | 34.72, 42.77, 50.82, 58.87, 66.92 | met3 |
+| vss | 71.045 | met3 |
+| tc4, tc3, tc2, tc1, tc0 | 81.895, 82.795, 83.695, 84.595, 85.495 | met3 |
+| vdd_su | 247.85 | met3 |
+| iout3, iout2, iout1, iout0 | 289.97, 301.58, 313.19, 324.8 | met3 |
+
+The top's own row, top_function, runs `bench/func.sp` on the drawn top at tt and holds it to the specification's
+6%. It gives 2.204%, the same as the schematic top.
+
+The locked rows below ran on the extracted top with `signoff sim signoff/krestel_bias.toml BENCH --corner C`.
+Before, the other three blocks were extracted and the start-up and the top were schematics, with the estimated
+wire loads on x, vp, sb and the tap.
+
+| bench figure | corner | schematic top | extracted top |
+|---|---|---|---|
+| func.iout_err_pct | tt | 2.204 | 2.204 |
+| startup.settle_10us_us | tt | 9.783 | 9.873 |
+| startup.settle_1ms_us | tt | 0 | 0 |
+| startup.branch_ua | tt | 0.116 | 0.116 |
+| startup.trip_ua | tt | 0.8801 | 0.8801 |
+| psrr.ripple_pct_per_v | slow_cold | 8.181 | 7.325 |
+| trim.tc_code, trim.r1_code | tt | 17, 18 | 17, 18 |
+| trim.iout_err_pct | tt | 0.618 | 0.618 |
+| trim.tc_ppm | tt | 15.12 | 15.12 |
+| trim.iout_err_pct, worst of 10 mismatch samples | tt | 1.527 | 1.424 |
+| trim.tc_ppm, worst of 10 mismatch samples | tt | 33.75 | 32.13 |
+
+The flat extraction's samples are other draws than the schematic's, so the mismatch rows are not compared
+sample by sample. The ripple falls because the extracted vp has 24.3 fF to vss in all, where the schematic top
+carried an estimated 30 fF. `python3 doc/vp_capacitance.py build/extracted/krestel_bias.spice` gives 21.10 pF
+from vp to vdd (the 20 pF MIM and 1.10 pF of wiring), 16.1 fF to vdd_su, 73.5 fF to the mirror's six cascoded
+drain nodes and 135.4 fF to nets other than vdd in all, which is 0.642% of its capacitance to vdd.
 
 ## Sizing R1 by hand
 
