@@ -17,6 +17,15 @@ def rows_of(paths):
     return rows
 
 
+def source_name(netlist):
+    """signoff calls a models run "configured"; it is extracted when every listed cell has a layout."""
+    if netlist != "configured":
+        return netlist
+    with open(CONFIGURATIONS[1], "rb") as handle:
+        library = tomllib.load(handle)["library"]
+    return "extracted" if library.get("layout") else "configured"
+
+
 def limit_of(row):
     if "max" in row:
         return f"≤ {row['max']:g}"
@@ -51,7 +60,7 @@ def main(values_path):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         found = values.get(row["name"], {})
         cells = [f"{float(found[c][0]):.4g}" if c in found and found[c][0] else "" for c in CORNERS]
-        source = next((netlist for _, netlist in found.values() if netlist), "")
+        source = source_name(next((netlist for _, netlist in found.values() if netlist), ""))
         if not found:
             cells = ["pending"] + [""] * (len(CORNERS) - 1)
             source = "not built"
