@@ -128,7 +128,7 @@ def startup():
     print(f"final_match_pct = {match:.4g}")
     print(f"branch_ua = {max(branch) * 1e6:.4g}")
 
-    # the core with x forced: equilibria where its net current is zero, trip where the detector's enable crosses half
+    # core with x forced: equilibria at zero net current, trip where the enable crosses half the supply
     core = table("startup_core")
     x = core["v-sweep"]
     equilibria = measure.zero_crossings(x, core["core_net"])
@@ -180,8 +180,8 @@ def codes():
     print(f"output_floor_ua = {min(floor) * 1e6:.4g}")
 
 
-BENCHES = {"codes": codes, "func": func, "iq": iq, "line": line, "mismatch": mismatch, "noise": noise, "psrr": psrr,
-           "startup": startup, "stab": stab}
+BENCHES = {"codes": codes, "func": func, "iq": iq, "line": line, "mismatch": mismatch, "noise": noise,
+           "psrr": psrr, "startup": startup, "stab": stab}
 
 if __name__ == "__main__":
     try:

@@ -1,7 +1,8 @@
 .subckt krestel_startup vdd_su vss x vp
 
 * copy of the mirror unit's current, about 1/50 near the trip and 1/70 at 5 uA
-* six 4/6.4 in series keep the unit's length and stay clear of the narrow-width shift of a small single device
+* six 4/6.4 in series form a long channel, so that its drain voltage, far above the
+* cascoded unit's, moves it less
 xmcopy1 cp1 vp vdd_su vdd_su sky130_fd_pr__pfet_01v8 w=4 l=6.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcopy2 cp2 vp cp1 vdd_su sky130_fd_pr__pfet_01v8 w=4 l=6.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcopy3 cp3 vp cp2 vdd_su sky130_fd_pr__pfet_01v8 w=4 l=6.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -16,7 +17,7 @@ xmdet2 det nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=
 xmdet3 det nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * weak pull-up, sixteen 0.5/15 in series for 28 to 80 nA over the corners
-* the count and the 1:3 set the trip at 0.4 to 1.5 uA of mirror current
+* the count and the 1:3 set the trip at 0.38 to 1.42 uA of mirror current
 * a single long device would do with fewer instances, but 0.42/20 and 1/10 stop ngspice at ss and -40 C
 xmpu1 pu1 vss vdd_su vdd_su sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmpu2 pu2 vss pu1 vdd_su sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -36,15 +37,16 @@ xmpu15 pu15 vss pu14 vdd_su sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145
 xmpu16 det vss pu15 vdd_su sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * 50 fF holds det at the supply during a fast ramp, while the pull-up is still too weak
-* to beat the detector's leakage, so that the injector acts before the supply reaches 1.62 V
+* to beat the detector's subthreshold current, so that the injector acts before the supply reaches 1.62 V
 xcdet det vdd_su sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * inverter, minimum size, static current only while det crosses
 xminvp en det vdd_su vdd_su sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xminvn en det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* injector, 2/1 switch and about 23 kohm in series
-* the resistor holds the current nearly flat against the supply, which sets how far x overshoots
+* injector, 2/1 switch and about 23 kohm in series, 15 to 31 uA into x
+* the resistor narrows the current's spread with the supply, because x driven far above its running
+* value at 1.98 V excites the slow tail of the core's gate dividers
 xminj ni en vdd_su vdd_su sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrinj ni x vss sky130_fd_pr__res_high_po w=0.35 l=24
 

@@ -218,7 +218,9 @@ def test_window_mean_weights_by_time():
     assert measure.window_mean(t, y, 0.0, 2e-6) == pytest.approx(1.02)
 
 
-@pytest.mark.parametrize("start, stop", [(3e-6, 2e-6), (2e-6, 2e-6), (-1e-6, 2e-6), (2e-6, 11e-6), (math.nan, 2e-6)])
+@pytest.mark.parametrize("start, stop", [
+    (3e-6, 2e-6), (2e-6, 2e-6), (-1e-6, 2e-6), (2e-6, 11e-6), (math.nan, 2e-6),
+])
 def test_window_mean_bad_window(start, stop):
     t = np.linspace(0, 10e-6, 11)
     with pytest.raises(ValueError):
