@@ -33,14 +33,132 @@ outputs now settle 10.4 to 16.1 us after the crossing.
 
 The boosted trip must stay below the operating x. When the core's operating x fell by 25 mV after later
 changes, the boost held x high until the timer ran out and fast_hot took 25.9 us, so the divider's tap was
-moved down one unit. At tap code 31 with R1 code 0 the operating x lies below the detector's trip at every
-corner and the injector would stay on. The trims use tap codes 15 to 19.
+moved down one unit. That left the trip close to the operating x at the code extremes, which is the failure
+below.
+
+Start-up held on at the code extremes
+-------------------------------------
+The detector above decided "running" from x, and the operating x moves with both codes. It is lowest at tap
+code 31 with R1 code 0 (0.73 V at tt against 0.82 V at centred codes), where it sat at the detector's trip.
+The injector then stayed partly on, and the outputs did not stay within 1% of their final value in 1.2 ms.
+The start-up bench, run with the five code pairs on both ramps (branch current averaged over the last 50 us of
+1.2 ms), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Branch at 31/0, 10 us and 1 ms ramps
+     - Branch at the other pairs
+     - Lowest output at 31/0
+   * - tt
+     - 0.40 and 0.41 uA, outputs not settled
+     - 0.10 uA
+     - 5.65 uA
+   * - slow_cold
+     - 0.084 uA
+     - 0.084 uA
+     - 6.70 uA
+   * - fast_hot
+     - 0.87 and 0.89 uA, outputs not settled
+     - 0.11 uA
+     - 4.92 uA
+   * - ff_hot_1v98_rlow
+     - 2.43 and 2.44 uA
+     - 0.15 uA
+     - 6.62 uA
+
+The crossing ff at 85 C, 1.98 V and low R misses the specification's 1 uA. A 100 us run of the same circuit at
+the code extremes found 31/0 at 2.0 to 2.4 uA at both ss -40 C 1.98 V crossings too. The codes are pins and
+may hold any value, so no choice of trims hides this. The fix is a detector whose off-condition does not depend
+on the codes, described next.
+
+Current-sensing start-up
+------------------------
+The detector now senses the mirror's current. A pfet stack with its gate on vp copies MP_B's current into a
+1:3 nmos mirror, which pulls the detector node against sixteen 0.5/15 pull-up units in series. The trip lies at
+0.38 to 1.42 uA of MB current over the corners and crossings. This is at least 1.78 times the highest
+self-holding current of the five code pairs (slow_cold, 0/0) and at most 1/1.69 of the lowest operating
+current (fast_hot, 31/0), from forced-x sweeps of the core at each code pair. The trip moves 3.4 times over
+the corners because the pull-up's current follows (vdd - |VT|)², so 1.62 V and -40 C set the lower end and
+1.98 V the upper end. The copy draws 58 to 80 nA and the pull-up 28 to 80 nA, and the branch reads 0.083 to
+0.155 uA at centred codes and at most 0.214 uA over the code extremes.
+
+The first copy was a single 0.5/5 pfet, a hundredth of MP_B's squares. It ran 1/8 to 1/33 of MP_B's current
+from 0.05 to 10 uA, because MP_B sits behind its cascode at about 0.2 V of source-drain voltage while the copy
+has 1.3 V. A single 0.64/6.4 did little better (1/13 to 1/39). The trip fell to 0.06 uA at tt, 58% below the
+self-holding current. Six 4/6.4 units in series form a long channel that the drain voltage moves less, and give
+1/47 to 1/51 at 0.5 uA and 1/73 at 5 uA over the three corners.
+
+Injector held off during a fast ramp
+------------------------------------
+While the supply ramped, the pull-up was too weak to hold det above the inverter's threshold against the
+detector's subthreshold current, so the injector was off until 2.5 us after the ramp ended. Settling took 16.4
+to 17.0 us at the three corners. 50 fF from det to vdd_su keeps det at the supply during the ramp, and the injector
+starts once the supply passes the pfet threshold.
+
+Overshoot of x at 1.98 V
+------------------------
+With a plain 2/2 injector the current ran from 11 uA at slow_cold to 30 uA at fast_hot. At fast_hot x rose to
+1.05 V, 0.3 V above its operating value, and the slow tail of the gate dividers that this excites set the last
+percent of settling. A weaker injector slowed slow_cold, where MB must discharge vp's 45 pF from a lower x.
+A 2/1 switch with about 23 kohm of res_high_po in series gives 15 to 18 uA at 1.62 V and 25 to 31 uA at
+1.98 V. Settling at centred codes is 7.9, 7.2 and 9.3 us at tt, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Injector
+     - fast_hot
+     - slow_cold
+   * - 1/4, no capacitor on det
+     - 16.9 us
+     - 17.0 us
+   * - 2/2, 98 fF on det
+     - 10.2 us
+     - 8.8 us
+   * - 2/2, 50 fF on det
+     - 9.8 us
+     - 8.6 us
+   * - 2/2, 32 fF on det
+     - 14.2 us
+     - 8.4 us
+   * - 2/3, 98 fF on det
+     - 11.5 us
+     - 10.0 us
+   * - 3/2, 50 fF on det
+     - 15.2 us
+     - 7.8 us
+   * - 2/1 with 16, 24, 30 or 34 um of resistor, 50 fF on det
+     - 14.2, 9.3, 9.7 and 9.9 us
+     - 7.1, 7.2, 7.3 and 7.4 us
+   * - 2/1 with 24 um, inverter pfet 0.42/4 and nfet 1/0.5
+     - 9.5 us
+     - 7.3 us
+   * - 2/1 with 24 um, copy of three 2/6.4, mirror 1:2, eighteen pull-up units
+     - 16.2 us
+     - 8.6 us
+
+Settling above the plan's 10 us
+-------------------------------
+At centred codes four crossings settle later than the plan's 10 us: ff -40 C 1.62 V high R (15.7 us), sf -40 C
+1.62 V high R (11.6 us), ss -40 C 1.62 V high R (10.9 us) and ss -40 C 1.98 V high R (10.4 us). The
+specification's 20 us is met everywhere. At 1.62 V the injector has the least headroom and MB the most
+charge to remove from vp, and a 20 um resistor did not help (15.8 us at ff -40 C 1.62 V high R).
+
+The TC tap code sets how long the outputs take. Tap code 0 settles in 17 to 33 us and tap code 31 in 13 to
+25 us at tt, slow_cold, fast_hot and ss -40 C 1.98 V high R, against 6.4 to 12.4 us for the trimmed codes of
+the three corners (tap 15 to 19). The slow part follows gb, which creeps for tens of microseconds after x has
+settled, so it is the tail of the core's gate dividers, and the start-up only sets how far x is driven above
+its running value. The circuit as it stood before this start-up showed the same (24.7 to 34.9 us at tap codes
+0 and 31 at tt and fast_hot). In use the trim register holds the trimmed codes, so this is recorded here and
+left to the core.
 
 Device bins that fail the kit's parameter check
 -----------------------------------------------
 A pfet_01v8 of 0.42/20, and any of width 1 um with a length of 10 um or more, stops ngspice with a negative
-pclm at ss and -40 C. The sign-off runs set ng_nomodcheck, which hides it. The pull-up uses five 0.5/15 devices
-in series instead.
+pclm at ss and -40 C. The sign-off runs set ng_nomodcheck, which hides it. The start-up's pull-up uses sixteen
+0.5/15 devices in series instead.
 
 Supply sensitivity from MB's drain
 ----------------------------------
@@ -73,8 +191,9 @@ now aims at that.
 Limits missed
 =============
 
-No limit of a built part is missed in the last run. startup_10us was missed before the start-up above was
-reached.
+No limit of a built part is missed in the last run. startup_10us was missed before the divider start-up
+was reached, startup_branch_current at the crossing ff 85 C 1.98 V low R by that start-up at codes 31/0, and
+the project's own startup_trip_above_sustain by the first current-sensing start-up.
 
 startup_10us
 ------------
@@ -91,3 +210,11 @@ Also tried on the way, on the core as it stood before the feed-forward and the c
 fast_hot: a Schmitt detector (16.0 us), a stronger boost that lifted the
 trip above the operating x (25.4 us), an over-compensated detector divider (22.1 us) and an uncompensated
 one (18.4 us, with x swinging from 0.57 to 1.16 V).
+
+startup_trip_above_sustain
+--------------------------
+The project's own limit is a trip at least 50% above the core's self-holding current at centred codes.
+
+1. Copy 0.5/5, mirror 1:8, twelve pull-up units: -58% at tt (trip 0.06 uA).
+2. Copy of six 4/6.4 in series, mirror 1:4, sixteen pull-up units: +41% at slow_cold.
+3. The same with mirror 1:3: +97% at slow_cold, met.
