@@ -22,8 +22,8 @@ marked as later work is not run yet, and its part stands in ``signoff/pending``.
    * - The dividers and the TC string bleed current from x, so MA carries less than MP_A delivers. An equation
        that ignores it misses the current by 15% and the model's TC by 240 ppm/C.
      - Breaks model_agreement, then tc_trimmed
-     - The bleed is in the hand equation (model/hand_r1.py). It is 0.28 uA, 5.6% of MP_A's 5 uA and over the
-       5% budget, because the start-up detector's divider adds 0.04 uA to the string and the dividers.
+     - The bleed is in the hand equation (model/hand_r1.py). It is 0.24 uA, 4.8% of MP_A's 5 uA, since the
+       start-up no longer loads x.
      - tests/test_hand_r1.py; model_agreement once the model exists
    * - Mirror units sized for matching at gm/I = 10, where the headroom allows only about 0.5 uA per square.
        A pair then misses 0.7% at slow_cold.
@@ -42,7 +42,7 @@ marked as later work is not run yet, and its part stands in ``signoff/pending``.
      - The branch row could not fail
      - A pmos injector from vdd_su into x, gated by an inverter on vdd_su. Every start-up current is drawn from
        vdd_su.
-     - startup_branch_current; the planted fault that leaves the injector on is later work
+     - startup_branch_current and codes_branch; the planted fault fault_injector_on
    * - Divider A makes MA inductive above its pole and x resonates. A grounded gate capacitor makes it worse.
      - Oscillation breaks every row
      - No capacitor from a gate to ground. A MIM from x to each gate keeps each divider's ratio above its pole,
@@ -74,8 +74,9 @@ marked as later work is not run yet, and its part stands in ``signoff/pending``.
    * - A 1 ms ramp could leave the core held at a small current at the detector's trip point. Settling is
        judged against the output's own final value, so a dead reference would pass.
      - A dead reference passes
-     - The detector trips 235 to 316 mV above the x below which the core cannot hold itself up. The start-up
-       bench compares the final outputs of both ramps with the output 100 us after a 10 us ramp.
+     - The detector trips at 1.97 to 15 times the current at which the core holds itself up at centred codes,
+       and at least 1.78 times at the code extremes. The start-up bench compares the final outputs of both
+       ramps with the output 100 us after a 10 us ramp.
      - startup_final_match and startup_trip_above_sustain (the project's own rows)
    * - The ripple bench held the trim pins quiet, while in the chip they carry the supply ripple, and the R1
        switches' gate charge couples it into R1.
@@ -83,3 +84,18 @@ marked as later work is not run yet, and its part stands in ``signoff/pending``.
      - The psrr bench drives every high trim pin from the rippling vdd through 2 kohm with the corner's trimmed
        codes. The R1 segments and switches sit at the vss end of R1.
      - supply_ripple_1mhz
+   * - The start-up decided "running" from x through a divider, and x moves with both codes. At tap code 31 with
+       R1 code 0 the trip met the operating x and the injector stayed on (2.43 uA at ff 85 C 1.98 V low R,
+       0.40 uA at tt).
+     - Breaks startup_branch_current at a code pair inside the pins' range
+     - The detector senses the mirror's current through a pfet copy on vp, so its off-condition depends on no
+       code. The trip lies between the self-holding and the operating current at every corner, crossing and
+       code extreme.
+     - codes_branch and codes_output_floor (code_extremes.sp), startup_trip_above_sustain and
+       startup_trip_below_operating, at the three corners and the crossings
+   * - A timed boost lifted the trip to within about 60 mV of the operating x after a fast ramp, where
+       extraction or mismatch could cross it.
+     - Erodes startup_10us and startup_branch_current
+     - Removed with the current detector. Settling is 7.2 to 9.3 us at the three corners and at most 15.7 us
+       at the crossings.
+     - startup_10us, startup_1ms

@@ -13,7 +13,7 @@ reference's own string from x to vss, never the supply. The tap sets how much of
 the loop, which trims the temperature coefficient, and a 5-bit R1 code then trims the magnitude.
 
 The whole circuit is transistor level and works at the three locked corners. It is not drawn yet, and the
-model, the trim register and the planted faults are not built yet (see `signoff/pending`).
+model, the trim register and three of the four planted faults are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -24,7 +24,7 @@ model, the trim register and the planted faults are not built yet (see `signoff/
            │     │          │  MIM vp-vdd  │ x        │  (two units each,  │    LNA, mixer,
            │     │          │              │          │   cascoded)        │    VCO, LO buffer
  vdd_su ─┐ │     │                         │          └────────────────────┘
-  krestel_startup: divider from x, detector, reference pull-up, timed boost, pmos injector into x
+  krestel_startup: pfet copy on vp, 1:3 nmos detector, pull-up, inverter, pmos injector into x
            │     │ vp                      │ x ── MIM x-vss
            │ krestel_core: MB (4 units) ◄─ divider b (x, tap)   divider a (x, tap) ─► MA
            │     │ sb                      │            MIM x-gb         MIM x-ga
@@ -54,33 +54,35 @@ model, the trim register and the planted faults are not built yet (see `signoff/
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), run by
 `make signoff` at the commit that last changed this table. The table is printed by `doc/results.py` from that
-run's `build/signoff/krestel_bias/spec/values.csv`. The last five rows are the project's own.
+run's `build/signoff/krestel_bias/spec/values.csv`. The last seven rows are the project's own.
 
 | row | limit | unit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 6 | % | 2.638 |  |  | schematic |
-| function_corners | ≤ 30 | % | 2.638 | 19.78 | 18.92 | schematic |
-| trimmed_accuracy | ≤ 6 | % | 0.179 | 1.064 | 1.389 | schematic |
-| tc_trimmed | ≤ 250 | ppm/C | 13.34 | 41.46 | 38.05 | schematic |
-| line_sensitivity | ≤ 2 | %/V | 0.005878 | 0.1939 | 0.251 | schematic |
-| supply_ripple_1mhz | ≤ 10 | %/V | 3.755 | 7.406 | 2.954 | schematic |
-| startup_10us | ≤ 20 | us | 13.08 | 10.41 | 16.07 | schematic |
+| function_tt | ≤ 6 | % | 2.217 |  |  | schematic |
+| function_corners | ≤ 30 | % | 2.217 | 20.29 | 18.58 | schematic |
+| trimmed_accuracy | ≤ 6 | % | 0.606 | 0.5204 | 1.058 | schematic |
+| tc_trimmed | ≤ 250 | ppm/C | 15.6 | 38.33 | 40.37 | schematic |
+| line_sensitivity | ≤ 2 | %/V | 0.001647 | 0.1823 | 0.2531 | schematic |
+| supply_ripple_1mhz | ≤ 10 | %/V | 3.72 | 7.363 | 2.936 | schematic |
+| startup_10us | ≤ 20 | us | 7.945 | 7.206 | 9.333 | schematic |
 | startup_1ms | ≤ 20 | us | 0 | 0 | 0 | schematic |
-| startup_branch_current | ≤ 1 | uA | 0.1016 | 0.08403 | 0.1114 | schematic |
-| output_mismatch | ≤ 0.7 | % | 0.3811 |  |  | schematic |
-| quiescent_tt | ≤ 80 | uA | 20.64 |  |  | schematic |
+| startup_branch_current | ≤ 1 | uA | 0.1179 | 0.1084 | 0.1356 | schematic |
+| output_mismatch | ≤ 0.7 | % | 0.3268 |  |  | schematic |
+| quiescent_tt | ≤ 80 | uA | 20.74 |  |  | schematic |
 | model_agreement | ≤ 1 | % | pending |  |  | not built |
-| core_loop_gain | ≤ 0.9 |  | 0.3479 | 0.3251 | 0.3641 | schematic |
-| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 13.34 | 41.46 | 38.05 | schematic |
-| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 5.431 | 5.582 | 5.04 | schematic |
+| core_loop_gain | ≤ 0.9 |  | 0.3455 | 0.3226 | 0.3617 | schematic |
+| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 15.6 | 38.33 | 40.37 | schematic |
+| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 5.422 | 5.567 | 5.037 | schematic |
 | logic_bench | ≤ 0 |  | pending |  |  | not built |
 | logic_reset | ≤ 0 |  | pending |  |  | not built |
 | flow_routed | ≤ 0 |  | pending |  |  | not built |
 | flow_setup_slack | ≥ 0 | ns | pending |  |  | not built |
 | flow_hold_slack | ≥ 0 | ns | pending |  |  | not built |
-| startup_final_match | ≤ 1 | % | 1.849e-05 | 0 | 0.0004933 | schematic |
-| startup_trip_above_sustain | ≥ 50 | mV | 273.9 | 235.2 | 316.4 | schematic |
-| startup_trip_below_operating | ≥ 50 | mV | 85.41 | 93.33 | 80.17 | schematic |
+| startup_final_match | ≤ 1 | % | 1.462e-06 | 3.453e-09 | 8.065e-05 | schematic |
+| startup_trip_above_sustain | ≥ 50 | % | 494.4 | 96.83 | 1418 | schematic |
+| startup_trip_below_operating | ≥ 50 | % | 82.87 | 93.14 | 65.48 | schematic |
+| codes_branch | ≤ 1 | uA | 0.167 | 0.1654 | 0.1762 | schematic |
+| codes_output_floor | ≥ 3 | uA | 5.58 | 6.749 | 4.75 | schematic |
 | trim_in_range | ≤ 0 |  | 0 | 0 | 0 | schematic |
 | trim_codes_typed | ≤ 0 |  | 0 | 0 | 0 | schematic |
 
@@ -89,9 +91,9 @@ ripple, line, noise and quiescent benches:
 
 | corner | tc code | r1 code | worst output error, -40 to 85 C | box TC |
 |---|---|---|---|---|
-| tt | 17 | 18 | 0.18% | 13 ppm/C |
-| slow_cold | 15 | 6 | 1.06% | 41 ppm/C |
-| fast_hot | 19 | 26 | 1.39% | 38 ppm/C |
+| tt | 17 | 18 | 0.61% | 16 ppm/C |
+| slow_cold | 15 | 6 | 0.52% | 38 ppm/C |
+| fast_hot | 19 | 26 | 1.06% | 40 ppm/C |
 
 ![trimmed outputs](doc/trimmed_current.png)
 
@@ -131,16 +133,16 @@ At tt, 25 C and 1.8 V, codes 16/16 (ngspice operating point on the schematic):
 
 | quantity | hand (model/hand_r1.py) | ngspice |
 |---|---|---|
-| R1 for I_B = 5 uA | 31.8 kohm | |
+| R1 for I_B = 5 uA | 31.9 kohm | |
 | R1 at code 16, sb over R1's current | | 32.9 kohm |
-| I_B at that R1 | 4.72 uA | 4.87 uA |
-| x | 0.813 V | 0.815 V |
-| sb | 0.162 V | 0.167 V |
+| I_B at that R1 | 4.76 uA | 4.89 uA |
+| x | 0.815 V | 0.816 V |
+| sb | 0.163 V | 0.167 V |
 | tap ratio | 0.422 | 0.425 |
-| bleed from x | 0.28 uA | |
+| bleed from x | 0.24 uA | |
 
-The hand equation gives 3% less current than ngspice at code 16. The bleed is 5.6% of MP_A's current,
-over the 5% that the budget allows, because the start-up detector's divider adds 0.04 uA.
+The hand equation gives 3% less current than ngspice at code 16. The bleed is 4.8% of MP_A's current,
+within the 5% that the budget allows.
 
 ## Design notes
 
@@ -154,10 +156,18 @@ voltage even at long channel lengths. 8 Mohm from vdd to sb cancels this, which 
 the charge that their gates couple from the trim pins lands on a low impedance. The ripple bench drives every
 high trim pin from the rippling supply with each corner's trimmed codes.
 
+The start-up senses the mirror's current, so its off-condition does not depend on the codes. A pfet copy on vp
+feeds a 1:3 nmos mirror that pulls the detector node against a long pull-up, and an inverter turns the pmos
+injector into x fully off once the mirror carries more than the trip current. The trip lies at 0.38 to
+1.42 uA of MB current over the corners and crossings, at least 1.78 times the core's self-holding current
+and at most 1/1.69 of its operating current at any of the code extremes. The codes bench starts the reference
+at codes 0/0, 0/31, 31/0, 31/31 and 16/16 and steps the pins between extremes while it runs.
+
 Figures that meet their limits but not the plan's budgets: the ripple at slow_cold (7.4 %/V against a budget
-of 5), the R1 step (3.0% against 2.7%) and the bleed from x (5.6% against 5%). At tap code 31 with R1 code 0
-the operating x lies below the start-up detector's trip, so the injector would stay on. The trims use tap
-codes 15 to 19.
+of 5), the R1 step (3.0% against 2.7%), and the start-up's settling at four crossings at 1.62 V or high R
+(10.4 to 15.7 us against 10 us). At TC tap codes 0 and 31 the outputs settle in 13 to 33 us, because the gate
+dividers' slow tail grows away from the centre of the tap range. The trims use tap codes 15 to 19, which
+settle within 12.4 us.
 
 The failures met on the way are in `doc/failures.rst`, and the review of the plan is in
 `doc/design_review.rst`.
