@@ -30,13 +30,13 @@ marked as later work is not run yet, and its part stands in ``signoff/pending``.
      - Breaks output_mismatch
      - Units of 64/6.4 at 0.5 uA per square, 820 um² of gate for each output, cascodes at a quarter of the
        units' density.
-     - output_mismatch (30 samples); the sf -40 C crossing is later work
+     - output_mismatch (30 samples, extracted); the sf -40 C 1.62 V crossings in doc/crossings.rst
    * - The ripple rule allowed 10 to 15 %/V, and a MIM with its met3 plate on vp adds capacitance to ground
        that only extraction shows.
      - Breaks supply_ripple_1mhz
      - MIM on vp with its met3 plate on vdd. Every unit is cascoded and the cascode bias hangs from vdd, so the
        units' gate-drain overlap faces a node that follows vdd.
-     - supply_ripple_1mhz on the schematic; the extracted rows are later work
+     - supply_ripple_1mhz on the extracted top; vp's capacitance from doc/vp_capacitance.py
    * - The injector pulled vp to vss, so its current never passed through vdd_su and an injector stuck on could
        not fail startup_branch_current.
      - The branch row could not fail
@@ -59,18 +59,18 @@ marked as later work is not run yet, and its part stands in ``signoff/pending``.
      - R1 is built from one unit (segments of 1/4 to 4 units, base 10.5 units) with a range ratio of 1.74
        that covers the three corners' trims. The worst step, code 30 to 31, is 3.0% at tt and fast_hot, over
        the 2.7% budget.
-     - trimmed_accuracy at every corner; crossings are later work
+     - trimmed_accuracy at every corner and crossing, trimmed_accuracy_mismatch over ten samples
    * - The accuracy budget summed to 5.1 to 6.9%.
      - Breaks trimmed_accuracy
      - The budget sums to 4.7% with each line achievable, 4.85% with the R1 step above. The trims give
-       0.18 to 1.39% over temperature at the three corners.
+       0.6 to 1.1% over temperature at the three corners (extracted top).
      - trimmed_accuracy
    * - The assembled top cell would get no DRC, LVS or extraction, so a wiring error between blocks could ship,
        and the top-level vp and x wires would be missing from the extracted rows.
      - A wrong chip passes
-     - The layout configuration must list the whole top cell, and the current, ripple and start-up rows must
-       run on its extracted netlist. All blocks and the top are to be drawn.
-     - Later work (layout), listed in ``signoff/pending``
+     - Every block and the top cell are drawn by layout/krestel_bias.py. signoff/krestel_layout.toml holds all
+       five cells to DRC and LVS, and every locked row runs on the flat extraction of the top.
+     - drc, lvs and top_function in signoff/krestel_layout.toml; every locked row; fault_layout
    * - A 1 ms ramp could leave the core held at a small current at the detector's trip point. Settling is
        judged against the output's own final value, so a dead reference would pass.
      - A dead reference passes
@@ -99,3 +99,62 @@ marked as later work is not run yet, and its part stands in ``signoff/pending``.
      - Removed with the current detector. Settling is 7.2 to 9.3 us at the three corners and at most 15.7 us
        at the crossings.
      - startup_10us, startup_1ms
+   * - ngspice printed time with seven digits, so two steps 20 fs apart read as one time and the start-up post
+       stopped on a time axis that did not rise.
+     - A row gives no value at a crossing
+     - Every deck writes its tables with twelve digits (``option numdgt=12``).
+     - tests/test_measure.py keeps a seven-digit table with repeated stamps, which must fail, and the same
+       points at twelve digits, which give the known settling time
+   * - The codes that decks apply were picked by the supply alone, so a fast corner at 1.62 V took the slow
+       corner's codes, and trim_codes_typed compared a crossing's search with the wrong entry.
+     - Breaks supply_ripple_1mhz at a crossing (outputs 33% off)
+     - One table, bench/codes.csv, keyed by corner name. bench/gen_codes.py writes the decks' defaults
+       (bench/codes.sp, the supply rule for the three locked corners only) and the crossings' corner params
+       from it. The trim bench compares its result with the entry of SIGNOFF_CORNER and fails on a corner that
+       has none.
+     - trim_codes_typed and crossing_trim_codes_typed; tests/test_codes.py
+   * - A slip in a netlist constant moves the model and the transistors together when the model refits
+       everything from block simulations, so model_agreement could not catch it.
+     - A planted model fault cannot be caught
+     - The model is to type the design's constants and fit only process quantities.
+     - Later work (model, fault_model_figure), listed in ``signoff/pending``
+   * - Benches listed only the leaf blocks and included the schematic top, so the wires between blocks never
+       reached an extracted row.
+     - Extracted rows miss the top-level wiring
+     - krestel_bias is drawn and listed with its layout in signoff/krestel_bias.toml and in the trim bench's
+       cell list. Every locked row runs on the flat extraction of the top, and the trim bench takes the top
+       from $SIGNOFF_NETLIST alone.
+     - Every locked row (source "extracted" in the README); top_function in signoff/krestel_layout.toml
+
+Budgets of the plan that are not met
+------------------------------------
+
+Each of these is inside its limit and outside the share that the plan gave it. Figures are from the run named
+in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Budget
+     - Figure
+     - Decision
+   * - Ripple at slow_cold, 5 %/V
+     - 7.3 %/V extracted
+     - Stays. vp's extracted capacitance to nets other than vdd is 135 fF, 0.64% of its 21.1 pF of MIM and
+       wiring to vdd; with the gates (about 20 pF more at 1 MHz) the share is near 0.33%. The MIMs cannot go
+       over the mirror (capm.10 forbids device edges under a capm), and every fF on vp costs about
+       0.04 %/V, so the rest of the margin to the 10 %/V limit is kept by keeping vp's wiring short: the
+       start-up sits between the core and the mirror, and the vp track runs between two vdd tracks over a vdd
+       plate.
+   * - R1 step, 2.7%
+     - 3.0% (code 30 to 31)
+     - Stays. Half a step adds 0.15% to the accuracy sum, which reaches 4.85% against the 6% limit, and the
+       trims at the three corners and the crossings end 0.4 to 1.4% from 10 uA over temperature.
+   * - Bleed from x, 5%
+     - 4.8%
+     - Met since the start-up no longer loads x.
+   * - R1 switches' series resistance, 0.2% of R1
+     - 0.38% at code 31 (five 40/0.15 channels), 0.49% with the drawn wiring
+     - Stays. The channels' resistance enters R1's value and its temperature coefficient, and both are inside
+       what the trim measures on the transistors. Wider switches would couple more of the pins' ripple into R1.

@@ -188,6 +188,26 @@ the last run). The typical
 curve's centred chord slope, taken from the rung data as -0.33%, is -0.16% on the settled data, and the trim
 now aims at that.
 
+Layout rules met while drawing
+------------------------------
+The first device helpers put a tap ring 0.61 um above a transistor's diffusion, where the gate contact bar came
+within 0.235 um of the p-tap, and the resistor arrays' rings came within 0.48 um of the res_high_po poly. Both
+failed the kit's KLayout deck, and the rings now sit 0.65 um above a transistor and 0.48 um from a resistor.
+Implant pieces closer than 0.38 um also fail, so an array gets one psdm or nsdm over the whole ring. The trim
+network's first rings left gaps under that spacing (26 psdm.1 errors) and were widened.
+
+The plan placed the vp MIM over the mirror's transistors. The kit's rule capm.10 forbids a diffusion, poly, li or
+met1 edge under a capm, so the MIM stands beside the array on the same n-well, with its met3 plate on vdd.
+
+Ripple after extraction
+-----------------------
+Removing the mirror's estimated wire loads took the ripple at slow_cold from 7.41 to 6.69 %/V, and the
+extracted mirror and core, with the schematic top's estimated 30 fF still on vp, gave 8.29 %/V. The mirror
+alone puts 98 fF from vp on other nets, mostly the cascoded drains, which follow vdd and cost little. The top
+is drawn so that vp's wiring adds little: the start-up sits between the core and the mirror, the mirror is
+turned so that its vp port faces the core, and the vp track runs between two vdd tracks over a vdd plate. The
+extracted top gives 7.33 %/V.
+
 Limits missed
 =============
 
