@@ -1,0 +1,136 @@
+Layout
+======
+
+One klayout.db script, ``layout/krestel_bias.py``, draws each block as its own cell and the top cell
+krestel_bias that places and wires them, and ``make layout`` writes ``build/gds/CELL.gds``. No GDS is kept in
+the repository. Devices are drawn from layers by a few helpers at the top of the script, because the kit's
+KLayout PCell library does not load here. ``signoff/krestel_layout.toml`` holds every cell to zero DRC errors
+(the kit's KLayout deck and Magic's full rules), an LVS match and one row of its own on that cell alone.
+``signoff/krestel_bias.toml`` gives every cell its layout, so each locked row simulates the flat extraction of
+the top, wires between blocks included, and the benches that instance a block alone get that block's own
+extraction. Extraction is capacitance only.
+
+.. image:: layout.png
+
+The plot is drawn by ``doc/layout_png.py`` from ``build/gds/krestel_bias.gds``.
+
+Top cell
+--------
+
+The blocks stand 8 um apart with their port edges level, from the left the trim network, the core, the start-up
+and the mirror. The mirror has its ports on its bottom edge and is turned by 180 degrees, so that its vp port
+faces the core. A channel of met2 tracks above the blocks (tap, sb, x, vss, vdd, vp, vdd) joins the shared nets.
+The vp track runs between the two vdd tracks over a met1 plate on vdd, so that its wiring faces vdd rather than
+the substrate, and the start-up stands between the core and the mirror to keep the track short (149 um). Each
+pin rises on met3 to the top edge and is labelled there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - x (um)
+   * - vdd
+     - 2.73
+   * - r14, r13, r12, r11, r10
+     - 34.72, 42.77, 50.82, 58.87, 66.92
+   * - vss
+     - 71.045
+   * - tc4, tc3, tc2, tc1, tc0
+     - 81.895, 82.795, 83.695, 84.595, 85.495
+   * - vdd_su
+     - 247.85
+   * - iout3, iout2, iout1, iout0
+     - 289.97, 301.58, 313.19, 324.8
+
+Every pin is on met3 at the top edge (y = 524.3 um in the cell's frame).
+
+Core
+----
+
+The divider array holds 68 identical 0.35 x 500 um strips in one guard ring: two dummies at each end and
+dividers a and b in a b b a order, so that both serpentines have the same centroid. Each end of the array
+alternates met1 links between neighbours with met2 links over two strips. MA and MB form one row (dummy, b, b,
+a, b, b, dummy) in a ring of its own, mirrored about MA, and each pair of MB units shares its facing drains so
+that vp's metal borders only vp and gb. The MIMs stand in a column beside the array: cgb and cga with their met3
+plates on x, the two dampers with theirs on vss.
+
+Mirror
+------
+
+The eleven 64/6.4 units (MP_A, MP_B, MOB and the eight output units) are split into halves of two 16 um fingers
+and placed in two rows on one diffusion each, with a dummy finger at both ends of every row. The second row
+holds the units of the first turned about the centre, so every unit has its centroid at the centre of the array.
+One poly line carries vp along each row under a met1 strap. The cascodes and MCB stand beside the second row
+inside the same n-well ring, and MND and MNS share one diffusion outside it. The vp MIM (4 x 50 x 50 um) stands
+beside the array on the same n-well, with its met3 plate on vdd. It cannot lie over the transistors because the
+kit's rule capm.10 allows no diffusion, poly, li or met1 edge under a capm. The kit's sky130A.lydrc checks that
+rule and the deck that signoff runs does not.
+
+Trim network
+------------
+
+The feed-forward's 16 strips of 0.35 x 500 um stand in one column at the left with two dummies at each end. The
+rest of the block is a column of rings on a vss spine: the five R1 switches, the R1 array, the tap tree with its
+inverters, and the TC string in four tiers. The R1 array holds 25 units of 1.41 x 8.8 um and two dummies at each
+end, with the base and the segments interleaved symmetrically about the centre, so that every segment has the
+base's centroid. The switches stand in chain order, so that neighbours share a strap and R1's current returns on
+a vss port of its own. The TC string's strips are 1.66 um apart, so that each of the 32 taps rises in its own
+column into the first level of the tree.
+
+Magic's resistance extraction, tried outside sign-off, puts the switch row's wiring at 27 ohm at code 31 against
+93 ohm for the five switches themselves, 0.49% of R1 in all. The same extraction adds about 10 ohm at the top
+head of every res_high_po strip, which the kit's model already counts, so the rows use the capacitance-only
+extraction.
+
+Start-up
+--------
+
+One n-well ring on vdd_su holds every pfet: the six 4/6.4 units of the vp copy on one diffusion along the top,
+the sixteen 0.5/15 pull-up units in eight rows of two with their gates on a vss spine, and a bay with the
+inverter's pfet, the injector and the det MIM. The detector and the inverter's nfet stand in a substrate ring
+below, and the injector's resistor has a guard ring of its own. vp is the copy's gate bar and a short riser to
+its port, nearly all of it over the n-well. The pull-up rows stand 2.8 um below the copy because their gates are
+on vss. At 0.8 um vp had 3.2 fF to vss against 1.9 fF now.
+
+Own rows
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Row
+     - Cell
+     - Bench and limit
+   * - core_divider_ratio
+     - krestel_core
+     - ``bench/core_divider.sp`` forces x to 0.8 V and the tap to 0.34 V and compares both gate ratios with
+       21/32 and 30/32, at most 0.5%.
+   * - mirror_ratio
+     - krestel_mirror
+     - ``bench/mirror.sp`` pulls 5 uA from vp, holds x and the outputs at 0.8 V and compares each output with
+       twice the input, at most 0.1%. One finger of an output's eight moves it by 12.5%.
+   * - trim_r1_match
+     - krestel_trim
+     - ``bench/trim_r1.sp`` holds sb and vdd at 0.17 V, so that the feed-forward carries no current, and
+       compares R1 at codes 0, 16 and 31 with 18.25, 14.25 and 10.5 units of the kit's resistor plus none, one
+       and five of the kit's 40/0.15 switch, at most 0.1% (a tenth of the smallest step).
+   * - startup_branch_alone
+     - krestel_startup
+     - ``bench/startup_block.sp`` holds vp with one 64/6.4 unit as a diode at 5 uA and x at 0.8 V, and
+       measures the current from vdd_su, at most 1 uA.
+   * - top_function
+     - krestel_bias
+     - ``bench/func.sp`` on the top cell at tt, at most 6%.
+
+vp's capacitance
+----------------
+
+The ripple at 1 MHz rises by about 0.04 %/V at slow_cold for every fF from vp to a quiet node.
+``python3 doc/vp_capacitance.py build/extracted/krestel_bias.spice``, after
+``signoff extract signoff/krestel_layout.toml krestel_bias``, lists it net by net. On the extracted top vp has
+21.10 pF to vdd (20 pF of MIM and 1.10 pF of wiring) and 135.4 fF to other nets, 0.64% of that. Of the 135 fF,
+73.5 fF goes to the mirror's six cascoded drain nodes, which follow vdd and cost little, 24.3 fF to vss and
+16.1 fF to vdd_su. About 12 fF of the 24 fF to vss is the fringe that Magic gives the capm edges. The gates add about
+20 pF to vp's capacitance to vdd at 1 MHz (41.5 pF for the whole node at tt), so the share against all of it is
+near 0.33%.
