@@ -132,15 +132,20 @@ def test_startup_known_settling(folder, capsys):
     assert found["final_match_pct"] < 0.01
 
 
-def test_startup_flags_a_stuck_slow_ramp(folder, capsys):
-    time = np.linspace(0, 1.2e-3, 12001)
+def write_ramps(folder, points, slow_final):
+    """Both ramps settle at 12 us and 0.9 ms, the slow one to slow_final, with a 0.2 uA branch."""
+    time = np.linspace(0, 1.2e-3, points)
     columns = {"time": time, "fsupply": np.clip(time / 10e-6, 0, 1) * 1.8,
                "ssupply": np.clip(time / 1e-3, 0, 1) * 1.8,
                "fbranch": np.full(time.size, 0.2e-6), "sbranch": np.full(time.size, 0.2e-6)}
     for k in range(4):
         columns[f"fout{k}"] = np.where(time > 12e-6, 10e-6, 0.0)
-        columns[f"sout{k}"] = np.where(time > 0.9e-3, 0.4e-6, 0.0)
+        columns[f"sout{k}"] = np.where(time > 0.9e-3, slow_final, 0.0)
     write(folder, "startup", columns)
+
+
+def test_startup_flags_a_stuck_slow_ramp(folder, capsys):
+    write_ramps(folder, 12001, 0.4e-6)
     write_core(folder)
     post.startup()
     assert figures(capsys)["final_match_pct"] == pytest.approx(96.0, rel=1e-6)
@@ -162,14 +167,7 @@ def test_value_at_refuses_points_outside_the_sweep():
 
 
 def test_startup_trip_below_sustain_is_negative(folder, capsys):
-    time = np.linspace(0, 1.2e-3, 1201)
-    columns = {"time": time, "fsupply": np.clip(time / 10e-6, 0, 1) * 1.8,
-               "ssupply": np.clip(time / 1e-3, 0, 1) * 1.8,
-               "fbranch": np.full(time.size, 0.2e-6), "sbranch": np.full(time.size, 0.2e-6)}
-    for k in range(4):
-        columns[f"fout{k}"] = np.where(time > 12e-6, 10e-6, 0.0)
-        columns[f"sout{k}"] = np.where(time > 0.9e-3, 10e-6, 0.0)
-    write(folder, "startup", columns)
+    write_ramps(folder, 1201, 10e-6)
     write_core(folder, trip=0.4)
     post.startup()
     found = figures(capsys)
@@ -178,14 +176,7 @@ def test_startup_trip_below_sustain_is_negative(folder, capsys):
 
 
 def test_startup_needs_the_trip(folder):
-    time = np.linspace(0, 1.2e-3, 1201)
-    columns = {"time": time, "fsupply": np.clip(time / 10e-6, 0, 1) * 1.8,
-               "ssupply": np.clip(time / 1e-3, 0, 1) * 1.8,
-               "fbranch": np.full(time.size, 0.2e-6), "sbranch": np.full(time.size, 0.2e-6)}
-    for k in range(4):
-        columns[f"fout{k}"] = np.where(time > 12e-6, 10e-6, 0.0)
-        columns[f"sout{k}"] = np.where(time > 0.9e-3, 10e-6, 0.0)
-    write(folder, "startup", columns)
+    write_ramps(folder, 1201, 10e-6)
     write_core(folder, trip=1.5)
     with pytest.raises(measure.MeasureError):
         post.startup()
@@ -193,6 +184,16 @@ def test_startup_needs_the_trip(folder):
 
 def codes_columns(time):
     return {"time": time, "supply": np.clip(time / 10e-6, 0, 1) * 1.8}
+
+
+def steady_codes(time):
+    """Five fixtures at 0.1 uA of branch and 10 uA on every output."""
+    columns = codes_columns(time)
+    for k in range(5):
+        columns[f"branch{k}"] = np.full(time.size, 0.1e-6)
+        for j in range(4):
+            columns[f"c{k}out{j}"] = np.full(time.size, 10e-6)
+    return columns
 
 
 def write_codes(folder, branches, floors):
@@ -238,12 +239,7 @@ def test_codes_branch_window_is_the_settled_end(folder, capsys):
 
 @pytest.mark.parametrize("missing", ["branch4", "c4out3", "supply"])
 def test_codes_needs_every_fixture(folder, missing):
-    time = np.linspace(0, 120e-6, 1201)
-    columns = codes_columns(time)
-    for k in range(5):
-        columns[f"branch{k}"] = np.full(time.size, 0.1e-6)
-        for j in range(4):
-            columns[f"c{k}out{j}"] = np.full(time.size, 10e-6)
+    columns = steady_codes(np.linspace(0, 120e-6, 1201))
     del columns[missing]
     write(folder, "codes", columns)
     with pytest.raises(measure.MeasureError):
@@ -251,13 +247,7 @@ def test_codes_needs_every_fixture(folder, missing):
 
 
 def test_codes_needs_the_whole_run(folder):
-    time = np.linspace(0, 45e-6, 451)
-    columns = codes_columns(time)
-    for k in range(5):
-        columns[f"branch{k}"] = np.full(time.size, 0.1e-6)
-        for j in range(4):
-            columns[f"c{k}out{j}"] = np.full(time.size, 10e-6)
-    write(folder, "codes", columns)
+    write(folder, "codes", steady_codes(np.linspace(0, 45e-6, 451)))
     with pytest.raises(measure.MeasureError):
         post.codes()
 
