@@ -208,6 +208,15 @@ is drawn so that vp's wiring adds little: the start-up sits between the core and
 turned so that its vp port faces the core, and the vp track runs between two vdd tracks over a vdd plate. The
 extracted top gives 7.33 %/V.
 
+Slow tail from ga's wiring
+--------------------------
+The first run of the crossings on the extracted top settled in 21.25 us at ss 85 C 1.62 V high R, against
+9.7 us on the schematic. Simulating the extracted core with its parasitic capacitors removed one group at a
+time traced it to 57 fF from ga to vss, the 500 um met3 route of ga from the bottom of the divider array up to
+cga and MA. That capacitance to ground pulls divider a's fast, capacitive ratio away from x, and the slow
+redistribution through the divider left a 1.8% tail in the outputs. The same capacitance moved to x gave
+9.4 us. A met1 plate on x now lies under the ga route, and the crossing settles in 12.98 us.
+
 Limits missed
 =============
 

@@ -381,6 +381,12 @@ def draw_core():
     via_stack(cell, (59.2, 423.5, 59.8, 424.5), "met3", "met4")
     rect(cell, "met4", 59.2, 423.5, cga["top"][0] + 0.3, 424.5)
 
+    # a met1 plate on x under the ga channel, tied to x's met4 at the top. 57 fF from ga to
+    # the substrate left a 1.8% tail in the outputs that took 20 us to settle at ss 85 C
+    # 1.62 V high R; the same capacitance to x does no harm
+    rect(cell, "met1", 58.4, 2.0, 60.6, 508.1)
+    via_stack(cell, (58.4, 507.6, 59.2, 508.1), "met1", "met4")
+
     # damper plates to the array ring on met2, under the ga channel
     for cap, middle in ((cd1, 380.0), (cd2, 325.0)):
         rect(cell, "met3", 61.1, middle - 0.3, cap["bottom"][0] + 0.1, middle + 0.3)
