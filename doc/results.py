@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Prints the README's results table from the sign-off run's spec/values.csv and the configuration's rows."""
+"""Prints the README's results table from the sign-off run's spec/values.csv and the configuration's rows.
+
+With --crossings it prints doc/crossings.rst's table instead: one line a crossing, one column a row.
+"""
 
 import csv
 import sys
@@ -39,7 +42,8 @@ def worse(row, a, b):
     return max(a, b, key=float) if "max" in row else min(a, b, key=float)
 
 
-def main(values_path):
+def read_values(values_path, rows):
+    """{row: {corner: (worst value, netlist)}} from a values.csv."""
     records = {}
     with open(values_path) as handle:
         for record in csv.DictReader(handle):
@@ -47,12 +51,17 @@ def main(values_path):
             where = record["where"].split(",")[0].split(" sample")[0]
             records.setdefault(record["row"], []).append((where, record["value"], record["netlist"]))
 
-    rows = {row["name"]: row for row in rows_of(CONFIGURATIONS)}
     values = {}
     for name, found in records.items():
         for where, value, netlist in found:
             old = values.setdefault(name, {}).get(where, (None, netlist))[0]
             values[name][where] = (worse(rows.get(name, {}), old, value) if value else old, netlist)
+    return values
+
+
+def main(values_path):
+    rows = {row["name"]: row for row in rows_of(CONFIGURATIONS)}
+    values = read_values(values_path, rows)
 
     print("| row | limit | unit | " + " | ".join(CORNERS) + " | source |")
     print("|---|---|---|" + "---|" * (len(CORNERS) + 1))
@@ -67,5 +76,29 @@ def main(values_path):
         print(f"| {name} | {limit_of(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
 
 
+def crossings(values_path, configuration="signoff/krestel_crossings.toml"):
+    with open(configuration, "rb") as handle:
+        listed = tomllib.load(handle).get("spec", [])
+    rows = {row["name"]: row for row in listed}
+    values = read_values(values_path, rows)
+    corners = sorted({corner for found in values.values() for corner in found})
+
+    print(".. list-table::\n   :header-rows: 2\n")
+    print("   * - Crossing")
+    for row in listed:
+        print(f"     - {row['name'].removeprefix('crossing_')}")
+    print("   * - Limit")
+    for row in listed:
+        print(f"     - {limit_of(row)} {row.get('unit', '')}".rstrip())
+    for corner in corners:
+        print(f"   * - {corner}")
+        for row in listed:
+            value = values.get(row["name"], {}).get(corner, (None, ""))[0]
+            print(f"     - {float(value):.4g}" if value else "     - not run")
+
+
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/krestel_bias/spec/values.csv")
+    if len(sys.argv) > 1 and sys.argv[1] == "--crossings":
+        crossings(sys.argv[2] if len(sys.argv) > 2 else "build/signoff/krestel_crossings/spec/values.csv")
+    else:
+        main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/krestel_bias/spec/values.csv")
