@@ -54,52 +54,59 @@ built yet, and stand in `signoff/pending` with every other open item.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), run by
-`make signoff` at the commit that last changed this table. The table is printed by `doc/results.py` from that
-run's `build/signoff/krestel_bias/spec/values.csv`. The last five rows are the project's own.
+Every figure below comes from the flat extraction of the drawn top cell (transistors, junction areas and
+extracted wiring capacitance), run by `make signoff` at the commit that last changed this table. The table is
+printed by `doc/results.py` from that run's `build/signoff/krestel_bias/spec/values.csv`. A row over mismatch
+samples shows its worst sample. The rows from startup_final_match down are the project's own. The layout's own
+configuration, `signoff/krestel_layout.toml`, ends SIGNOFF PASS in the same run.
 
 | row | limit | unit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 6 | % | 2.638 |  |  | schematic |
-| function_corners | ≤ 30 | % | 2.638 | 19.78 | 18.92 | schematic |
-| trimmed_accuracy | ≤ 6 | % | 0.179 | 1.064 | 1.389 | schematic |
-| tc_trimmed | ≤ 250 | ppm/C | 13.34 | 41.46 | 38.05 | schematic |
-| line_sensitivity | ≤ 2 | %/V | 0.005878 | 0.1939 | 0.251 | schematic |
-| supply_ripple_1mhz | ≤ 10 | %/V | 3.755 | 7.406 | 2.954 | schematic |
-| startup_10us | ≤ 20 | us | 13.08 | 10.41 | 16.07 | schematic |
-| startup_1ms | ≤ 20 | us | 0 | 0 | 0 | schematic |
-| startup_branch_current | ≤ 1 | uA | 0.1016 | 0.08403 | 0.1114 | schematic |
-| output_mismatch | ≤ 0.7 | % | 0.3811 |  |  | schematic |
-| quiescent_tt | ≤ 80 | uA | 20.64 |  |  | schematic |
+| function_tt | ≤ 6 | % | 2.204 |  |  | extracted |
+| function_corners | ≤ 30 | % | 2.204 | 20.32 | 18.58 | extracted |
+| trimmed_accuracy | ≤ 6 | % | 0.618 | 0.8553 | 1.061 | extracted |
+| tc_trimmed | ≤ 250 | ppm/C | 15.12 | 56.01 | 42.18 | extracted |
+| line_sensitivity | ≤ 2 | %/V | 0.005927 | 0.2368 | 0.2631 | extracted |
+| supply_ripple_1mhz | ≤ 10 | %/V | 3.817 | 7.397 | 3.036 | extracted |
+| startup_10us | ≤ 20 | us | 8.983 | 8.374 | 10.43 | extracted |
+| startup_1ms | ≤ 20 | us | 0 | 0 | 0 | extracted |
+| startup_branch_current | ≤ 1 | uA | 0.116 | 0.1061 | 0.134 | extracted |
+| output_mismatch | ≤ 0.7 | % | 0.3256 |  |  | extracted |
+| quiescent_tt | ≤ 80 | uA | 20.74 |  |  | extracted |
 | model_agreement | ≤ 1 | % | pending |  |  | not built |
-| core_loop_gain | ≤ 0.9 |  | 0.3479 | 0.3251 | 0.3641 | schematic |
-| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 13.34 | 41.46 | 38.05 | schematic |
-| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 5.431 | 5.582 | 5.04 | schematic |
+| core_loop_gain | ≤ 0.9 |  | 0.3471 | 0.3245 | 0.363 | extracted |
+| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 15.12 | 56.01 | 42.18 | extracted |
+| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 5.259 | 5.302 | 4.912 | extracted |
 | logic_bench | ≤ 0 |  | pending |  |  | not built |
 | logic_reset | ≤ 0 |  | pending |  |  | not built |
 | flow_routed | ≤ 0 |  | pending |  |  | not built |
 | flow_setup_slack | ≥ 0 | ns | pending |  |  | not built |
 | flow_hold_slack | ≥ 0 | ns | pending |  |  | not built |
-| startup_final_match | ≤ 1 | % | 1.849e-05 | 0 | 0.0004933 | schematic |
-| startup_trip_above_sustain | ≥ 50 | mV | 273.9 | 235.2 | 316.4 | schematic |
-| startup_trip_below_operating | ≥ 50 | mV | 85.41 | 93.33 | 80.17 | schematic |
-| trim_in_range | ≤ 0 |  | 0 | 0 | 0 | schematic |
-| trim_codes_typed | ≤ 0 |  | 0 | 0 | 0 | schematic |
+| startup_final_match | ≤ 1 | % | 1.471e-05 | 9.005e-08 | 0.0004132 | extracted |
+| startup_trip_above_sustain | ≥ 50 | % | 524.5 | 112.8 | 1491 | extracted |
+| startup_trip_below_operating | ≥ 50 | % | 82 | 92.59 | 63.84 | extracted |
+| codes_branch | ≤ 1 | uA | 0.1642 | 0.1625 | 0.1737 | extracted |
+| codes_output_floor | ≥ 3 | uA | 5.582 | 6.75 | 4.755 | extracted |
+| trim_in_range | ≤ 0 |  | 0 | 0 | 0 | extracted |
+| trim_codes_typed | ≤ 0 |  | 0 | 0 | 0 | extracted |
+| trimmed_accuracy_mismatch | ≤ 6 | % | 1.424 |  |  | extracted |
+| tc_trimmed_mismatch | ≤ 250 | ppm/C | 32.13 |  |  | extracted |
 
-The trim at each corner (trim bench, transistor level) gives these codes, which `bench/codes.sp` types for the
-ripple, line, noise and quiescent benches:
+The trim at each corner (trim bench on the extracted top) gives these codes, which `bench/codes.csv` holds for
+the ripple, line, noise and quiescent benches. Over the ten trimmed mismatch samples at tt the codes were 17/18
+(six samples), 18/18 (three) and 17/17 (one).
 
 | corner | tc code | r1 code | worst output error, -40 to 85 C | box TC |
 |---|---|---|---|---|
-| tt | 17 | 18 | 0.18% | 13 ppm/C |
-| slow_cold | 15 | 6 | 1.06% | 41 ppm/C |
-| fast_hot | 19 | 26 | 1.39% | 38 ppm/C |
+| tt | 17 | 18 | 0.62% | 15 ppm/C |
+| slow_cold | 14 | 5 | 0.86% | 56 ppm/C |
+| fast_hot | 19 | 26 | 1.06% | 42 ppm/C |
 
 ![trimmed outputs](doc/trimmed_current.png)
 
 ![start-up](doc/startup.png)
 
-Both plots are drawn by `doc/plots.py` from the same run's tables (schematic).
+Both plots are drawn by `doc/plots.py` from the same run's tables (extracted top).
 
 ## Set-up
 
@@ -184,8 +191,9 @@ an inverter then turns off a 2/1 pmos injector that feeds x from vdd_su through 
 0.38 to 1.42 uA of MB current over the corners and crossings, at least 1.78 times the current at which the core
 holds itself up and at most 1/1.69 of the operating current at every code pair, so its off-condition depends
 on no code. The `codes` bench starts the reference at codes 0/0, 0/31, 31/0, 31/31 and 16/16 and steps the pins
-between them while running. At TC tap codes 0 and 31 the outputs settle in 13 to 33 us, which is the slow tail
-of the core's gate dividers; this stands in `signoff/pending`. The trimmed codes settle within 12.4 us.
+between them while running. At the code extremes the outputs settle 12.2 to 29.7 us after a 10 us ramp, which
+is the slow tail of the core's gate dividers; this stands in `signoff/pending`. Centred codes settle in 6.5 to
+12.7 us at every corner and crossing.
 
 Every deck instances the reference through one fixture, `bench/dut.sp`: the supply through 1 ohm, vdd_su through
 its own ammeter, the trim pins through 2 kohm with 1 ns edges from levels that follow vdd, and each output into
