@@ -144,7 +144,8 @@ Settling above the plan's 10 us
 At centred codes four crossings settle later than the plan's 10 us: ff -40 C 1.62 V high R (15.7 us), sf -40 C
 1.62 V high R (11.6 us), ss -40 C 1.62 V high R (10.9 us) and ss -40 C 1.98 V high R (10.4 us). The
 specification's 20 us is met everywhere. At 1.62 V the injector has the least headroom and MB the most
-charge to remove from vp, and a 20 um resistor did not help (15.8 us at ff -40 C 1.62 V high R).
+charge to remove from vp, and a 20 um resistor did not help (15.8 us at ff -40 C 1.62 V high R). On the
+extracted top the crossings settle in 6.5 to 13.0 us at centred codes (doc/crossings.rst).
 
 The TC tap code sets how long the outputs take. Tap code 0 settles in 17 to 33 us and tap code 31 in 13 to
 25 us at tt, slow_cold, fast_hot and ss -40 C 1.98 V high R, against 6.4 to 12.4 us for the trimmed codes of
