@@ -119,7 +119,7 @@ make test       # installs numpy, scipy, pytest, matplotlib and klayout, then ru
 make signoff    # draws the layout, runs signoff on krestel_bias.toml and krestel_layout.toml, prints the pending list
 ```
 
-`bash .ci/run` runs both; a whole CI run from a fresh clone took CI_TIME on 8 cores. `make func CORNER=slow_cold`
+`bash .ci/run` runs both; a whole CI run from a fresh clone took 479 s on 8 cores. `make func CORNER=slow_cold`
 runs one bench at one corner, `make mismatch` runs the 30-sample mismatch bench, and `make crossings` runs
 `signoff/krestel_crossings.toml` (outside CI). `make codes` writes `bench/codes.sp` and the crossings' corners
 from the code table `bench/codes.csv`.
