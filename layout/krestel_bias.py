@@ -1143,18 +1143,15 @@ def write(cell, folder):
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(folder, exist_ok=True)
-    blocks = [draw() for draw in DRAWN]
+    blocks = [draw() for draw in BLOCKS]
     for block in blocks:
         write(block, folder)
-    if len(blocks) == len(BLOCKS):
-        blocks.sort(key=lambda block: BLOCKS.index(block.name))
-        write(draw_top(blocks), folder)
+    write(draw_top(blocks), folder)
 
 
 # left to right in the top cell: the trim network beside the core, the start-up between the core and
 # the mirror, so that the vp track stays short
-BLOCKS = ["krestel_trim", "krestel_core", "krestel_startup", "krestel_mirror"]
-DRAWN = [draw_core, draw_mirror, draw_trim, draw_startup]
+BLOCKS = [draw_trim, draw_core, draw_startup, draw_mirror]
 
 if __name__ == "__main__":
     main()
