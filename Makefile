@@ -4,7 +4,7 @@ CONFIGS := signoff/krestel_bias.toml signoff/krestel_layout.toml
 CORNER ?= tt
 BENCHES := func trim line psrr startup iq stab noise
 
-.PHONY: deps test signoff cells codes layout crossings mismatch $(BENCHES)
+.PHONY: deps test signoff cells codes layout crossings mismatch logic flow $(BENCHES)
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -35,3 +35,7 @@ $(BENCHES):
 
 mismatch:
 	signoff sim $(CONFIG) mismatch --corner tt --samples 30
+
+# the trim register's benches have no corner of their own
+logic flow:
+	signoff sim $(CONFIG) $@ --corner tt

@@ -14,8 +14,8 @@ the loop, which trims the temperature coefficient, and a 5-bit R1 code then trim
 
 The whole circuit is transistor level, drawn, and meets every built row on its extracted layout at the three
 locked corners. Each block's shortest bench was also run at fourteen crossings of the specification's ranges
-(`doc/crossings.rst`). The numpy and scipy model, the trim register and two of the four planted faults are not
-built yet, and stand in `signoff/pending` with every other open item.
+(`doc/crossings.rst`). The numpy and scipy model and its planted fault are not built yet, and stand in
+`signoff/pending` with every other open item.
 
 ## Block diagram
 
@@ -51,6 +51,7 @@ built yet, and stand in `signoff/pending` with every other open item.
 | trim network | cells/krestel_trim.spice, typed out by cells/gen_trim.py |
 | mirror | cells/krestel_mirror.spice |
 | top | cells/krestel_bias.spice |
+| trim register | rtl/krestel_trim_reg.sv |
 
 ## Results
 
@@ -110,8 +111,8 @@ Both plots are drawn by `doc/plots.py` from the same run's tables (extracted top
 
 ## Set-up
 
-`signoff` is a required tool. It must be on the PATH with ngspice, Magic, Netgen and KLayout, and the SKY130 kit
-under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+`signoff` is a required tool. It must be on the PATH with ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys
+and OpenROAD, with the SKY130 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failure stands in `signoff/pending`.
 
 ```
@@ -120,9 +121,61 @@ make signoff    # draws the layout, runs signoff on krestel_bias.toml and kreste
 ```
 
 `bash .ci/run` runs both; a whole CI run from a fresh clone took 479 s on 8 cores. `make func CORNER=slow_cold`
-runs one bench at one corner, `make mismatch` runs the 30-sample mismatch bench, and `make crossings` runs
+runs one bench at one corner, `make mismatch` runs the 30-sample mismatch bench, `make logic` and `make flow` run
+the trim register's two benches, and `make crossings` runs
 `signoff/krestel_crossings.toml` (outside CI). `make codes` writes `bench/codes.sp` and the crossings' corners
 from the code table `bench/codes.csv`.
+
+## Trim register
+
+The trim register holds the two codes that drive the trim pins. It is written after power-up by the chip's
+configuration bus and then locked, so that no later write can move the trimmed current. rtl/krestel_trim_reg.sv
+is plain SystemVerilog with one clock and an asynchronous reset.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | bus clock, 10 MHz |
+| rst_n | in | asynchronous reset, active low |
+| we | in | write enable, sampled at the rising edge of clk |
+| lock | in | lock request, sampled at the rising edge of clk |
+| wdata[9:0] | in | tc in wdata[9:5], r1 in wdata[4:0] |
+| tc[4:0] | out | to the tc4..tc0 pins |
+| r1[4:0] | out | to the r14..r10 pins |
+| locked | out | high once the codes are locked |
+
+Reset sets both codes to 16 (centred) and clears locked. A write loads both codes at once from wdata. A lock
+request sets locked, and from then on every write is ignored until the next reset. When we and lock are high at
+the same edge, the write lands and the lock holds from the next edge, so the final codes can be written and
+locked in one cycle.
+
+The `logic` bench (`bench/logic_bench.py`) runs two Icarus simulations. `tb/krestel_trim_reg_tb.sv` compares the
+register after every edge with a reference model of its own: directed sequences (reset values, field order by a
+walking one, lock, writes after lock, reset while locked, write and lock together) and then 5000 cycles of
+seeded random writes, locks and asynchronous resets. It prints the failed checks as `failures`.
+`tb/krestel_trim_reg_reset_tb.sv` starts with every input unknown, applies reset with the clock running, then
+releases it with we and lock low and wdata still unknown, and prints as `unknown_outputs` the output bits that
+were X or Z at any sample.
+
+The `flow` bench (`flow/run_flow.py`) takes the register through the stock OpenROAD-flow-scripts flow on
+sky130hd (`flow/config.mk`, `flow/krestel_trim_reg.sdc`) on two threads, in `$SIGNOFF_DIR/flow` or `build/flow`.
+The flow repairs both Liberty corners, ss_100C_1v60 and ff_n40C_1v95, with 0.1 ns of hold margin. The SDC sets
+the 10 MHz clock, input delays of 0 to 20 ns, output delays of 0 to 20 ns into 20 fF, and a 5% derate (early
+0.95, late 1.05). The script then reads the final design with its extracted SPEF in one OpenROAD session a
+corner (`flow/timing.tcl`) and prints the worst setup and hold slack over both, with the violations left after
+detailed routing. `bench/logic_figures.py` reads the logs and reports of both benches.
+
+| figure | limit | value |
+|---|---|---|
+| failures | 0 | 0 (30240 checks) |
+| unknown_outputs | 0 | 0 |
+| route_violations | 0 | 0 |
+| setup_slack_ns | ≥ 0 | 77.81 (slow) |
+| hold_slack_ns | ≥ 0 | 0.222 (fast) |
+
+The routed register has 11 flip-flops, 12 logic cells and 36 buffers (port buffers and hold repair) in a 60 x 60 um
+die, and `make flow` took 51 s. The planted fault
+`fault_logic` (`tests/faults/logic_lock.patch`) drops the lock term from the write enable, which the bench reports
+as 12183 failures.
 
 ## Layout
 
