@@ -19,8 +19,9 @@ signoff: layout
 cells:
 	$(PYTHON) cells/gen_trim.py cells/krestel_trim.spice
 
-codes:
-	$(PYTHON) bench/gen_codes.py
+# outside CI: the code table from the model's trim at every corner, crossings included
+codes: layout
+	$(PYTHON) bench/gen_codes.py model
 
 # outside CI: each block's shortest bench where the ranges cross
 crossings: layout

@@ -84,6 +84,25 @@ def iout_err_pct(currents, nominal=10e-6):
     return float(np.max(np.abs(values / nominal - 1.0)) * 100.0)
 
 
+def worst_relative_error_pct(predicted, measured):
+    """Largest |predicted / measured - 1| in percent, the two broadcast against each other."""
+    predicted = np.asarray(predicted)
+    measured = np.asarray(measured)
+    if predicted.dtype.kind not in "iuf" or measured.dtype.kind not in "iuf":
+        raise MeasureError("not real numbers")
+    try:
+        predicted, measured = np.broadcast_arrays(predicted.astype(float), measured.astype(float))
+    except ValueError as error:
+        raise MeasureError(f"shapes {predicted.shape} and {measured.shape} do not match") from error
+    if predicted.size == 0:
+        raise MeasureError("empty")
+    if not (np.all(np.isfinite(predicted)) and np.all(np.isfinite(measured))):
+        raise MeasureError("NaN or inf")
+    if np.any(measured <= 0):
+        raise MeasureError("a measured current is not positive")
+    return float(np.max(np.abs(predicted / measured - 1.0)) * 100.0)
+
+
 def settling_time(t, y, t_start, tol=0.01, final=None):
     t, y = _time_axis(t, y)
     t_start = _scalar("t_start", t_start)
@@ -289,3 +308,25 @@ def trip_margins_pct(sustain, trip, operating):
     if not sustain < operating:
         raise MeasureError(f"sustain current {sustain:g} is not below the operating current {operating:g}")
     return (trip / sustain - 1) * 100, (1 - trip / operating) * 100
+
+
+def compliance_range(v, i, v_ref, tol=0.01):
+    """Lowest and highest output voltage of the unbroken stretch around v_ref where |i / i(v_ref) - 1| <= tol."""
+    v, i = _time_axis(v, i)
+    v_ref = _scalar("v_ref", v_ref)
+    if not v[0] <= v_ref <= v[-1]:
+        raise MeasureError(f"reference {v_ref} V outside the sweep {v[0]} to {v[-1]} V")
+    reference = value_at(v, i, v_ref)
+    if reference <= 0:
+        raise MeasureError("no output current at the reference voltage")
+    inside = np.abs(i / reference - 1.0) <= tol
+    start = int(np.searchsorted(v, v_ref))
+    if not inside[min(start, v.size - 1)]:
+        raise MeasureError("the sweep point next to the reference is already outside the tolerance")
+    low = start
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = min(start, v.size - 1)
+    while high < v.size - 1 and inside[high + 1]:
+        high += 1
+    return float(v[low]), float(v[high])

@@ -16,6 +16,8 @@ DEAD_PCT = 30.0
 FUNC_TIME = 100e-6
 BRANCH_WINDOW = 50e-6
 RIPPLE_FREQUENCY = 1e6
+# compliance: the stretch of output voltage within 1% of the current at a typical bias node
+COMPLIANCE_REFERENCE = 0.7
 
 # a ramp to exactly 1.62 V reaches it only at its last point
 CROSSING = 1.62 - 1e-6
@@ -180,7 +182,17 @@ def codes():
     print(f"output_floor_ua = {min(floor) * 1e6:.4g}")
 
 
-BENCHES = {"codes": codes, "func": func, "iq": iq, "line": line, "mismatch": mismatch, "noise": noise,
+def compliance():
+    columns = table("compliance")
+    require_running([float(np.median(column(columns, "iout1")))], "compliance")
+    vout = column(columns, "vout")
+    low, high = measure.compliance_range(vout, column(columns, "iout0"), COMPLIANCE_REFERENCE)
+    print(f"low_v = {low:.4g}")
+    print(f"headroom_v = {float(np.max(column(columns, 'supply'))) - high:.4g}")
+
+
+BENCHES = {"codes": codes, "compliance": compliance, "func": func, "iq": iq, "line": line, "mismatch": mismatch,
+           "noise": noise,
            "psrr": psrr, "startup": startup, "stab": stab}
 
 if __name__ == "__main__":

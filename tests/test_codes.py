@@ -57,3 +57,29 @@ def test_committed_files_are_the_generators():
     codes = gen_codes.read_codes()
     assert (root / "bench" / "codes.sp").read_text() == gen_codes.deck_defaults(codes)
     assert (root / "signoff" / "krestel_crossings.corners.toml").read_text() == gen_codes.crossing_corners(codes)
+
+
+def test_written_table_reads_back(tmp_path):
+    path = tmp_path / "codes.csv"
+    gen_codes.write_table({"tt": (17, 18), "slow_cold": (15, 6)}, path)
+    assert path.read_text().startswith("# written by bench/gen_codes.py model")
+    assert gen_codes.read_codes(path) == {"tt": (17, 18), "slow_cold": (15, 6)}
+
+
+def test_printed_codes():
+    log = "tc_code = 15\nr1_code = 6\nclamped = 0\n"
+    assert gen_codes.printed_codes(log, "log") == (15, 6)
+    assert gen_codes.printed_codes("r1_code = 6\ntc_code = 15\n", "log") == (15, 6)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "tc_code = 15\n",
+    "tc_code = 15\nr1_code = 6\ntc_code = 16\n",
+    "tc_code = 15\nr1_code = 32\n",
+    "tc_code = fifteen\nr1_code = 6\n",
+    "error: ngspice failed\n",
+])
+def test_printed_codes_refuses_a_bad_log(log):
+    with pytest.raises(gen_codes.CodeError):
+        gen_codes.printed_codes(log, "log")

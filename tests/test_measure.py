@@ -266,3 +266,70 @@ def test_trip_margins():
 def test_trip_margins_bad(currents):
     with pytest.raises(ValueError):
         measure.trip_margins_pct(*currents)
+
+
+def test_worst_relative_error_known():
+    measured = np.array([[10e-6, 10e-6], [8e-6, 12e-6]])
+    predicted = np.array([[10.1e-6], [7.9e-6]])
+    # 1% on the first row, 1.25% and 34.2% on the second
+    assert measure.worst_relative_error_pct(predicted, measured) == pytest.approx(100 * (12 - 7.9) / 12)
+
+
+@pytest.mark.parametrize("first, second", [([9.8e-6, 10.5e-6], [10.2e-6, 9.9e-6]),
+                                           ([10.2e-6, 9.9e-6], [9.8e-6, 10.5e-6])])
+def test_worst_relative_error_either_order(first, second):
+    # the worst is 5% high on one point, whichever way round the lists come
+    worst = max(abs(a / 10e-6 - 1) for a in first + second) * 100
+    measured = np.full(4, 10e-6)
+    assert measure.worst_relative_error_pct(first + second, measured) == pytest.approx(worst)
+    assert measure.worst_relative_error_pct(second + first, measured) == pytest.approx(5.0)
+
+
+def test_worst_relative_error_sign():
+    # a model 2% low and one 2% high give the same figure, and a factor of two gives 100%
+    assert measure.worst_relative_error_pct([9.8e-6], [10e-6]) == pytest.approx(2.0)
+    assert measure.worst_relative_error_pct([10.2e-6], [10e-6]) == pytest.approx(2.0)
+    assert measure.worst_relative_error_pct([20e-6], [10e-6]) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("predicted, measured", [
+    ([], []),
+    ([1e-5, np.nan], [1e-5, 1e-5]),
+    ([1e-5, 1e-5], [1e-5, 0.0]),
+    ([1e-5, 1e-5, 1e-5], [1e-5, 1e-5]),
+    (["a"], [1e-5]),
+])
+def test_worst_relative_error_bad(predicted, measured):
+    with pytest.raises(measure.MeasureError):
+        measure.worst_relative_error_pct(predicted, measured)
+
+
+# compliance
+
+def test_compliance_range_known():
+    v = np.linspace(0.0, 1.8, 181)
+    # flat to 1.5 V, then 20% a volt down: 1% is lost 0.05 V above the knee
+    i = 10e-6 * np.where(v < 1.5, 1.0, 1.0 - 0.2 * (v - 1.5))
+    low, high = measure.compliance_range(v, i, 0.7)
+    assert low == pytest.approx(0.0)
+    assert high == pytest.approx(1.55, abs=0.011)
+
+
+def test_compliance_range_stops_at_the_first_break():
+    v = np.linspace(0.0, 1.8, 19)
+    i = np.full(19, 10e-6)
+    i[2] = 9.5e-6          # 0.2 V: 5% low
+    i[15] = 11e-6          # 1.5 V: 10% high
+    assert measure.compliance_range(v, i, 0.7) == (pytest.approx(0.3), pytest.approx(1.4))
+
+
+@pytest.mark.parametrize("v, i, ref", [
+    ([0.0, 0.5, 1.0], [1e-5, np.nan, 1e-5], 0.7),
+    ([0.0, 1.0, 0.5], [1e-5, 1e-5, 1e-5], 0.7),
+    ([0.0, 0.5, 1.0], [1e-5, 1e-5, 1e-5], 1.5),
+    ([0.0, 0.5, 1.0], [0.0, 0.0, 0.0], 0.7),
+    ([0.0, 0.5], [1e-5, 1e-5, 1e-5], 0.2),
+])
+def test_compliance_range_bad(v, i, ref):
+    with pytest.raises(measure.MeasureError):
+        measure.compliance_range(v, i, ref)

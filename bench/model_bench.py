@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Fits the model at one corner from block simulations, trims it, and draws its trimmed yield over mismatch."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import blocks  # noqa: E402
+from gen_codes import CodeError, codes_of  # noqa: E402
+from krestel import Design, ModelError, output_currents  # noqa: E402
+from spread import box_tc_ppm, trimmed_spread  # noqa: E402
+from trim import TrimError, trim  # noqa: E402
+from trim_bench import NOMINAL, TARGET_SLOPE  # noqa: E402
+
+TEMPERATURES = np.array(blocks.TEMPERATURES)
+SAMPLES = 10000
+SEED = 1
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        text = handle.read()
+    text = re.sub(r"^\.temp .*$", "", text, flags=re.M)
+    text = re.sub(r"^\.param vdd=.*$", "", text, flags=re.M)
+    header = os.path.join(folder, "model_header.spice")
+    with open(header, "w") as handle:
+        handle.write(text)
+
+    design = Design()
+    process = blocks.process_for_corner(folder, header, os.environ["SIGNOFF_NETLIST"])
+
+    def curve(tc_code, r1_code):
+        return np.array([output_currents(design, process, temp, vdd, tc_code, r1_code)[0] for temp in TEMPERATURES])
+
+    def error_pct(currents):
+        return float(np.abs(currents / NOMINAL - 1).max() * 100)
+
+    result = trim(lambda *point: float(output_currents(design, process, *point)[0]), TARGET_SLOPE, NOMINAL)
+    print(f"tc_code = {result.tc_code}")
+    print(f"r1_code = {result.r1_code}")
+    print(f"clamped = {int(result.clamped)}")
+    print(f"codes_stale = {int(codes_of(os.environ['SIGNOFF_CORNER']) != (result.tc_code, result.r1_code))}")
+
+    untrimmed = curve(16, 16)
+    trimmed = curve(result.tc_code, result.r1_code)
+    print(f"untrimmed_25c_pct = {error_pct(untrimmed[list(TEMPERATURES).index(25.0)]):.4g}")
+    print(f"untrimmed_pct = {error_pct(untrimmed):.4g}")
+    print(f"untrimmed_tc_ppm = {box_tc_ppm(TEMPERATURES, untrimmed[None, :, None])[0]:.4g}")
+    print(f"trimmed_pct = {error_pct(trimmed):.4g}")
+    print(f"trimmed_tc_ppm = {box_tc_ppm(TEMPERATURES, trimmed[None, :, None])[0]:.4g}")
+
+    spread = trimmed_spread(design, process, vdd, TEMPERATURES, TARGET_SLOPE, NOMINAL, SAMPLES, SEED)
+    print(f"yield_pct = {spread.share() * 100:.4g}")
+    print(f"yield_samples = {SAMPLES}")
+    print(f"yield_clamped = {int(spread.clamped.sum())}")
+    print(f"spread_err_p99_pct = {np.percentile(spread.worst_err_pct, 99):.4g}")
+    print(f"spread_err_worst_pct = {spread.worst_err_pct.max():.4g}")
+    print(f"spread_tc_worst_ppm = {spread.tc_ppm.max():.4g}")
+    print(f"untrimmed_sigma_pct = {spread.untrimmed_pct.std():.4g}")
+    print(f"pair_sigma_pct = {spread.pair_pct.std():.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TrimError, CodeError, ModelError, blocks.BlockError) as error:
+        print(f"error: {error}")
+        sys.exit(1)
