@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/krestel_bias.toml
 CONFIGS := signoff/krestel_bias.toml signoff/krestel_layout.toml
 CORNER ?= tt
-BENCHES := func trim line psrr startup iq stab noise
+BENCHES := func trim model compliance line psrr startup iq stab noise
 
-.PHONY: deps test signoff cells codes layout crossings mismatch logic flow $(BENCHES)
+.PHONY: deps test signoff cells codes layout crossings mismatch logic flow datasheet $(BENCHES)
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -27,6 +27,11 @@ codes: layout
 crossings: layout
 	@status=0; signoff run signoff/krestel_crossings.toml || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# after make signoff: the datasheet's tables and plots from that run
+datasheet:
+	$(PYTHON) doc/datasheet.py
+	$(PYTHON) doc/plots.py
 
 layout: deps
 	$(PYTHON) layout/krestel_bias.py build/gds

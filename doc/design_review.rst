@@ -24,7 +24,8 @@ marked as later work is not run yet, and its part stands in ``signoff/pending``.
      - Breaks model_agreement, then tc_trimmed
      - The bleed is in the hand equation (model/hand_r1.py). It is 0.24 uA, 4.8% of MP_A's 5 uA, since the
        start-up no longer loads x.
-     - tests/test_hand_r1.py; model_agreement once the model exists
+     - tests/test_hand_r1.py; the model (model/krestel.py) carries the bleed through the string, both
+       dividers and the tap tree; model_agreement at every corner
    * - Mirror units sized for matching at gm/I = 10, where the headroom allows only about 0.5 uA per square.
        A pair then misses 0.7% at slow_cold.
      - Breaks output_mismatch
@@ -51,8 +52,9 @@ marked as later work is not run yet, and its part stands in ``signoff/pending``.
    * - A trim that zeroes the 25 to 85 C slope puts the vertex at 55 C, and a 1% model error allows a slope
        error that takes the box past 250 ppm/C.
      - Breaks tc_trimmed
-     - The trim aims at a chord slope of -0.16% from 25 to 85 C, the centred box of the typical curve.
-     - tc_trimmed; tests/test_trim.py has a case with its vertex far from 55 C
+     - The trim aims at a chord slope of -0.16% from 25 to 85 C, the centred box of the typical curve. The
+       model's slope is held to the transistors' within 0.15% (own row model_slope_agreement).
+     - tc_trimmed; model_slope_agreement; tests/test_trim.py has a case with its vertex far from 55 C
    * - Equal ohm steps over ±30% give 2.6% at the lowest R1, a short segment cannot be its own res_high_po,
        and the taps' current shift was not in the R1 range.
      - Erodes trimmed_accuracy
@@ -116,8 +118,9 @@ marked as later work is not run yet, and its part stands in ``signoff/pending``.
    * - A slip in a netlist constant moves the model and the transistors together when the model refits
        everything from block simulations, so model_agreement could not catch it.
      - A planted model fault cannot be caught
-     - The model is to type the design's constants and fit only process quantities.
-     - Later work (model, fault_model_figure), listed in ``signoff/pending``
+     - The model types the design's constants (model/krestel.py, Design) and fits only process quantities
+       from unit, switch and mirror simulations (bench/blocks.py, model/fit.py).
+     - fault_model_figure (divider b's tap two units off in schematic and layout) fails model_agreement
    * - Benches listed only the leaf blocks and included the schematic top, so the wires between blocks never
        reached an extracted row.
      - Extracted rows miss the top-level wiring

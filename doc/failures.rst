@@ -189,6 +189,17 @@ the last run). The typical
 curve's centred chord slope, taken from the rung data as -0.33%, is -0.16% on the settled data, and the trim
 now aims at that.
 
+The model's channel fit
+-----------------------
+The first model fitted one EKV channel to the nmos unit over all twelve temperatures, with VT quadratic and β
+a power of absolute temperature. It agreed with the extracted top within 0.25% at tt and slow_cold, but its
+current curved the wrong way over temperature: I(85)/I(25) came out 0.40% lower than the transistors', which
+would move the tap by four codes. The residuals of the fit ran from +0.66% of current at -40 C to -0.26% near
+0 C, the temperature form of the channel and not the loop. The nmos unit now has its own VT, β and slope factor
+at each of the twelve temperatures, with the body, drain and mobility terms shared, and the model follows them
+by a cubic spline. The slope then agreed within 0.02% and the current within 0.09% at tt and 0.30% at
+slow_cold (trim bench, extracted top).
+
 Layout rules met while drawing
 ------------------------------
 The first device helpers put a tap ring 0.61 um above a transistor's diffusion, where the gate contact bar came

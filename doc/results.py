@@ -20,8 +20,19 @@ def rows_of(paths):
     return rows
 
 
-def source_name(netlist):
+# benches whose figures come from no netlist of the reference
+BENCH_SOURCES = {"logic": "RTL, Icarus", "flow": "routed, OpenROAD", "model": "model"}
+FIGURE_SOURCES = {"trim.model_err_pct": "model against extracted",
+                  "trim.model_slope_err_pct": "model against extracted"}
+
+
+def source_name(netlist, figure=""):
     """signoff calls a models run "configured"; it is extracted when every listed cell has a layout."""
+    bench = figure.split(".")[0]
+    if figure in FIGURE_SOURCES:
+        return FIGURE_SOURCES[figure]
+    if bench in BENCH_SOURCES:
+        return BENCH_SOURCES[bench]
     if netlist != "configured":
         return netlist
     with open(CONFIGURATIONS[1], "rb") as handle:
@@ -69,7 +80,7 @@ def main(values_path):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         found = values.get(row["name"], {})
         cells = [f"{float(found[c][0]):.4g}" if c in found and found[c][0] else "" for c in CORNERS]
-        source = source_name(next((netlist for _, netlist in found.values() if netlist), ""))
+        source = source_name(next((netlist for _, netlist in found.values() if netlist), ""), row["figure"])
         if not found:
             cells = ["pending"] + [""] * (len(CORNERS) - 1)
             source = "not built"

@@ -30,3 +30,11 @@ def test_samples_fold_into_their_corner(tmp_path):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(OSError):
         results.read_values(str(tmp_path / "none.csv"), {})
+
+
+def test_command_benches_name_their_own_source():
+    assert results.source_name("configured", "logic.failures") == "RTL, Icarus"
+    assert results.source_name("configured", "flow.setup_slack_ns") == "routed, OpenROAD"
+    assert results.source_name("configured", "model.yield_pct") == "model"
+    assert results.source_name("configured", "trim.model_err_pct") == "model against extracted"
+    assert results.source_name("schematic", "func.iout_err_pct") == "schematic"

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Writes the tables of doc/datasheet.rst, each between its begin and end markers, from the last `make signoff` run.
+
+It reads build/signoff/krestel_bias/spec/values.csv (the rows), the command logs of the trim and model benches
+at each corner (figures that no row holds) and build/signoff/krestel_layout/report.json (areas). The prose around
+the markers is hand-written.
+"""
+
+import json
+import os
+import re
+import sys
+
+from results import CONFIGURATIONS, read_values, rows_of
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RUN = os.path.join(ROOT, "build", "signoff", "krestel_bias", "spec")
+LAYOUT_REPORT = os.path.join(ROOT, "build", "signoff", "krestel_layout", "report.json")
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# row, parameter, conditions, unit, source
+ELECTRICAL = [
+    ("function_corners", "Output error before trim", "centred codes, corner temperature and supply", "%", "extracted"),
+    ("trimmed_accuracy", "Output error after trim", "-40 to 85 C, corner supply, every output", "%", "extracted"),
+    ("tc_trimmed", "Temperature coefficient after trim", "box, -40 to 85 C", "ppm/C", "extracted"),
+    ("line_sensitivity", "Line sensitivity", "1.62 to 1.98 V", "%/V", "extracted"),
+    ("supply_ripple_1mhz", "Supply ripple to output", "1 MHz, vdd and vdd_su together", "%/V", "extracted"),
+    ("startup_10us", "Start-up time", "10 us ramp, after vdd crosses 1.62 V", "us", "extracted"),
+    ("startup_1ms", "Start-up time", "1 ms ramp, after vdd crosses 1.62 V", "us", "extracted"),
+    ("startup_branch_current", "Start-up branch current", "pin vdd_su, settled", "uA", "extracted"),
+    ("output_mismatch", "Output mismatch (sigma)", "iout0 against iout1, 30 samples, before trim", "%",
+     "extracted"),
+    ("quiescent_tt", "Quiescent current", "supply less outputs", "uA", "extracted"),
+    ("core_loop_gain", "Core loop gain, peak", "10 Hz to 1 GHz", "", "extracted"),
+    ("output_noise_stretch", "Output noise density", "100 kHz, worst output", "pA/rtHz", "extracted"),
+    ("compliance_low", "Output compliance, low end", "iout0 within 1% of its value at 0.7 V", "V", "extracted"),
+    ("compliance_headroom", "Output compliance, headroom below vdd", "the same", "V", "extracted"),
+    ("model_agreement", "Model against transistors", "trimmed outputs, -40 to 85 C", "%", "model, extracted"),
+    ("trimmed_yield", "Trimmed yield over mismatch", "10,000 samples, ±6% and 250 ppm/C", "%", "model"),
+]
+
+
+def printed(path):
+    """Every 'name = number' line of a bench's command log."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from error
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, flags=re.M):
+        try:
+            figures[name] = float(value)
+        except ValueError as error:
+            raise DatasheetError(f"{path}: {name} = {value} is not a number") from error
+    return figures
+
+
+def bench_figures(bench, names):
+    """{corner: {name: value}} for the listed figures, each of which must be there."""
+    found = {}
+    for corner in CORNERS:
+        path = os.path.join(RUN, bench, corner, "command.log")
+        figures = printed(path)
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise DatasheetError(f"{path}: no {', '.join(missing)}")
+        found[corner] = figures
+    return found
+
+
+def number(value, digits=3):
+    return f"{float(value):.{digits}g}"
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(w) for w in widths))
+    lines.append("")
+    for record in [header] + rows:
+        lines.append(f"   * - {record[0]}")
+        lines += [f"     - {cell}" for cell in record[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def electrical(values):
+    rows = []
+    for name, parameter, condition, unit, source in ELECTRICAL:
+        found = values.get(name)
+        if not found:
+            raise DatasheetError(f"row {name} is not in the run")
+        numbers = {corner: float(value) for corner, (value, _) in found.items() if value}
+        if not numbers:
+            raise DatasheetError(f"row {name} has no value")
+        typical = number(numbers["tt"]) if "tt" in numbers else ""
+        rows.append([parameter, condition, number(min(numbers.values())), typical, number(max(numbers.values())),
+                     unit, source])
+    return list_table(["Parameter", "Conditions", "Min", "Typ (tt)", "Max", "Unit", "Source"], rows,
+                      [22, 30, 7, 7, 7, 8, 12])
+
+
+def errors(trim, model):
+    rows = []
+    for corner in CORNERS:
+        t, m = trim[corner], model[corner]
+        rows.append([corner, f"{int(t['tc_code'])} / {int(t['r1_code'])}",
+                     number(t["untrimmed_25c_pct"]), number(t["untrimmed_pct"]), number(t["untrimmed_tc_ppm"]),
+                     number(t["iout_err_pct"]), number(t["tc_ppm"]),
+                     number(m["untrimmed_25c_pct"]), number(m["trimmed_pct"]), number(t["model_err_pct"])])
+    return list_table(["Corner", "Codes tc / r1", "Before trim, 25 C (%)", "Before trim, -40 to 85 C (%)",
+                       "Before trim, TC (ppm/C)", "After trim (%)", "After trim, TC (ppm/C)",
+                       "Model before trim, 25 C (%)", "Model after trim (%)", "Model against transistors (%)"],
+                      rows)
+
+
+def spread(model):
+    rows = []
+    for corner in CORNERS:
+        m = model[corner]
+        rows.append([corner, number(m["yield_pct"], 4), number(m["spread_err_p99_pct"]),
+                     number(m["spread_err_worst_pct"]), number(m["spread_tc_worst_ppm"]),
+                     number(m["untrimmed_sigma_pct"]), number(m["pair_sigma_pct"])])
+    return list_table(["Corner", "Yield (%)", "Error after trim, 99th percentile (%)", "Error after trim, worst (%)",
+                       "TC after trim, worst (ppm/C)", "Sigma before trim, 25 C (%)", "Pair sigma (%)"], rows)
+
+
+def areas():
+    try:
+        with open(LAYOUT_REPORT) as handle:
+            figures = json.load(handle)["figures"]
+    except (OSError, ValueError, KeyError) as error:
+        raise DatasheetError(f"{LAYOUT_REPORT}: unreadable ({error})") from error
+    rows = []
+    for cell in ("krestel_core", "krestel_trim", "krestel_mirror", "krestel_startup", "krestel_bias"):
+        key = f"{cell}.area_um2"
+        if key not in figures:
+            raise DatasheetError(f"{LAYOUT_REPORT}: no {key}")
+        rows.append([cell, f"{float(figures[key]):,.0f}"])
+    return list_table(["Cell", "Area (um²)"], rows)
+
+
+def register(values):
+    rows = []
+    for name, figure, source in (("logic_bench", "Failed checks, self-checking testbench", "RTL, Icarus"),
+                                 ("logic_reset", "Unknown outputs after reset", "RTL, Icarus"),
+                                 ("flow_routed", "Violations after detailed routing", "routed, OpenROAD"),
+                                 ("flow_setup_slack", "Worst setup slack, slow and fast, 5% derate (ns)",
+                                  "routed, OpenROAD"),
+                                 ("flow_hold_slack", "Worst hold slack, slow and fast, 5% derate (ns)",
+                                  "routed, OpenROAD")):
+        found = values.get(name, {}).get("tt", (None, ""))[0]
+        if not found:
+            raise DatasheetError(f"row {name} is not in the run")
+        rows.append([figure, number(found, 4), source])
+    return list_table(["Figure", "Value", "Source"], rows)
+
+
+def fill(text, tables):
+    """The document with each marked block replaced by its table."""
+    for name, table in tables.items():
+        pattern = re.compile(rf"(^\.\. begin {name}\b[^\n]*\n).*?(^\.\. end {name}\s*$)", flags=re.M | re.S)
+        if len(pattern.findall(text)) != 1:
+            raise DatasheetError(f"the document has no single block for {name}")
+        text = pattern.sub(lambda match: match.group(1) + "\n" + table + "\n" + match.group(2), text)
+    return text
+
+
+def main(path):
+    values = read_values(os.path.join(RUN, "values.csv"), {row["name"]: row for row in rows_of(CONFIGURATIONS)})
+    trim = bench_figures("trim", ["tc_code", "r1_code", "iout_err_pct", "tc_ppm", "model_err_pct",
+                                  "untrimmed_25c_pct", "untrimmed_pct", "untrimmed_tc_ppm"])
+    model = bench_figures("model", ["untrimmed_25c_pct", "trimmed_pct", "yield_pct", "spread_err_p99_pct",
+                                    "spread_err_worst_pct", "spread_tc_worst_ppm", "untrimmed_sigma_pct",
+                                    "pair_sigma_pct"])
+    tables = {"electrical": electrical(values), "errors": errors(trim, model), "spread": spread(model),
+              "register": register(values), "areas": areas()}
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(fill(text, tables))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "doc", "datasheet.rst"))
+    except (DatasheetError, OSError) as error:
+        print(f"error: {error}")
+        sys.exit(1)

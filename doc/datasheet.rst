@@ -1,0 +1,478 @@
+KRESTEL-BIAS datasheet
+======================
+
+KRESTEL-BIAS is a trimmed, temperature-compensated bias current reference on SKY130. It sources four 10 uA
+currents into the LNA, mixer, VCO and LO-buffer bias nodes of a 2.4 GHz transceiver, and after trim holds each
+within ±6% from -40 to 85 C and 1.62 to 1.98 V. The reference is a beta-multiplier whose two nmos gates are
+driven through resistive dividers from a tap on its own string. The tap trims the temperature coefficient, a
+5-bit R1 code trims the magnitude, and a lockable trim register holds both codes.
+
+Every figure on this page names its source. "Extracted" figures come from the flat extraction of the drawn top
+cell (transistors with junction areas and wiring capacitance) in the run of ``make signoff``; "model" figures
+come from the numpy and scipy model fitted at the same corner in the same run; the trim register's figures
+come from Icarus and from the stock OpenROAD flow in that run. The tables between the ``begin`` and ``end``
+markers of this file are written by ``doc/datasheet.py`` from that run, and the plots by ``doc/plots.py``.
+The corners are tt (tt, 1.8 V, 25 C), slow_cold (ss, 1.62 V, -40 C, high R) and fast_hot (ff, 1.98 V, 85 C,
+low R).
+
+Block diagram
+-------------
+
+::
+
+    vdd ──────┬──────────────────────────────────────────┬────────────────────┐
+              │ krestel_mirror                           │                    │
+              │  MP_B+MPC_B ── vp ── MP_A+MPC_A           │  MO0..3 + MC0..3   ├──► iout0..iout3
+              │     │          │  MIM vp-vdd  │ x        │  (two units each,  │    LNA, mixer,
+              │     │          │              │          │   cascoded)        │    VCO, LO buffer
+    vdd_su ─┐ │     │                         │          └────────────────────┘
+     krestel_startup: pmos copy on vp, current detector, weak pull-up, inverter, pmos injector into x
+              │     │ vp                      │ x ── MIM x-vss
+              │ krestel_core: MB (4 units) ◄─ divider b (x, tap)   divider a (x, tap) ─► MA
+              │     │ sb                      │            MIM x-gb         MIM x-ga
+              │ krestel_trim: R1 base + 5-bit segments, vdd-to-sb feed-forward,
+              │               TC string x..vss with a 32-way nmos tap tree
+    vss ──────┴─────┴─────────────────────────┴─────────────────────────────────────
+              tc4..tc0, r14..r10 ◄── krestel_trim_reg (clk, rst_n, we, lock, wdata[9:0])
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 30 44
+
+   * - Pin
+     - Direction
+     - Voltage
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - supply and ground
+   * - vdd_su
+     - supply
+     - tied to vdd
+     - start-up branch supply, kept apart so that its current can be measured; every start-up current
+       flows through it
+   * - iout0..iout3
+     - out
+     - compliance 0.3 V to vdd - 0.35 V
+     - 10 uA sourced into the LNA, mixer, VCO and LO-buffer bias nodes; the rows compliance_low and
+       compliance_headroom hold this range at every corner, and the measured range (electrical table) is
+       0 V to vdd less 0.18 to 0.22 V
+   * - tc4..tc0
+     - in
+     - static CMOS levels, 0 or vdd
+     - TC tap code, 16 centred, a higher code gives a higher TC
+   * - r14..r10
+     - in
+     - static CMOS levels, 0 or vdd
+     - R1 code, 16 centred, a higher code gives more current
+
+In the chip the trim pins are driven by the trim register below. Every bench drives them from levels that
+follow vdd through 2 kohm with 1 ns edges.
+
+From floating gates to resistive dividers
+-----------------------------------------
+
+The source design (Raj and Suresh Babu, *Programmable Temperature Insensitive Voltage and Current Reference
+using Floating Gate MOSFETs*, section IV) builds the beta-multiplier from two-input floating-gate transistors,
+whose gate sits at C1/Ctotal of one input plus the rest of the other. SKY130 has no floating-gate device, and
+a floating node has no DC solution in a simulator or a defined charge on silicon, so each two-input gate here is
+a res_high_po divider between x and the tap. The divider ratio (21/32 for MA, 30/32 for MB) plays the part of
+C1/Ctotal. A MIM from x to each gate keeps the ratio above the divider's pole. The second input is a tap on the
+reference's own string from x to vss, never the raw supply, so that the tap voltage tracks the loop and not
+the supply. The loop then gives
+
+::
+
+    I_B·R1 = Vov_A·(1 + δ) - Vov_B + δ·(VT - Vt) - ΔVT_body(MB),   δ = (a_B - a_A) / a_A
+
+with I_A = I_B - x/R_net for the current that the dividers and the string take from x. The tap sets how much of
+the threshold voltage enters the loop, which trims the temperature coefficient (about 16 ppm/C and 1.6% of
+current a step); R1 then trims the magnitude (a quarter unit a code, 18.25 to 10.5 units).
+
+Start-up
+--------
+
+The start-up senses the mirror's current: a small pmos copy on vp pulls a detector node against a weak pull-up,
+and below its trip an inverter turns on a current-limited pmos injector from vdd_su into x. The trip lies above
+the current at which the core holds itself up and below the operating current at every code pair, so the
+injector is fully off while the reference runs whatever the codes. The trim register resets to codes 16/16, and
+its rst_n is to be held low by the chip's power-on reset until vdd is up, so every power-up starts at centred
+codes; the start-up rows are measured there, on 10 us and 1 ms ramps.
+
+With the tap code forced to 0 or 31 through a power-up, codes that neither the reset nor any corner's trim
+gives (the trims use tap codes 14 to 20), the outputs settle in 12.2 to 29.7 us after a 10 us ramp, the slow
+tail of the core's gate dividers (codes bench on the extracted top, three corners and fourteen crossings).
+Centred codes settle in 6.5 to 12.7 us at every corner and crossing.
+
+.. image:: startup.png
+
+Trim
+----
+
+The trim is decided on the model and written once after power-up:
+
+1. Measure iout0 at 25 and 85 C, 1.8 V, with R1 at code 16, and choose the tap code whose chord slope
+   I(85)/I(25) - 1 is nearest -0.16%. This centres the box of the current over -40 to 85 C instead of zeroing
+   the 25 to 85 C slope.
+2. With that tap, choose the R1 code whose current at 25 C and 1.8 V is nearest 10 uA.
+3. Write both codes to the trim register and lock it.
+
+At each corner the model, fitted to that corner's block simulations, runs this procedure
+(``model/trim.py``) and the transistor benches apply its codes. ``bench/codes.csv`` holds them for the three
+corners and the fourteen crossings, written by ``bench/gen_codes.py model``; the row trim_codes_typed fails if
+the table and the model's trim differ.
+
+Electrical characteristics
+--------------------------
+
+Min and max are over tt, slow_cold and fast_hot; a row over mismatch samples shows its worst sample. A start-up
+time of 0 means that the outputs had settled before the supply crossed 1.62 V.
+
+.. begin electrical (written by doc/datasheet.py, do not edit)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 7 7 7 8 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Source
+   * - Output error before trim
+     - centred codes, corner temperature and supply
+     - 2.2
+     - 2.2
+     - 20.3
+     - %
+     - extracted
+   * - Output error after trim
+     - -40 to 85 C, corner supply, every output
+     - 0.511
+     - 0.618
+     - 1.06
+     - %
+     - extracted
+   * - Temperature coefficient after trim
+     - box, -40 to 85 C
+     - 15.1
+     - 15.1
+     - 42.2
+     - ppm/C
+     - extracted
+   * - Line sensitivity
+     - 1.62 to 1.98 V
+     - 0.00593
+     - 0.00593
+     - 0.263
+     - %/V
+     - extracted
+   * - Supply ripple to output
+     - 1 MHz, vdd and vdd_su together
+     - 3.04
+     - 3.82
+     - 7.33
+     - %/V
+     - extracted
+   * - Start-up time
+     - 10 us ramp, after vdd crosses 1.62 V
+     - 8.37
+     - 8.98
+     - 10.4
+     - us
+     - extracted
+   * - Start-up time
+     - 1 ms ramp, after vdd crosses 1.62 V
+     - 0
+     - 0
+     - 0
+     - us
+     - extracted
+   * - Start-up branch current
+     - pin vdd_su, settled
+     - 0.106
+     - 0.116
+     - 0.134
+     - uA
+     - extracted
+   * - Output mismatch (sigma)
+     - iout0 against iout1, 30 samples, before trim
+     - 0.326
+     - 0.326
+     - 0.326
+     - %
+     - extracted
+   * - Quiescent current
+     - supply less outputs
+     - 20.7
+     - 20.7
+     - 20.7
+     - uA
+     - extracted
+   * - Core loop gain, peak
+     - 10 Hz to 1 GHz
+     - 0.325
+     - 0.347
+     - 0.363
+     - 
+     - extracted
+   * - Output noise density
+     - 100 kHz, worst output
+     - 4.91
+     - 5.26
+     - 5.37
+     - pA/rtHz
+     - extracted
+   * - Output compliance, low end
+     - iout0 within 1% of its value at 0.7 V
+     - 0
+     - 0
+     - 0
+     - V
+     - extracted
+   * - Output compliance, headroom below vdd
+     - the same
+     - 0.182
+     - 0.203
+     - 0.223
+     - V
+     - extracted
+   * - Model against transistors
+     - trimmed outputs, -40 to 85 C
+     - 0.0821
+     - 0.0821
+     - 0.3
+     - %
+     - model, extracted
+   * - Trimmed yield over mismatch
+     - 10,000 samples, ±6% and 250 ppm/C
+     - 100
+     - 100
+     - 100
+     - %
+     - model
+
+.. end electrical
+
+Errors before and after trim
+----------------------------
+
+Before trim is codes 16/16; after trim is the model's codes of the corner. The transistor figures sweep -40 to
+85 C at the corner's supply (trim bench, extracted top); the model's come from the model bench at the same
+corner.
+
+.. begin errors (written by doc/datasheet.py, do not edit)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes tc / r1
+     - Before trim, 25 C (%)
+     - Before trim, -40 to 85 C (%)
+     - Before trim, TC (ppm/C)
+     - After trim (%)
+     - After trim, TC (ppm/C)
+     - Model before trim, 25 C (%)
+     - Model after trim (%)
+     - Model against transistors (%)
+   * - tt
+     - 17 / 18
+     - 2.2
+     - 2.49
+     - 25.9
+     - 0.618
+     - 15.1
+     - 2.15
+     - 0.678
+     - 0.0821
+   * - slow_cold
+     - 15 / 6
+     - 21
+     - 21
+     - 47.7
+     - 0.511
+     - 38.7
+     - 21.1
+     - 0.365
+     - 0.3
+   * - fast_hot
+     - 19 / 26
+     - 18.2
+     - 18.6
+     - 61.6
+     - 1.06
+     - 42.2
+     - 18.1
+     - 0.979
+     - 0.0999
+
+.. end errors
+
+.. image:: untrimmed_trimmed.png
+
+.. image:: trimmed_current.png
+
+The model
+---------
+
+``model/krestel.py`` writes the loop above with the x-node bleed, both divider ratios, the tap against the TC
+code through the string and the tree's on-resistance, R1 against its code (units, switch on-resistance), the
+feed-forward from vdd to sb, the mirror ratios, and VT(T), β(T) and R(T). The design's constants (unit counts,
+K, the dividers' and the string's ratios, R1's segment units) are typed into it as the design intends them.
+Only process quantities are fitted at each corner (``model/fit.py``), from block simulations that the trim and
+model benches run through the corner's models and the configured netlist (``bench/blocks.py``): the nmos unit's
+VT, β and slope factor at each of twelve temperatures with shared body, drain and mobility terms, the pmos unit,
+the three resistor units against temperature, both switches, and the extracted mirror's ratios. A slip in a
+netlist constant therefore shows as disagreement with the transistors; the planted fault fault_model_figure
+(divider b's tap two units from where the design has it, in schematic and layout alike) is caught by
+model_agreement at 22.6 to 24.6% over the three corners (the fault run of ``make signoff``).
+
+.. image:: model_agreement.png
+
+Trimmed yield over mismatch
+---------------------------
+
+The model draws 10,000 fixed-seed samples of MA and MB threshold mismatch, every divider, string and R1 unit's
+body and head mismatch, and every mirror unit's threshold mismatch, from the kit's Pelgrom coefficients. Each
+sample is trimmed by the same procedure on its own model, then swept from -40 to 85 C at the corner's supply.
+The yield is the share with every output within ±6% at every temperature and a box TC of at most 250 ppm/C.
+
+.. begin spread (written by doc/datasheet.py, do not edit)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Yield (%)
+     - Error after trim, 99th percentile (%)
+     - Error after trim, worst (%)
+     - TC after trim, worst (ppm/C)
+     - Sigma before trim, 25 C (%)
+     - Pair sigma (%)
+   * - tt
+     - 100
+     - 2.04
+     - 2.87
+     - 46.9
+     - 0.823
+     - 0.387
+   * - slow_cold
+     - 100
+     - 2
+     - 2.8
+     - 86.2
+     - 0.989
+     - 0.363
+   * - fast_hot
+     - 100
+     - 2.4
+     - 3.05
+     - 75
+     - 0.708
+     - 0.406
+
+.. end spread
+
+The transistor Monte Carlo runs compare as follows. The pair sigma of 30 extracted samples at tt (row
+output_mismatch, electrical table) and the model's pair sigma at tt agree within about 20%, the model
+slightly higher. The ten extracted samples trimmed on their own transistors (rows trimmed_accuracy_mismatch and
+tc_trimmed_mismatch) reach at most the error and TC in the electrical table, which lie inside the model's
+spread; ten samples cannot test the model's tails.
+
+Trim register
+-------------
+
+``rtl/krestel_trim_reg.sv`` holds the codes. It is written after power-up by the chip's configuration bus at up
+to 10 MHz and then locked, so that no later write can move the trimmed current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - bus clock, 10 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low; codes 16/16, unlocked
+   * - we
+     - in
+     - write enable, sampled at the rising edge of clk
+   * - lock
+     - in
+     - lock request, sampled at the rising edge of clk
+   * - wdata[9:0]
+     - in
+     - tc in wdata[9:5], r1 in wdata[4:0]
+   * - tc[4:0], r1[4:0]
+     - out
+     - to the tc4..tc0 and r14..r10 pins
+   * - locked
+     - out
+     - high once the codes are locked
+
+A write loads both codes. A lock request sets locked, and from then on every write is ignored until the next
+reset. When we and lock are high at the same edge, the write lands and the lock holds from the next edge.
+
+.. begin register (written by doc/datasheet.py, do not edit)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Failed checks, self-checking testbench
+     - 0
+     - RTL, Icarus
+   * - Unknown outputs after reset
+     - 0
+     - RTL, Icarus
+   * - Violations after detailed routing
+     - 0
+     - routed, OpenROAD
+   * - Worst setup slack, slow and fast, 5% derate (ns)
+     - 77.81
+     - routed, OpenROAD
+   * - Worst hold slack, slow and fast, 5% derate (ns)
+     - 0.2217
+     - routed, OpenROAD
+
+.. end register
+
+Area
+----
+
+Areas from ``signoff run signoff/krestel_layout.toml`` in the same run, where every cell is DRC and LVS clean.
+Area is reported, not bound.
+
+.. begin areas (written by doc/datasheet.py, do not edit)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um²)
+   * - krestel_core
+     - 56,178
+   * - krestel_trim
+     - 43,746
+   * - krestel_mirror
+     - 26,016
+   * - krestel_startup
+     - 1,430
+   * - krestel_bias
+     - 269,576
+
+.. end areas
+
+.. image:: layout.png

@@ -1,0 +1,50 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+
+import datasheet  # noqa: E402
+
+
+def test_printed_figures(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("/x/fit.py:82: RuntimeWarning: something\ntc_code = 17\nyield_pct = 99.5\n")
+    assert datasheet.printed(log) == {"tc_code": 17.0, "yield_pct": 99.5}
+
+
+def test_printed_figures_refuse_a_garbled_value(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("yield_pct = lots\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed(log)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed(tmp_path / "absent.log")
+
+
+def test_fill_replaces_only_its_block():
+    text = "intro\n.. begin errors (written)\nold\n.. end errors\nmiddle\n.. begin areas\nold\n.. end areas\n"
+    filled = datasheet.fill(text, {"errors": "NEW TABLE\n"})
+    assert filled == ("intro\n.. begin errors (written)\n\nNEW TABLE\n\n.. end errors\nmiddle\n"
+                      ".. begin areas\nold\n.. end areas\n")
+    assert datasheet.fill(filled, {"errors": "NEW TABLE\n"}) == filled
+
+
+@pytest.mark.parametrize("text", ["no markers\n", ".. begin errors\n.. end errors\n.. begin errors\n.. end errors\n"])
+def test_fill_refuses_a_missing_or_doubled_block(text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.fill(text, {"errors": "x\n"})
+
+
+def test_electrical_takes_min_typical_max():
+    values = {name: {"tt": ("2.0", "configured"), "slow_cold": ("3.5", "configured"),
+                     "fast_hot": ("1.5", "configured")} for name, *_ in datasheet.ELECTRICAL}
+    table = datasheet.electrical(values)
+    first = table.split("   * - ")[2].splitlines()
+    assert [line.strip().lstrip("- ") for line in first[2:5]] == ["1.5", "2", "3.5"]
+
+
+def test_electrical_refuses_a_missing_row():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.electrical({})

@@ -12,10 +12,11 @@ x to each gate keeps that ratio above the divider's pole. The second input of ea
 reference's own string from x to vss, never the supply. The tap sets how much of the threshold voltage enters
 the loop, which trims the temperature coefficient, and a 5-bit R1 code then trims the magnitude.
 
-The whole circuit is transistor level, drawn, and meets every built row on its extracted layout at the three
-locked corners. Each block's shortest bench was also run at fourteen crossings of the specification's ranges
-(`doc/crossings.rst`). The numpy and scipy model and its planted fault are not built yet, and stand in
-`signoff/pending` with every other open item.
+The whole circuit is transistor level and drawn, and meets every row on its extracted layout at the three
+locked corners. A numpy and scipy model, fitted at each corner to block simulations, decides the trim that the
+transistor benches apply, and a lockable trim register holds the codes. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst). Each block's shortest bench and the trim were also run at fourteen
+crossings of the specification's ranges (`doc/crossings.rst`).
 
 ## Block diagram
 
@@ -56,58 +57,64 @@ locked corners. Each block's shortest bench was also run at fourteen crossings o
 ## Results
 
 Every figure below comes from the flat extraction of the drawn top cell (transistors, junction areas and
-extracted wiring capacitance), run by `make signoff` at the commit that last changed this table. The table is
+extracted wiring capacitance), run by `make signoff` at the commit that last changed this table, except where
+the source column names the model, the trim register's RTL simulation or its routed layout. The table is
 printed by `doc/results.py` from that run's `build/signoff/krestel_bias/spec/values.csv`. A row over mismatch
-samples shows its worst sample. The rows from startup_final_match down are the project's own. The layout's own
-configuration, `signoff/krestel_layout.toml`, ends SIGNOFF PASS in the same run.
+samples shows its worst sample. The rows from startup_final_match down are the project's own. Both
+configurations, `signoff/krestel_bias.toml` and `signoff/krestel_layout.toml`, end SIGNOFF PASS in that run,
+with the four planted faults caught.
 
 | row | limit | unit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
 | function_tt | ≤ 6 | % | 2.204 |  |  | extracted |
 | function_corners | ≤ 30 | % | 2.204 | 20.32 | 18.58 | extracted |
-| trimmed_accuracy | ≤ 6 | % | 0.618 | 0.8553 | 1.061 | extracted |
-| tc_trimmed | ≤ 250 | ppm/C | 15.12 | 56.01 | 42.18 | extracted |
-| line_sensitivity | ≤ 2 | %/V | 0.005927 | 0.2368 | 0.2631 | extracted |
-| supply_ripple_1mhz | ≤ 10 | %/V | 3.817 | 7.397 | 3.036 | extracted |
+| trimmed_accuracy | ≤ 6 | % | 0.618 | 0.5107 | 1.061 | extracted |
+| tc_trimmed | ≤ 250 | ppm/C | 15.12 | 38.67 | 42.18 | extracted |
+| line_sensitivity | ≤ 2 | %/V | 0.005927 | 0.1958 | 0.2631 | extracted |
+| supply_ripple_1mhz | ≤ 10 | %/V | 3.817 | 7.327 | 3.036 | extracted |
 | startup_10us | ≤ 20 | us | 8.983 | 8.374 | 10.43 | extracted |
 | startup_1ms | ≤ 20 | us | 0 | 0 | 0 | extracted |
 | startup_branch_current | ≤ 1 | uA | 0.116 | 0.1061 | 0.134 | extracted |
 | output_mismatch | ≤ 0.7 | % | 0.3256 |  |  | extracted |
 | quiescent_tt | ≤ 80 | uA | 20.74 |  |  | extracted |
-| model_agreement | ≤ 1 | % | pending |  |  | not built |
+| model_agreement | ≤ 1 | % | 0.08206 | 0.3003 | 0.09988 | model against extracted |
 | core_loop_gain | ≤ 0.9 |  | 0.3471 | 0.3245 | 0.363 | extracted |
-| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 15.12 | 56.01 | 42.18 | extracted |
-| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 5.259 | 5.302 | 4.912 | extracted |
-| logic_bench | ≤ 0 |  | pending |  |  | not built |
-| logic_reset | ≤ 0 |  | pending |  |  | not built |
-| flow_routed | ≤ 0 |  | pending |  |  | not built |
-| flow_setup_slack | ≥ 0 | ns | pending |  |  | not built |
-| flow_hold_slack | ≥ 0 | ns | pending |  |  | not built |
+| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 15.12 | 38.67 | 42.18 | extracted |
+| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 5.259 | 5.369 | 4.912 | extracted |
+| logic_bench | ≤ 0 |  | 0 |  |  | RTL, Icarus |
+| logic_reset | ≤ 0 |  | 0 |  |  | RTL, Icarus |
+| flow_routed | ≤ 0 |  | 0 |  |  | routed, OpenROAD |
+| flow_setup_slack | ≥ 0 | ns | 77.81 |  |  | routed, OpenROAD |
+| flow_hold_slack | ≥ 0 | ns | 0.2217 |  |  | routed, OpenROAD |
 | startup_final_match | ≤ 1 | % | 1.471e-05 | 9.005e-08 | 0.0004132 | extracted |
 | startup_trip_above_sustain | ≥ 50 | % | 524.5 | 112.8 | 1491 | extracted |
 | startup_trip_below_operating | ≥ 50 | % | 82 | 92.59 | 63.84 | extracted |
 | codes_branch | ≤ 1 | uA | 0.1642 | 0.1625 | 0.1737 | extracted |
 | codes_output_floor | ≥ 3 | uA | 5.582 | 6.75 | 4.755 | extracted |
+| compliance_low | ≤ 0.3 | V | 0 | 0 | 0 | extracted |
+| compliance_headroom | ≤ 0.35 | V | 0.2025 | 0.1823 | 0.2228 | extracted |
 | trim_in_range | ≤ 0 |  | 0 | 0 | 0 | extracted |
 | trim_codes_typed | ≤ 0 |  | 0 | 0 | 0 | extracted |
+| model_slope_agreement | ≤ 0.15 | % | 0.01624 | 0.003382 | 0.01574 | model against extracted |
+| trimmed_yield (stretch) | ≥ 99 | % | 100 | 100 | 100 | model |
 | trimmed_accuracy_mismatch | ≤ 6 | % | 1.424 |  |  | extracted |
 | tc_trimmed_mismatch | ≤ 250 | ppm/C | 32.13 |  |  | extracted |
 
-The trim at each corner (trim bench on the extracted top) gives these codes, which `bench/codes.csv` holds for
-the ripple, line, noise and quiescent benches. Over the ten trimmed mismatch samples at tt the codes were 17/18
-(six samples), 18/18 (three) and 17/17 (one).
+The model's trim at each corner gives these codes, which `bench/codes.csv` holds for every bench that applies
+trimmed codes. The trim bench applies them to the extracted top from -40 to 85 C at the corner's supply. The
+ten mismatch samples at tt are each trimmed on their own transistors, as a production tester would.
 
-| corner | tc code | r1 code | worst output error, -40 to 85 C | box TC |
-|---|---|---|---|---|
-| tt | 17 | 18 | 0.62% | 15 ppm/C |
-| slow_cold | 14 | 5 | 0.86% | 56 ppm/C |
-| fast_hot | 19 | 26 | 1.06% | 42 ppm/C |
+| corner | tc code | r1 code | worst output error, -40 to 85 C | box TC | model against transistors |
+|---|---|---|---|---|---|
+| tt | 17 | 18 | 0.62% | 15 ppm/C | 0.08% |
+| slow_cold | 15 | 6 | 0.51% | 39 ppm/C | 0.30% |
+| fast_hot | 19 | 26 | 1.06% | 42 ppm/C | 0.10% |
 
 ![trimmed outputs](doc/trimmed_current.png)
 
 ![start-up](doc/startup.png)
 
-Both plots are drawn by `doc/plots.py` from the same run's tables (extracted top).
+Both plots are drawn by `doc/plots.py` from the same run's tables (extracted top); the datasheet has the others.
 
 ## Set-up
 
@@ -120,62 +127,35 @@ make test       # installs numpy, scipy, pytest, matplotlib and klayout, then ru
 make signoff    # draws the layout, runs signoff on krestel_bias.toml and krestel_layout.toml, prints the pending list
 ```
 
-`bash .ci/run` runs both; a whole CI run from a fresh clone took 479 s on 8 cores. `make func CORNER=slow_cold`
-runs one bench at one corner, `make mismatch` runs the 30-sample mismatch bench, `make logic` and `make flow` run
-the trim register's two benches, and `make crossings` runs
-`signoff/krestel_crossings.toml` (outside CI). `make codes` writes `bench/codes.sp` and the crossings' corners
-from the code table `bench/codes.csv`.
+`bash .ci/run` runs both. `make func CORNER=slow_cold` runs one bench at one corner, `make mismatch` runs the
+30-sample mismatch bench, `make logic` and `make flow` run the trim register's two benches, and `make crossings`
+runs `signoff/krestel_crossings.toml` (outside CI). `make codes` runs the model bench at every corner and
+crossing and writes the code table `bench/codes.csv` from the model's trims, then `bench/codes.sp` and the
+crossings' corners from it. After `make signoff`, `make datasheet` writes the datasheet's tables and plots from
+that run.
 
 ## Trim register
 
-The trim register holds the two codes that drive the trim pins. It is written after power-up by the chip's
-configuration bus and then locked, so that no later write can move the trimmed current. rtl/krestel_trim_reg.sv
-is plain SystemVerilog with one clock and an asynchronous reset.
+`rtl/krestel_trim_reg.sv` holds the two codes. It resets to 16/16 unlocked, a write loads tc from wdata[9:5] and
+r1 from wdata[4:0], and once locked it ignores writes until the next reset. The `logic` bench
+(`bench/logic_bench.py`) runs a self-checking testbench against a reference model of its own
+(`tb/krestel_trim_reg_tb.sv`, directed sequences and 5000 seeded random cycles) and a reset test that starts with
+every input unknown (`tb/krestel_trim_reg_reset_tb.sv`). The `flow` bench (`flow/run_flow.py`) takes the register
+through the stock OpenROAD-flow-scripts flow on sky130hd at 10 MHz, repairing the ss_100C_1v60 and ff_n40C_1v95
+Liberty corners, and then times the routed design with its SPEF one corner at a time with a 5% derate
+(`flow/timing.tcl`). Its figures are in the results table above and in the datasheet. The planted fault
+`fault_logic` (`tests/faults/logic_lock.patch`) drops the lock term from the write enable.
 
-| port | direction | function |
-|---|---|---|
-| clk | in | bus clock, 10 MHz |
-| rst_n | in | asynchronous reset, active low |
-| we | in | write enable, sampled at the rising edge of clk |
-| lock | in | lock request, sampled at the rising edge of clk |
-| wdata[9:0] | in | tc in wdata[9:5], r1 in wdata[4:0] |
-| tc[4:0] | out | to the tc4..tc0 pins |
-| r1[4:0] | out | to the r14..r10 pins |
-| locked | out | high once the codes are locked |
+## The model
 
-Reset sets both codes to 16 (centred) and clears locked. A write loads both codes at once from wdata. A lock
-request sets locked, and from then on every write is ignored until the next reset. When we and lock are high at
-the same edge, the write lands and the lock holds from the next edge, so the final codes can be written and
-locked in one cycle.
-
-The `logic` bench (`bench/logic_bench.py`) runs two Icarus simulations. `tb/krestel_trim_reg_tb.sv` compares the
-register after every edge with a reference model of its own: directed sequences (reset values, field order by a
-walking one, lock, writes after lock, reset while locked, write and lock together) and then 5000 cycles of
-seeded random writes, locks and asynchronous resets. It prints the failed checks as `failures`.
-`tb/krestel_trim_reg_reset_tb.sv` starts with every input unknown, applies reset with the clock running, then
-releases it with we and lock low and wdata still unknown, and prints as `unknown_outputs` the output bits that
-were X or Z at any sample.
-
-The `flow` bench (`flow/run_flow.py`) takes the register through the stock OpenROAD-flow-scripts flow on
-sky130hd (`flow/config.mk`, `flow/krestel_trim_reg.sdc`) on two threads, in `$SIGNOFF_DIR/flow` or `build/flow`.
-The flow repairs both Liberty corners, ss_100C_1v60 and ff_n40C_1v95, with 0.1 ns of hold margin. The SDC sets
-the 10 MHz clock, input delays of 0 to 20 ns, output delays of 0 to 20 ns into 20 fF, and a 5% derate (early
-0.95, late 1.05). The script then reads the final design with its extracted SPEF in one OpenROAD session a
-corner (`flow/timing.tcl`) and prints the worst setup and hold slack over both, with the violations left after
-detailed routing. `bench/logic_figures.py` reads the logs and reports of both benches.
-
-| figure | limit | value |
-|---|---|---|
-| failures | 0 | 0 (30240 checks) |
-| unknown_outputs | 0 | 0 |
-| route_violations | 0 | 0 |
-| setup_slack_ns | ≥ 0 | 77.81 (slow) |
-| hold_slack_ns | ≥ 0 | 0.222 (fast) |
-
-The routed register has 11 flip-flops, 12 logic cells and 36 buffers (port buffers and hold repair) in a 60 x 60 um
-die, and `make flow` took 51 s. The planted fault
-`fault_logic` (`tests/faults/logic_lock.patch`) drops the lock term from the write enable, which the bench reports
-as 12183 failures.
+`model/krestel.py` writes the core's loop with the x-node bleed, both divider ratios, the tap and R1 against
+their codes, the feed-forward and the mirror ratios. The design's constants are typed in it; only process
+quantities are fitted at each corner (`model/fit.py`) from unit, switch and mirror simulations that the trim and
+model benches run through the corner's models and the extracted netlist (`bench/blocks.py`). `model/trim.py` is
+the trim procedure, and `model/spread.py` draws 10,000 samples of the kit's mismatch, trims each and reports the
+trimmed yield (the `model` bench). The planted fault `fault_model_figure` (`tests/faults/divider_b_tap.patch`)
+moves divider b's tap two units in schematic and layout, which model_agreement catches. The datasheet compares
+the model with the transistors at each corner.
 
 ## Layout
 
@@ -244,15 +224,16 @@ an inverter then turns off a 2/1 pmos injector that feeds x from vdd_su through 
 0.38 to 1.42 uA of MB current over the corners and crossings, at least 1.78 times the current at which the core
 holds itself up and at most 1/1.69 of the operating current at every code pair, so its off-condition depends
 on no code. The `codes` bench starts the reference at codes 0/0, 0/31, 31/0, 31/31 and 16/16 and steps the pins
-between them while running. At the code extremes the outputs settle 12.2 to 29.7 us after a 10 us ramp, which
-is the slow tail of the core's gate dividers; this stands in `signoff/pending`. Centred codes settle in 6.5 to
-12.7 us at every corner and crossing.
+between them while running. The trim register resets to 16/16, so every power-up starts at centred codes, which
+settle in 6.5 to 12.7 us at every corner and crossing. With the tap code held at 0 or 31 through a power-up,
+which neither the reset nor any trim gives, the outputs settle in 12.2 to 29.7 us after a 10 us ramp, the slow
+tail of the core's gate dividers.
 
 Every deck instances the reference through one fixture, `bench/dut.sp`: the supply through 1 ohm, vdd_su through
 its own ammeter, the trim pins through 2 kohm with 1 ns edges from levels that follow vdd, and each output into
 its radio bias-node model (`bench/loads.sp`) behind a sense source. The trimmed codes of every corner, crossings
-included, are in one table, `bench/codes.csv`. Decks take them as the corner's params, and the trim bench
-compares its own result with the entry of its corner (trim_codes_typed).
+included, are in one table, `bench/codes.csv`, written from the model's trims. Decks take them as the corner's
+params, and the trim bench compares the model's trim with the entry of its corner (trim_codes_typed).
 
 Figures that meet their limits but not the plan's budgets are the ripple at slow_cold, the R1 step and the R1
 switches' series resistance. `doc/design_review.rst` gives each with the reason it stays.
