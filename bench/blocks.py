@@ -147,6 +147,18 @@ def res_geometry(unit):
     return f"w={unit[0]:g} l={unit[1]:g}"
 
 
+def free_header(folder, name):
+    """The corner's header without its .temp and supply lines, for decks that set their own."""
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        text = handle.read()
+    text = re.sub(r"^\.temp .*$", "", text, flags=re.M)
+    text = re.sub(r"^\.param vdd=.*$", "", text, flags=re.M)
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
 def _number_list(values):
     return " ".join(f"{value:g}" for value in values)
 

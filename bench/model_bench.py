@@ -2,7 +2,6 @@
 """Fits the model at one corner from block simulations, trims it, and draws its trimmed yield over mismatch."""
 
 import os
-import re
 import sys
 
 import numpy as np
@@ -26,13 +25,7 @@ SEED = 1
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        text = handle.read()
-    text = re.sub(r"^\.temp .*$", "", text, flags=re.M)
-    text = re.sub(r"^\.param vdd=.*$", "", text, flags=re.M)
-    header = os.path.join(folder, "model_header.spice")
-    with open(header, "w") as handle:
-        handle.write(text)
+    header = blocks.free_header(folder, "model_header.spice")
 
     design = Design()
     process = blocks.process_for_corner(folder, header, os.environ["SIGNOFF_NETLIST"])

@@ -60,15 +60,7 @@ class Transistors:
     def __init__(self):
         self.folder = os.environ["SIGNOFF_DIR"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            text = handle.read()
-
-        # the header fixes the corner's temperature and supply, each point sets its own
-        text = re.sub(r"^\.temp .*$", "", text, flags=re.M)
-        text = re.sub(r"^\.param vdd=.*$", "", text, flags=re.M)
-        self.header = os.path.join(self.folder, "trim_header.spice")
-        with open(self.header, "w") as handle:
-            handle.write(text)
+        self.header = blocks.free_header(self.folder, "trim_header.spice")
         self.runs = 0
 
     def outputs(self, temp, vdd, tc_code, r1_code):

@@ -80,7 +80,7 @@ The detector now senses the mirror's current. A pfet stack with its gate on vp c
 0.38 to 1.42 uA of MB current over the corners and crossings. This is at least 1.78 times the highest
 self-holding current of the five code pairs (slow_cold, 0/0) and at most 1/1.69 of the lowest operating
 current (fast_hot, 31/0), from forced-x sweeps of the core at each code pair. The trip moves 3.4 times over
-the corners because the pull-up's current follows (vdd - |VT|)², so 1.62 V and -40 C set the lower end and
+the corners because the pull-up's current follows (vdd - \|VT\|)², so 1.62 V and -40 C set the lower end and
 1.98 V the upper end. The copy draws 58 to 80 nA and the pull-up 28 to 80 nA, and the branch reads 0.083 to
 0.155 uA at centred codes and at most 0.214 uA over the code extremes.
 

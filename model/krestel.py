@@ -10,7 +10,7 @@ The loop is the core equation of the architecture with the x-node bleed:
 Design constants are typed here. Process quantities come from fit.py, one set a corner.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.interpolate import CubicSpline
