@@ -7,7 +7,9 @@ the transistors (high R with slow is against them, low R with fast likewise). Th
 ``signoff/krestel_crossings.toml`` by ``make crossings``, on the flat extraction of the drawn top, and hold each
 figure to the specification's limit as the project's own rows. The benches are those of
 ``signoff/krestel_bias.toml``: startup and codes for the start-up, stab for the core, trim for the trim
-network, func and psrr for the mirror. Each crossing's trimmed codes are its entry in ``bench/codes.csv``.
+network and the model, func and psrr for the mirror, and the model bench for the trimmed yield. Each crossing's
+trimmed codes are the model's trim at that crossing, its entry in ``bench/codes.csv``; the trim bench applies them
+to the transistors and compares the model with them.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +115,8 @@ Every row is met at every crossing.
      - trim_codes_typed
      - function
      - supply_ripple
+     - model_agreement
+     - trimmed_yield
    * - Limit
      - ≤ 20 us
      - ≤ 20 us
@@ -129,6 +133,8 @@ Every row is met at every crossing.
      - ≤ 0
      - ≤ 30 %
      - ≤ 10 %/V
+     - ≤ 1 %
+     - ≥ 99 %
    * - ff_cold_1v62_rhigh
      - 11.09
      - 0
@@ -145,6 +151,8 @@ Every row is met at every crossing.
      - 0
      - 17.93
      - 5.035
+     - 0.2709
+     - 100
    * - ff_cold_1v62_rlow
      - 7.344
      - 0
@@ -155,12 +163,14 @@ Every row is met at every crossing.
      - 0.1667
      - 6.454
      - 0.3255
-     - 0.555
-     - 39.36
+     - 0.781
+     - 27.41
      - 0
      - 0
      - 14.46
-     - 6.239
+     - 6.215
+     - 0.2483
+     - 100
    * - ff_hot_1v62_rhigh
      - 10.03
      - 0
@@ -177,6 +187,8 @@ Every row is met at every crossing.
      - 0
      - 18.48
      - 3.326
+     - 0.2709
+     - 100
    * - ff_hot_1v62_rlow
      - 6.593
      - 0
@@ -187,12 +199,14 @@ Every row is met at every crossing.
      - 0.1682
      - 6.662
      - 0.3825
-     - 0.555
-     - 39.36
+     - 0.781
+     - 27.41
      - 0
      - 0
      - 15.05
-     - 3.962
+     - 3.957
+     - 0.2483
+     - 100
    * - ff_hot_1v98_rlow
      - 6.997
      - 0
@@ -203,12 +217,14 @@ Every row is met at every crossing.
      - 0.2091
      - 6.624
      - 0.3832
-     - 0.404
-     - 45.5
+     - 0.625
+     - 31.2
      - 0
      - 0
      - 14.97
-     - 3.632
+     - 3.63
+     - 0.107
+     - 100
    * - fs_hot_1v62_rhigh
      - 9.688
      - 0
@@ -219,12 +235,14 @@ Every row is met at every crossing.
      - 0.1393
      - 5.033
      - 0.3569
-     - 0.715
-     - 44.71
+     - 0.5979
+     - 29.67
      - 0
      - 0
      - 13.69
-     - 3.405
+     - 3.396
+     - 0.1813
+     - 100
    * - fs_hot_1v62_rlow
      - 6.472
      - 0
@@ -235,12 +253,14 @@ Every row is met at every crossing.
      - 0.1764
      - 7.007
      - 0.3778
-     - 0.821
-     - 48.57
+     - 0.913
+     - 33.73
      - 0
      - 0
      - 21.69
-     - 4.192
+     - 4.214
+     - 0.1731
+     - 100
    * - sf_cold_1v62_rhigh
      - 12.72
      - 0
@@ -257,6 +277,8 @@ Every row is met at every crossing.
      - 0
      - 18.66
      - 6.476
+     - 0.3214
+     - 100
    * - sf_cold_1v62_rlow
      - 8.805
      - 0
@@ -267,12 +289,14 @@ Every row is met at every crossing.
      - 0.1517
      - 6.39
      - 0.3285
-     - 1.221
-     - 43.1
+     - 0.5925
+     - 20.47
      - 0
      - 0
      - 13.46
-     - 8.315
+     - 8.039
+     - 0.3195
+     - 100
    * - ss_cold_1v62_rhigh
      - 12.36
      - 0
@@ -289,6 +313,8 @@ Every row is met at every crossing.
      - 0
      - 13.67
      - 5.751
+     - 0.2595
+     - 100
    * - ss_cold_1v98_rhigh
      - 11.41
      - 0
@@ -305,6 +331,8 @@ Every row is met at every crossing.
      - 0
      - 13.64
      - 4.161
+     - 0.08088
+     - 100
    * - ss_cold_1v98_rlow
      - 7.52
      - 0
@@ -315,12 +343,14 @@ Every row is met at every crossing.
      - 0.2107
      - 6.722
      - 0.3268
-     - 1.068
-     - 66.2
+     - 0.7083
+     - 46.34
      - 0
      - 0
      - 20.52
-     - 5.26
+     - 5.247
+     - 0.1019
+     - 100
    * - ss_hot_1v62_rhigh
      - 12.98
      - 0
@@ -337,6 +367,8 @@ Every row is met at every crossing.
      - 0
      - 14.27
      - 3.568
+     - 0.2595
+     - 100
    * - ss_hot_1v62_rlow
      - 8.675
      - 0
@@ -347,16 +379,20 @@ Every row is met at every crossing.
      - 0.1643
      - 6.957
      - 0.3822
-     - 0.8553
-     - 56.01
+     - 0.5107
+     - 38.67
      - 0
      - 0
      - 20.95
-     - 4.376
+     - 4.359
+     - 0.3003
+     - 100
 
 Summary over the fourteen crossings: settling after the 10 us ramp 6.5 to 13.0 us, start-up branch at most
-0.15 uA (0.21 uA over the code extremes), loop-gain peak 0.31 to 0.38, trimmed error 0.40 to 1.34% and box TC
-30 to 66 ppm/C, ripple 3.3 to 8.3 %/V at 1 MHz.
+0.15 uA (0.21 uA over the code extremes), loop-gain peak 0.31 to 0.38, trimmed error at the model's codes 0.40
+to 1.34% and box TC 20 to 51 ppm/C, the model within 0.08 to 0.32% of the transistors, ripple 3.3 to 8.0 %/V
+at 1 MHz, and a trimmed yield over the model's 10,000 mismatch samples of 100% at every crossing. The run of
+``make crossings`` ended SIGNOFF PASS after 1062 s of simulation.
 
 Failure found and mended
 ------------------------
@@ -373,5 +409,5 @@ Cases recorded, not held by a row
 At the code extremes (tc and r1 each 0 or 31) the outputs settle 12.2 to 29.7 us after a 10 us ramp (codes
 bench on the extracted top, at the three corners and the fourteen crossings), against 6.5 to 12.7 us at centred
 codes. This is the slow tail of the core's gate dividers, and the tap code sets it. The codes bench holds
-the branch current and the output floor at the code extremes, not their settling time. This stands in
-``signoff/pending``.
+the branch current and the output floor at the code extremes, not their settling time. A power-up never meets
+these codes: the trim register resets to 16/16 and every trim uses tap codes 14 to 19.
