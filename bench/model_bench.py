@@ -11,11 +11,11 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import blocks  # noqa: E402
-from gen_codes import CodeError, codes_of  # noqa: E402
-from krestel import Design, ModelError, output_currents  # noqa: E402
+from gen_codes import CodeError  # noqa: E402
+from krestel import ModelError  # noqa: E402
 from spread import box_tc_ppm, trimmed_spread  # noqa: E402
 from trim import TrimError, trim  # noqa: E402
-from trim_bench import NOMINAL, TARGET_SLOPE  # noqa: E402
+from trim_bench import NOMINAL, TARGET_SLOPE, Model, report_trim  # noqa: E402
 
 TEMPERATURES = np.array(blocks.TEMPERATURES)
 SAMPLES = 10000
@@ -27,20 +27,17 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = blocks.free_header(folder, "model_header.spice")
 
-    design = Design()
-    process = blocks.process_for_corner(folder, header, os.environ["SIGNOFF_NETLIST"])
+    model = Model(folder, header, os.environ["SIGNOFF_NETLIST"])
+    design, process = model.design, model.process
 
     def curve(tc_code, r1_code):
-        return np.array([output_currents(design, process, temp, vdd, tc_code, r1_code)[0] for temp in TEMPERATURES])
+        return np.array([model.measure(temp, vdd, tc_code, r1_code) for temp in TEMPERATURES])
 
     def error_pct(currents):
         return float(np.abs(currents / NOMINAL - 1).max() * 100)
 
-    result = trim(lambda *point: float(output_currents(design, process, *point)[0]), TARGET_SLOPE, NOMINAL)
-    print(f"tc_code = {result.tc_code}")
-    print(f"r1_code = {result.r1_code}")
-    print(f"clamped = {int(result.clamped)}")
-    print(f"codes_stale = {int(codes_of(os.environ['SIGNOFF_CORNER']) != (result.tc_code, result.r1_code))}")
+    result = trim(model.measure, TARGET_SLOPE, NOMINAL)
+    report_trim(result)
 
     untrimmed = curve(16, 16)
     trimmed = curve(result.tc_code, result.r1_code)

@@ -88,15 +88,26 @@ class Transistors:
 class Model:
     """The model fitted to this corner's block simulations."""
 
-    def __init__(self, circuit):
+    def __init__(self, folder, header, netlist):
         self.design = Design()
-        self.process = blocks.process_for_corner(circuit.folder, circuit.header, circuit.netlist)
+        self.process = blocks.process_for_corner(folder, header, netlist)
 
     def outputs(self, temp, vdd, tc_code, r1_code):
         return output_currents(self.design, self.process, temp, vdd, tc_code, r1_code)
 
     def measure(self, temp, vdd, tc_code, r1_code):
         return float(self.outputs(temp, vdd, tc_code, r1_code)[0])
+
+
+def report_trim(result):
+    """The trim's codes, and whether the code table's entry for this corner differs from them."""
+    print(f"tc_code = {result.tc_code}")
+    print(f"r1_code = {result.r1_code}")
+    print(f"slope_pct = {result.slope * 100:.4g}")
+    print(f"trim_current_ua = {result.current * 1e6:.5g}")
+    print(f"clamped = {int(result.clamped)}")
+    typed = codes_of(os.environ["SIGNOFF_CORNER"])
+    print(f"codes_stale = {int(typed != (result.tc_code, result.r1_code))}")
 
 
 def is_sample(header):
@@ -113,16 +124,10 @@ def main():
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     circuit = Transistors()
     sample = is_sample(circuit.header)
-    model = None if sample else Model(circuit)
+    model = None if sample else Model(circuit.folder, circuit.header, circuit.netlist)
 
     result = trim((circuit if sample else model).measure, TARGET_SLOPE, NOMINAL)
-    print(f"tc_code = {result.tc_code}")
-    print(f"r1_code = {result.r1_code}")
-    print(f"slope_pct = {result.slope * 100:.4g}")
-    print(f"trim_current_ua = {result.current * 1e6:.5g}")
-    print(f"clamped = {int(result.clamped)}")
-    typed = codes_of(os.environ["SIGNOFF_CORNER"])
-    print(f"codes_stale = {int(typed != (result.tc_code, result.r1_code))}")
+    report_trim(result)
 
     sweep = np.array([circuit.outputs(temp, corner_vdd, result.tc_code, result.r1_code) for temp in TEMPERATURES])
     with open(os.path.join(circuit.folder, "trim_sweep.dat"), "w") as handle:

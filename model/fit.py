@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from krestel import T_REF, Mos, Ratio, Resistor, Switch, switch_resistance, thermal_voltage, threshold
+from krestel import T_REF, Mos, Ratio, Resistor, Switch, ekv_current, switch_resistance, threshold_shift
 
 
 class FitError(ValueError):
@@ -46,13 +46,8 @@ def fit_mos(temp, vgs, vsb, vds, current, vt_guess=0.6):
 
     def residual(p):
         vt, log_beta, n = p[:count][index], p[count:2 * count][index], p[2 * count:3 * count][index]
-        table = Mos(temps=(0.0,), vt=(0.0,), beta=(1.0,), n=(1.0,), theta=p[-4], gamma1=p[-3], gamma2=p[-2],
-                    dibl=p[-1] * 1e-3)
-        # the shared terms through the model's own relation, the tabulated ones per point
-        ut = thermal_voltage(temp)
-        level = np.logaddexp(0.0, (vgs - vt - (threshold(table, temp, vsb, vds))) / (2 * n * ut))
-        model = 2 * n * np.exp(log_beta) * ut ** 2 * level ** 2 / (1 + table.theta * 2 * n * ut * level)
-        return _log_ratio(model, current)
+        shift = threshold_shift(p[-3], p[-2], p[-1] * 1e-3, vsb, vds)
+        return _log_ratio(ekv_current(vgs - vt - shift, n, np.exp(log_beta), p[-4], temp), current)
 
     start = np.r_[np.full(count, vt_guess), np.full(count, np.log(1e-3)), np.full(count, 1.35), 0.5, 0.2, 0.0, 4.0]
     solution = least_squares(residual, start, max_nfev=20000)

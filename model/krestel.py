@@ -11,6 +11,7 @@ Design constants are typed here. Process quantities come from fit.py, one set a 
 """
 
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -131,14 +132,24 @@ def thermal_voltage(temp):
 
 # devices
 
+@lru_cache(maxsize=64)
+def _spline(temps, table):
+    return CubicSpline(temps, table)
+
+
 def _against_temperature(mos, table, temp):
     if len(mos.temps) == 1:
         return np.full(np.shape(temp), table[0], dtype=float)
-    return CubicSpline(mos.temps, table)(np.asarray(temp, dtype=float))
+    return _spline(tuple(mos.temps), tuple(table))(np.asarray(temp, dtype=float))
+
+
+def threshold_shift(gamma1, gamma2, dibl, vsb, vds):
+    """Body effect and drain-induced lowering of VT."""
+    return gamma1 * vsb + gamma2 * vsb ** 2 - dibl * vds
 
 
 def threshold(mos, temp, vsb=0.0, vds=0.0):
-    return _against_temperature(mos, mos.vt, temp) + mos.gamma1 * vsb + mos.gamma2 * vsb ** 2 - mos.dibl * vds
+    return _against_temperature(mos, mos.vt, temp) + threshold_shift(mos.gamma1, mos.gamma2, mos.dibl, vsb, vds)
 
 
 def beta(mos, temp):
@@ -149,11 +160,16 @@ def slope_factor(mos, temp):
     return _against_temperature(mos, mos.n, temp)
 
 
-def drain_current(mos, vgs, temp, vsb=0.0, vds=0.0):
+def ekv_current(overdrive, n, beta_, theta, temp):
+    """EKV drain current in saturation from VGS - VT, with mobility reduction."""
     ut = thermal_voltage(temp)
-    n = slope_factor(mos, temp)
-    level = np.logaddexp(0.0, (vgs - threshold(mos, temp, vsb, vds)) / (2 * n * ut))
-    return 2 * n * beta(mos, temp) * ut ** 2 * level ** 2 / (1 + mos.theta * 2 * n * ut * level)
+    level = np.logaddexp(0.0, overdrive / (2 * n * ut))
+    return 2 * n * beta_ * ut ** 2 * level ** 2 / (1 + theta * 2 * n * ut * level)
+
+
+def drain_current(mos, vgs, temp, vsb=0.0, vds=0.0):
+    return ekv_current(vgs - threshold(mos, temp, vsb, vds), slope_factor(mos, temp), beta(mos, temp), mos.theta,
+                       temp)
 
 
 def gate_voltage(mos, current, temp, vsb=0.0, vds=0.0):
