@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it, working cases by hand against the
-requirement. The table keeps each fault that held, how the design answers it and what covers it now. A cover
-marked as later work is not run yet, and its part stands in ``signoff/pending``.
+requirement. The table keeps each fault that held, how the design answers it and what covers it now. Every
+cover below is run by ``make signoff``, or by ``make crossings`` where it names the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ marked as later work is not run yet, and its part stands in ``signoff/pending``.
    * - The accuracy budget summed to 5.1 to 6.9%.
      - Breaks trimmed_accuracy
      - The budget sums to 4.7% with each line achievable, 4.85% with the R1 step above. The trims give
-       0.6 to 1.1% over temperature at the three corners (extracted top).
+       0.5 to 1.1% over temperature at the three corners at the model's codes (extracted top).
      - trimmed_accuracy
    * - The assembled top cell would get no DRC, LVS or extraction, so a wiring error between blocks could ship,
        and the top-level vp and x wires would be missing from the extracted rows.
