@@ -11,9 +11,10 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import blocks  # noqa: E402
+import measure  # noqa: E402
 from gen_codes import CodeError  # noqa: E402
 from krestel import ModelError  # noqa: E402
-from spread import box_tc_ppm, trimmed_spread  # noqa: E402
+from spread import trimmed_spread  # noqa: E402
 from trim import TrimError, trim  # noqa: E402
 from trim_bench import NOMINAL, TARGET_SLOPE, Model, report_trim  # noqa: E402
 
@@ -33,19 +34,17 @@ def main():
     def curve(tc_code, r1_code):
         return np.array([model.measure(temp, vdd, tc_code, r1_code) for temp in TEMPERATURES])
 
-    def error_pct(currents):
-        return float(np.abs(currents / NOMINAL - 1).max() * 100)
-
     result = trim(model.measure, TARGET_SLOPE, NOMINAL)
     report_trim(result)
 
     untrimmed = curve(16, 16)
     trimmed = curve(result.tc_code, result.r1_code)
-    print(f"untrimmed_25c_pct = {error_pct(untrimmed[list(TEMPERATURES).index(25.0)]):.4g}")
-    print(f"untrimmed_pct = {error_pct(untrimmed):.4g}")
-    print(f"untrimmed_tc_ppm = {box_tc_ppm(TEMPERATURES, untrimmed[None, :, None])[0]:.4g}")
-    print(f"trimmed_pct = {error_pct(trimmed):.4g}")
-    print(f"trimmed_tc_ppm = {box_tc_ppm(TEMPERATURES, trimmed[None, :, None])[0]:.4g}")
+    at_25 = untrimmed[list(TEMPERATURES).index(25.0)]
+    print(f"untrimmed_25c_pct = {measure.iout_err_pct([at_25], NOMINAL):.4g}")
+    print(f"untrimmed_pct = {measure.iout_err_pct(untrimmed, NOMINAL):.4g}")
+    print(f"untrimmed_tc_ppm = {measure.box_tc_ppm(TEMPERATURES, untrimmed):.4g}")
+    print(f"trimmed_pct = {measure.iout_err_pct(trimmed, NOMINAL):.4g}")
+    print(f"trimmed_tc_ppm = {measure.box_tc_ppm(TEMPERATURES, trimmed):.4g}")
 
     spread = trimmed_spread(design, process, vdd, TEMPERATURES, TARGET_SLOPE, NOMINAL, SAMPLES, SEED)
     print(f"yield_pct = {spread.share() * 100:.4g}")
@@ -61,6 +60,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TrimError, CodeError, ModelError, blocks.BlockError) as error:
+    except (TrimError, CodeError, ModelError, measure.MeasureError, blocks.BlockError) as error:
         print(f"error: {error}")
         sys.exit(1)

@@ -50,6 +50,17 @@ class Design:
     r1_switch: tuple = (40, 0.15)
     tree_switch: tuple = (0.5, 0.5)
 
+    @property
+    def string_units(self):
+        return self.string_top + self.string_steps + self.string_bottom
+
+    @property
+    def r1_units(self):
+        """Units of each R1 piece by name: the base, its parallel half and the bits."""
+        pieces = {"base": self.r1_base_units, "half": self.r1_half_units}
+        pieces.update({f"bit{bit}": units for bit, (_, units) in enumerate(self.r1_bits)})
+        return pieces
+
 
 @dataclass(frozen=True)
 class Mos:
@@ -227,16 +238,17 @@ def r1_segments(design, process, temp, mismatch=None):
     def parallel(name, count):
         return 1.0 / (1.0 / _units(drawn.get(name), count, unit)).sum(axis=-1)
 
-    base = series("base", design.r1_base_units) + parallel("half", design.r1_half_units)
-    bits = [(series if kind == "ser" else parallel)(f"bit{bit}", count)
-            for bit, (kind, count) in enumerate(design.r1_bits)]
+    units = design.r1_units
+    base = series("base", units["base"]) + parallel("half", units["half"])
+    bits = [(series if kind == "ser" else parallel)(f"bit{bit}", units[f"bit{bit}"])
+            for bit, (kind, _) in enumerate(design.r1_bits)]
     return base, bits
 
 
 def string_split(design, process, code, temp, mismatch=None):
     """String resistance from x down to the selected tap, and from the tap to vss."""
     code_bits(code)
-    count = design.string_top + design.string_steps + design.string_bottom
+    count = design.string_units
     units = _units(None if mismatch is None else mismatch.string, count, resistance(process.string, temp))
     from_vss = np.cumsum(units[..., ::-1], axis=-1)
     index = np.asarray(design.string_bottom + code - 1)

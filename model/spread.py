@@ -53,17 +53,15 @@ def draw(design, process, count, seed):
 
     nmos = NFET_VT / np.sqrt(np.prod(design.nmos_unit))
     pmos = PFET_VT / np.sqrt(np.prod(design.pmos_unit))
-    string_units = design.string_top + design.string_steps + design.string_bottom
-    r1 = {"base": design.r1_base_units, "half": design.r1_half_units}
-    r1.update({f"bit{bit}": units for bit, (_, units) in enumerate(design.r1_bits)})
 
     return Mismatch(
         vt_a=nmos * rng.standard_normal(count),
         vt_b=nmos * rng.standard_normal((count, design.k)).mean(axis=1),
         divider_a=resistors(design.divider_unit, process.divider.r25, (count, design.divider_units)),
         divider_b=resistors(design.divider_unit, process.divider.r25, (count, design.divider_units)),
-        string=resistors(design.string_unit, process.string.r25, (count, string_units)),
-        r1={name: resistors(design.r1_unit, process.r1_unit.r25, (count, units)) for name, units in r1.items()},
+        string=resistors(design.string_unit, process.string.r25, (count, design.string_units)),
+        r1={name: resistors(design.r1_unit, process.r1_unit.r25, (count, units))
+            for name, units in design.r1_units.items()},
         vt_mp_a=pmos * rng.standard_normal(count),
         vt_mp_b=pmos * rng.standard_normal(count),
         vt_out=pmos * rng.standard_normal((count, 4, design.output_units)).mean(axis=2),
