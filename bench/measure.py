@@ -330,3 +330,28 @@ def compliance_range(v, i, v_ref, tol=0.01):
     while high < v.size - 1 and inside[high + 1]:
         high += 1
     return float(v[low]), float(v[high])
+
+
+def recovery_time(t, ys, t_start, targets, tol=0.01):
+    """Time from t_start until every y stays within tol of its target, which must hold at the table's end.
+
+    A y that ends outside its band never recovered inside the table, and gets the table's length
+    after t_start, so that the figure fails any limit shorter than the window.
+    """
+    t = _series("t", t)
+    window = float(t[-1]) - _scalar("t_start", t_start)
+    if window <= 0:
+        raise MeasureError(f"t_start {t_start:g} is not before the table's end {t[-1]:g}")
+    return min(worst_settling_time(t, ys, t_start, tol, targets), window)
+
+
+def excursion_pct(t, y, start, stop, reference):
+    """Largest |y / reference - 1| in percent from start to stop."""
+    t, y = _time_axis(t, y)
+    reference = _scalar("reference", reference)
+    if reference == 0:
+        raise MeasureError("reference is zero")
+    if not start < stop or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} lies outside {t[0]:g}..{t[-1]:g} or is empty")
+    inside = (t >= start) & (t <= stop)
+    return float(np.max(np.abs(y[inside] / reference - 1.0)) * 100.0)

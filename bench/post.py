@@ -191,9 +191,164 @@ def compliance():
     print(f"headroom_v = {float(np.max(column(columns, 'supply'))) - high:.4g}")
 
 
-BENCHES = {"codes": codes, "compliance": compliance, "func": func, "iq": iq, "line": line, "mismatch": mismatch,
-           "noise": noise,
-           "psrr": psrr, "startup": startup, "stab": stab}
+# power modes: every deck runs from 40 us, 30 us after its ramp, against the 10 us before
+MODE_START = 40e-6
+RUNNING_WINDOW = 10e-6
+FINAL_WINDOW = 2e-6
+RECOVERED_PCT = 5.0
+WAKE = 100e-6
+STANDBY_WINDOW = 10e-6
+# the simulator's step can straddle the wake edge, so the window ends a little before it
+STANDBY_GUARD = 1e-6
+ENA_PULSES = [20e-9, 200e-9, 2e-6, 20e-6]
+DIP_END = 61e-6
+# output k is off from the first time to the second, and is judged on for ENABLE_SEGMENT after it,
+# which ends 1 us before the next output's window
+ENABLE_OFF = [(50e-6, 60e-6), (70e-6, 80e-6), (90e-6, 100e-6), (110e-6, 120e-6)]
+ENABLE_SEGMENT = 9e-6
+# the settling windows stop short of the next edge, which the simulator may already have taken
+ENABLE_GUARD = 0.1e-6
+ENABLE_WINDOW = 2e-6
+NEIGHBOUR_BAND = 0.001
+
+
+def running(t, currents, end=MODE_START):
+    """Each output's mean over the window before the first mode change, which must be the running state."""
+    values = [measure.window_mean(t, current, end - RUNNING_WINDOW, end) for current in currents]
+    require_running(values, "running state")
+    return values
+
+
+def recovered(t, currents, start, before):
+    """Settling from start to each output's final current, as the start-up rows judge it.
+
+    The core's last percent still drifts 30 us after a ramp, so the current before the event is only a check:
+    a final current more than RECOVERED_PCT from it is a wrong state, which gets the table's length after start.
+    """
+    finals = [measure.window_mean(t, current, t[-1] - FINAL_WINDOW, t[-1]) for current in currents]
+    if any(abs(final / reference - 1) * 100 > RECOVERED_PCT for final, reference in zip(finals, before)):
+        return float(t[-1] - start)
+    return measure.recovery_time(t, currents, start, finals)
+
+
+def standby():
+    columns = table("standby")
+    t = columns["time"]
+    reference = running(t, outputs(columns, "aout"))
+    supply, leak, wake, branch = [], [], [], []
+    for name in ("a", "b"):
+        window = (WAKE - STANDBY_GUARD - STANDBY_WINDOW, WAKE - STANDBY_GUARD)
+        supply.append(measure.window_mean(t, column(columns, f"{name}supply"), *window))
+        leak.append(max(abs(measure.window_mean(t, current, *window)) for current in outputs(columns, f"{name}out")))
+        wake.append(recovered(t, outputs(columns, f"{name}out"), WAKE, reference))
+        branch.append(measure.window_mean(t, column(columns, f"{name}branch"), t[-1] - STANDBY_WINDOW, t[-1]))
+        print(f"supply_{name}_na = {supply[-1] * 1e9:.4g}")
+        print(f"wake_{name}_us = {wake[-1] * 1e6:.4g}")
+    print(f"supply_na = {max(supply) * 1e9:.4g}")
+    print(f"output_na = {max(leak) * 1e9:.4g}")
+    print(f"wake_us = {max(wake) * 1e6:.4g}")
+    print(f"branch_ua = {max(branch) * 1e6:.4g}")
+
+
+def pulse():
+    columns = table("pulse")
+    t = columns["time"]
+    recovery = []
+    for k, width in enumerate(ENA_PULSES):
+        currents = outputs(columns, f"p{k}out")
+        recovery.append(recovered(t, currents, MODE_START + width, running(t, currents)))
+        print(f"recovery_{width * 1e9:.0f}ns_us = {recovery[-1] * 1e6:.4g}")
+    print(f"recovery_us = {max(recovery) * 1e6:.4g}")
+
+
+def dip():
+    columns = table("dip")
+    t = columns["time"]
+    after = t >= DIP_END
+    restart = []
+    for name in ("a", "b"):
+        currents = outputs(columns, f"{name}out")
+        back = measure.crossing_time(t[after], column(columns, f"{name}supply")[after], CROSSING)
+        restart.append(recovered(t, currents, back, running(t, currents)))
+        print(f"restart_{name}_us = {restart[-1] * 1e6:.4g}")
+    print(f"restart_us = {max(restart) * 1e6:.4g}")
+
+
+# tc and r1 of the four fixtures of bench/wake_codes.sp, which wake at WAKE_CODES_AT
+WAKE_CODES = [(0, 0), (0, 31), (31, 0), (31, 31)]
+WAKE_CODES_AT = 60e-6
+# the lowest running output at the code extremes is 4.6 uA, a stuck core gives under 3 uA
+CODE_FLOOR = 3e-6
+
+
+def wake_codes():
+    """Wake at the code extremes, against each fixture's own final current, since none has a running past."""
+    columns = table("wake_codes")
+    t = columns["time"]
+    wake = []
+    for k, (tc, r1) in enumerate(WAKE_CODES):
+        currents = outputs(columns, f"w{k}out")
+        finals = [measure.window_mean(t, current, t[-1] - STANDBY_WINDOW, t[-1]) for current in currents]
+        if min(finals) < CODE_FLOOR:
+            # a fixture that never started has no final current to settle to
+            wake.append(t[-1] - WAKE_CODES_AT)
+        else:
+            wake.append(measure.recovery_time(t, currents, WAKE_CODES_AT, finals))
+        print(f"wake_{tc}_{r1}_us = {wake[-1] * 1e6:.4g}")
+    print(f"wake_us = {max(wake) * 1e6:.4g}")
+
+
+def enable():
+    columns = table("enable")
+    t = columns["time"]
+    currents = outputs(columns)
+    initial = running(t, currents, ENABLE_OFF[0][0])
+    supply = column(columns, "supply")
+    first = ENABLE_OFF[0][0]
+    print(f"supply_running_ua = {measure.window_mean(t, supply, first - ENABLE_WINDOW, first) * 1e6:.4g}")
+    off, peak, settle, steady, on, drawn = [], [], [], [], [], []
+    for k, (low, high) in enumerate(ENABLE_OFF):
+        end = high + ENABLE_SEGMENT
+        # each window is judged against the outputs just before it, which leaves out the core's slow
+        # settling over the run; an output found dead there is judged against its first running value
+        before = [measure.window_mean(t, current, low - ENABLE_WINDOW, low) for current in currents]
+        before = [value if abs(value / NOMINAL - 1) * 100 <= DEAD_PCT else first
+                  for value, first in zip(before, initial)]
+        off.append(abs(measure.window_mean(t, currents[k], high - ENABLE_WINDOW, high)))
+        drawn.append(measure.window_mean(t, supply, high - ENABLE_WINDOW, high))
+        on.append(measure.recovery_time(t[t <= end], [currents[k][t <= end]], high, [before[k]]))
+        for j in range(4):
+            if j == k:
+                continue
+            peak.append(measure.excursion_pct(t, currents[j], low, end, before[j]))
+            # against the line through the means before the fall and at the end of the on segment,
+            # which takes out the core's own slow drift over the 19 us
+            switched = measure.window_mean(t, currents[j], high - ENABLE_WINDOW, high)
+            after = measure.window_mean(t, currents[j], end - ENABLE_WINDOW, end)
+            share = (high - low) / (end - low)
+            steady.append(abs(switched / (before[j] + (after - before[j]) * share) - 1) * 100)
+            for start, stop in ((low, high - ENABLE_GUARD), (high, end)):
+                inside = (t >= start - ENABLE_WINDOW) & (t <= stop)
+                final = measure.window_mean(t, currents[j], stop - ENABLE_WINDOW / 2, stop)
+                if final == 0:
+                    # an output that went dead gives no band to settle into: it fails the row instead
+                    settle.append(stop - start)
+                    continue
+                settle.append(measure.recovery_time(t[inside], [currents[j][inside]], start, [final],
+                                                    NEIGHBOUR_BAND))
+        print(f"off{k}_na = {off[-1] * 1e9:.4g}")
+        print(f"on{k}_us = {on[-1] * 1e6:.4g}")
+    print(f"supply_off_ua = {max(drawn) * 1e6:.4g}")
+    print(f"off_na = {max(off) * 1e9:.4g}")
+    print(f"neighbour_peak_pct = {max(peak):.4g}")
+    print(f"neighbour_settle_us = {max(settle) * 1e6:.4g}")
+    print(f"neighbour_steady_pct = {max(steady):.4g}")
+    print(f"on_time_us = {max(on) * 1e6:.4g}")
+
+
+BENCHES = {"codes": codes, "compliance": compliance, "dip": dip, "enable": enable, "func": func, "iq": iq,
+           "line": line, "mismatch": mismatch, "noise": noise, "psrr": psrr, "pulse": pulse, "standby": standby,
+           "startup": startup, "stab": stab, "wake_codes": wake_codes}
 
 if __name__ == "__main__":
     try:

@@ -14,14 +14,14 @@ vdc vddc 0 {vdd}
 xpinsc vddc ctc4 ctc3 ctc2 ctc1 ctc0 cr14 cr13 cr12 cr11 cr10 trim_pins tc=16 r1=16
 xcorec xc vpb sbc tapc 0 krestel_core
 vmb vpc vpb 0
-xtrimc vddc 0 xc sbc tapc ctc4 ctc3 ctc2 ctc1 ctc0 cr14 cr13 cr12 cr11 cr10 krestel_trim
-xmirrorc vddc 0 vpc xc cout0 cout1 cout2 cout3 krestel_mirror
+xtrimc vddc 0 xc sbc tapc ctc4 ctc3 ctc2 ctc1 ctc0 cr14 cr13 cr12 cr11 cr10 0 krestel_trim
+xmirrorc vddc 0 vpc xc cout0 cout1 cout2 cout3 0 0 0 0 krestel_mirror
 xlc0 cout0 0 load_lna
 xlc1 cout1 0 load_mixer
 xlc2 cout2 0 load_vco
 xlc3 cout3 0 load_lobuf
 vxc xc 0 0.8
-xstartupc vddc 0 xs vpc krestel_startup
+xstartupc vddc 0 xs vpc vddc krestel_startup
 vxs xs 0 0.8
 
 .options method=gear

@@ -2,7 +2,7 @@ krestel_startup alone: branch current while running, injector current with the m
 
 * running: vp from one 64/6.4 mirror unit at 5 uA on its own supply, x held at 0.8 V
 vsur sur 0 {vdd}
-xrun sur 0 xr vpr krestel_startup
+xrun sur 0 xr vpr sur krestel_startup
 vxr xr 0 0.8
 vunit unit 0 {vdd}
 xunit vpr vpr unit unit sky130_fd_pr__pfet_01v8 w=64 l=6.4 ad=18.6 as=18.6 pd=128.6 ps=128.6
@@ -10,7 +10,7 @@ iunit vpr 0 5u
 
 * mirror off: vp at vdd_su, so the detector sees no current and the injector turns on
 vsuo suo 0 {vdd}
-xoff suo 0 xo suo krestel_startup
+xoff suo 0 xo suo suo krestel_startup
 vxo xo 0 0.8
 
 * the kit's own 2/1 pfet with its gate on vss and 0.35/24 resistor give the expected injector current

@@ -7,9 +7,9 @@ vhigh high 0 {vdd}
 vsb0 sb0 0 0.17
 vsb16 sb16 0 0.17
 vsb31 sb31 0 0.17
-xcode0 vdd 0 x sb0 tap0 0 0 0 0 0 0 0 0 0 0 krestel_trim
-xcode16 vdd 0 x sb16 tap16 0 0 0 0 0 high 0 0 0 0 krestel_trim
-xcode31 vdd 0 x sb31 tap31 0 0 0 0 0 high high high high high krestel_trim
+xcode0 vdd 0 x sb0 tap0 0 0 0 0 0 0 0 0 0 0 0 krestel_trim
+xcode16 vdd 0 x sb16 tap16 0 0 0 0 0 high 0 0 0 0 0 krestel_trim
+xcode31 vdd 0 x sb31 tap31 0 0 0 0 0 high high high high high 0 krestel_trim
 
 * the kit's own unit and switch give the reference
 vunit unit 0 0.17

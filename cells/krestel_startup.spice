@@ -1,4 +1,4 @@
-.subckt krestel_startup vdd_su vss x vp
+.subckt krestel_startup vdd_su vss x vp run
 
 * copy of the mirror unit's current, about 1/50 near the trip and 1/70 at 5 uA
 * six 4/6.4 in series form a long channel, so that its drain voltage, far above the
@@ -40,9 +40,16 @@ xmpu16 det vss pu15 vdd_su sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 
 * to beat the detector's subthreshold current, so that the injector acts before the supply reaches 1.62 V
 xcdet det vdd_su sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* inverter, minimum size, static current only while det crosses
+* nand of det and run, minimum size, static current only while det crosses
+* run low (standby) holds the injector off, because the detector then sees no current
+* the series nfets are twice as wide, so that the trip stays that of the former 0.42/1 inverter
 xminvp en det vdd_su vdd_su sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xminvn en det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrunp en run vdd_su vdd_su sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xminvn en det nr vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrunn nr run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* standby sets det high, so that the injector acts the moment run rises, however short the standby was
+xmdetp det run vdd_su vdd_su sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * injector, 2/1 switch and about 23 kohm in series, 15 to 31 uA into x
 * the resistor narrows the current's spread with the supply, because x driven far above its running

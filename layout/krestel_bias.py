@@ -426,19 +426,39 @@ def draw_mirror():
     unit_w, unit_l = 16, 6.4
     finger = unit_l + 0.29
     track_pitch, track_w = 0.8, 0.4
+    shield_w, shield_space = 0.4, 0.3
+    shielded = ["vn", "no0", "no1", "no2", "no3"]
+
+    def spaced(order):
+        """Offsets of the nets in order, with room for a shield between two shielded neighbours; and the
+        shields' offsets, each keyed by the pair it parts as ordered in tracks."""
+        place, shields = {order[0]: 0.0}, {}
+        for before, after in zip(order, order[1:]):
+            if before in shielded and after in shielded:
+                pair = tuple(sorted((before, after), key=tracks.index))
+                shields[pair] = place[before] + track_w + shield_space
+                place[after] = shields[pair] + shield_w + shield_space
+            else:
+                place[after] = place[before] + track_pitch
+        return place, shields
 
     # frame: p ring outside, n ring around every pfet
     p_inner_x0, p_inner_y0 = 0.415, 0.415
     n_inner_x0 = n_inner_y0 = p_inner_x0 + 0.5 + 0.18 + 0.29
-    bus_x = [n_inner_x0 + 0.5 + track_pitch * k for k in range(len(tracks))]
+    across, bus_shields = spaced(tracks)
+    bus_x = [n_inner_x0 + 0.5 + across[net] for net in tracks]
+    bus_shields = {pair: n_inner_x0 + 0.5 + offset for pair, offset in bus_shields.items()}
     array_x0 = bus_x[-1] + track_w + 0.7
 
     # channel 2 below row 2, channel 1 between the rows
     strap_y = n_inner_y0 + 0.5
-    channel2 = {net: n_inner_y0 + 1.5 + track_pitch * (len(tracks) - 1 - i) for i, net in enumerate(tracks)}
+    rising, rising_shields = spaced(tracks[::-1])
+    channel2 = {net: n_inner_y0 + 1.5 + offset for net, offset in rising.items()}
+    shields2 = {pair: n_inner_y0 + 1.5 + offset for pair, offset in rising_shields.items()}
     row2_y = max(channel2.values()) + track_w + 0.6
     tap1_y = row2_y + unit_w + 0.835
-    channel1 = {net: tap1_y + 1.1 + track_pitch * (len(tracks) - 1 - i) for i, net in enumerate(tracks)}
+    channel1 = {net: tap1_y + 1.1 + offset for net, offset in rising.items()}
+    shields1 = {pair: tap1_y + 1.1 + offset for pair, offset in rising_shields.items()}
     row1_y = max(channel1.values()) + track_w + 0.6
     n_inner_y1 = row1_y + unit_w + 0.885
 
@@ -458,6 +478,9 @@ def draw_mirror():
         floor = n_inner_y0 - 0.1 if channel is channel2 else tap1_y + 0.1
         for box in sources:
             rect(cell, "met1", box[0], floor, box[2], box[1])
+            # shields tied to each source
+            for shield_y in (shields2 if channel is channel2 else shields1).values():
+                via_stack(cell, (box[0], shield_y, box[2], shield_y + shield_w), "met1", "met2")
 
         # dummies: gate tied to their outer source
         tie(left["sd"][0], left["gate"])
@@ -496,6 +519,17 @@ def draw_mirror():
     tie(vn_col, sink["gate"])
     strap(cell, sink, [0], channel2["vn"], channel2["vn"] + track_w)
 
+    # output switches mst0 .. mst3 under the sink, two in each gap between its columns; each
+    # drain drops to its output's track in channel 2, which runs on across the n ring to it
+    steer_y = channel2["vn"] + track_w + 0.5
+    steer_x = [vn_col[2] + 0.4, vn_col[2] + 2.3, vss_col[2] + 0.5, vss_col[2] + 2.4]
+    steers = [mos(cell, "n", x, steer_y, 2, 0.5) for x in steer_x]
+    for k, device in enumerate(steers):
+        drain, net = device["sd"][1], f"no{k}"
+        rect(cell, "met1", drain[0], channel2[net], drain[2], drain[1])
+        via_stack(cell, (drain[0], channel2[net], drain[2], channel2[net] + track_w), "met1", "met2")
+        rect(cell, "met2", cascodes[f"mc{k}"]["box"][2], channel2[net], drain[2], channel2[net] + track_w)
+
     # bus: joins each drain net's tracks in both channels
     for net, bx in zip(tracks, bus_x):
         rect(cell, "met1", bx, channel2[net], bx + track_w, channel1[net] + track_w)
@@ -506,6 +540,21 @@ def draw_mirror():
     for net, bx in zip(tracks, bus_x):
         rect(cell, "met2", bx, channel1[net], array_x1, channel1[net] + track_w)
         rect(cell, "met2", bx, channel2[net], ends[net], channel2[net] + track_w)
+
+    # vdd shields between the outputs and between vn and no0
+    # Switching an output off drops its drain to vss within 50 ns. The 31 fF between neighbouring
+    # output tracks moved the next output by 15% then, so a vdd line parts each two, buses included.
+    # In channel 2 a shield runs as far as the shorter of its two tracks.
+    reach = {f"no{k}": device["sd"][1][2] for k, device in enumerate(steers)}
+    reach["vn"] = vn_col[2]
+    for pair, sx in bus_shields.items():
+        rect(cell, "met1", sx, n_inner_y0, sx + shield_w, n_inner_y1)
+        end2 = min(reach[net] for net in pair)
+        for shield_y, end in ((shields1[pair], array_x1), (shields2[pair], end2)):
+            rect(cell, "met2", sx, shield_y, end, shield_y + shield_w)
+            via_stack(cell, (sx, shield_y, sx + shield_w, shield_y + shield_w), "met1", "met2")
+        ring_x = frame_n[2] - 0.29
+        via_stack(cell, (ring_x, shields2[pair], frame_n[2], shields2[pair] + shield_w), "met1", "met2")
 
     # cascode gates and bias diode on vc
     gates = [cascodes[name]["gate"] for name, _, _ in cascode_sizes] + [bias["gate"]]
@@ -557,10 +606,29 @@ def draw_mirror():
     rect(cell, "met4", spine_x0, spine_top - 1.0, spine_x1, tops[0][1] + 2.0)
     via_stack(cell, (spine_x0, spine_top - 1.0, spine_x1, spine_top), "met3", "met4")
     well = rect(cell, "nwell", frame_n[0] - 0.18, n_inner_y1, bottom[2] + 1.0, bottom[3] + 1.0)
-    p_inner_y1 = well[3] + 0.5
+
+    # vc mims (4 x 45 x 45 um): capm on vc through met4, met3 plate on vdd, in a row above the
+    # vp mims at the right, their plates on the vp mims' sheet and their n-well on its well.
+    # vc reaches them on met4 from the top of its riser, up the right-hand side
+    vc_size = 45
+    vc_y = cap_y + cap_size + 2.0
+    vc_x = riser_x - 1.5 - vc_size
+    vc_caps = [cap_mim(cell, vc_x - i * (vc_size + 2.0), vc_y, vc_size, vc_size) for i in (3, 2, 1, 0)]
+    vc_sheet = rect(cell, "met3", vc_caps[0]["bottom"][0], bottom[3] - 0.1, vc_caps[-1]["bottom"][2],
+                    vc_caps[-1]["bottom"][3])
+    vc_well = rect(cell, "nwell", vc_sheet[0] - 1.0, bottom[3], vc_sheet[2] + 1.0, vc_sheet[3] + 1.0)
+    vc_tops = [cap["top"] for cap in vc_caps]
+    middle = snap(vc_y + vc_size / 2)
+    rect(cell, "met4", vc_tops[0][0], middle - 1.0, riser_x + 0.5, middle + 1.0)
+    rect(cell, "met4", riser_x, vc[1] - 0.05, riser_x + 0.5, middle + 1.0)
+    via_stack(cell, (riser_x, vc[1] - 0.3, riser_x + 0.5, vc[3] + 0.05), "met2", "met4")
+    p_inner_y1 = max(well[3], vc_well[3]) + 0.5
 
     frame_p = ring(cell, "p", (p_inner_x0, p_inner_y0, p_inner_x1, p_inner_y1))
     rect(cell, "met1", vss_col[0], frame_p[1], vss_col[2], vss_col[1])
+    for device in steers:
+        source = device["sd"][0]
+        rect(cell, "met1", source[0], frame_p[1], source[2], source[1])
 
     # ports on met3 at the bottom edge; vp is the spine's own foot
     edge = frame_p[1] - 0.125
@@ -580,6 +648,12 @@ def draw_mirror():
     via_stack(cell, (vss_x, frame_p[1] - 0.05, vss_x + 1.0, frame_p[1] + 0.29), "met1", port_metal)
     rect(cell, port_metal, vss_x, edge, vss_x + 1.0, frame_p[1] + 0.29)
     label(cell, port_metal, vss_x + 0.5, edge + 0.2, "vss")
+    for k, device in enumerate(steers):
+        gate = device["gate"]
+        middle = snap((gate[0] + gate[2]) / 2)
+        via_stack(cell, (middle - 0.25, gate[1], middle + 0.25, gate[3] + 0.12), "met1", port_metal)
+        rect(cell, port_metal, middle - 0.25, edge, middle + 0.25, gate[3] + 0.12)
+        label(cell, port_metal, middle, edge + 0.2, f"off{k}")
     return cell
 
 
@@ -908,12 +982,32 @@ def draw_trim():
     rect(cell, "met1", lower_ring[0], upper_b_ring[3] - 0.1, lower_ring[0] + 0.29, lower_ring[1] + 0.1)
     ports.append(("vss", vss_x))
 
-    # vdd: the feed's top, and across on met4 to the inverters' n-tap
-    vdd_x = centre(feed[2]["top"])
-    via_stack(cell, (vdd_x - 0.2, 503.5, vdd_x + 0.2, 504.5), "met1", "met4")
-    rect(cell, "met3", vdd_x - 0.2, 503.5, vdd_x + 0.2, top_edge)
-    rect(cell, "met4", vdd_x - 0.2, 503.5, vdd_x + 0.2, 508.4)
-    rect(cell, "met4", vdd_x - 0.2, 507.6, ntap[2], 508.4)
+    # feed switch above the feed's top: drain on the feed's first head, gate on stby,
+    # source on an n-well tap beside it
+    feed_x = centre(feed[2]["top"])
+    switch = mos(cell, "p", 4.0, 506.4, 1.0, 0.5)
+    feed_tap = (5.6, 506.4, 6.1, 508.4)
+    tap_strip(cell, "n", feed_tap)
+    rect(cell, "nwell", switch["box"][0] - 0.18, 506.22, feed_tap[2] + 0.18, feed_tap[3] + 0.18)
+    via_stack(cell, (feed_x - 0.16, 503.5, feed_x + 0.16, 504.5), "met1", "met2")
+    drain = switch["sd"][0]
+    via_stack(cell, drain, "met1", "met2")
+    rect(cell, "met2", feed_x - 0.16, 503.5, feed_x + 0.16, 507.2)
+    rect(cell, "met2", feed_x - 0.16, 506.6, drain[2], 507.2)
+    source = switch["sd"][1]
+    rect(cell, "met1", source[0], source[1] + 0.1, feed_tap[0], source[3] - 0.1)
+    gate = switch["gate"]
+    middle = centre(gate)
+    rect(cell, "met1", middle - 0.145, gate[1], middle + 0.145, 508.5)
+    stby = via_stack(cell, (middle - 0.25, 508.0, middle + 0.25, 508.5), "met1", "met3")
+    rect(cell, "met3", stby[0], stby[1], stby[2], top_edge)
+    ports.append(("stby", middle))
+
+    # vdd: the feed switch's tap, and across on met4 to the inverters' n-tap
+    vdd_x = centre(feed_tap)
+    via_stack(cell, (feed_tap[0], 507.6, feed_tap[2], 508.4), "met1", "met4")
+    rect(cell, "met3", feed_tap[0], 507.6, feed_tap[2], top_edge)
+    rect(cell, "met4", feed_tap[0], 507.6, ntap[2], 508.4)
     rect(cell, "met3", ntap[0], lift(vdd_via[3]), ntap[2], 508.4)
     via_stack(cell, (ntap[0], 507.6, ntap[2], 508.4), "met3", "met4")
     ports.append(("vdd", vdd_x))
@@ -950,7 +1044,7 @@ def draw_startup():
         return via_stack(cell, (middle - 0.2, device["gate"][1], middle + 0.2, device["gate"][3]), "met1", "met2")
 
     # n-well ring: the vp copy on top, the pull-up in eight rows of two below it,
-    # and the inverter's pfet, the injector and the det mim in the right-hand bay
+    # and the nand's pfets, the injector and the det mim in the right-hand bay
     n_x0, copy_y = 0.5, 25.0
     copy = mos(cell, "p", n_x0 + 0.34, copy_y, 4, 6.4, nf=6)
     n_x1, n_y1 = copy["ring"][2], copy["ring"][3]
@@ -959,19 +1053,25 @@ def draw_startup():
     n_y0 = bottom_y - 0.34
     inverter_p = mos(cell, "p", 32.4, bottom_y, 0.42, 1)
     injector = mos(cell, "p", 34.7, bottom_y, 2, 1)
+    run_p = mos(cell, "p", 37.0, bottom_y + 2.5, 0.42, 1)
+    hold_p = mos(cell, "p", 38.9, bottom_y + 2.5, 0.42, 1)
+    rect(cell, "psdm", 37.0 - 0.125, bottom_y + 2.375, hold_p["box"][2] + 0.125, bottom_y + 3.045)
     n_ring = ring(cell, "n", (n_x0, n_y0, n_x1, n_y1))
 
-    # substrate ring below: detector pair and the inverter's nfet
+    # substrate ring below: the detector pair and the nand's nfets, inverter_n (det) with its top
+    # level with the detector's and run_n beside it; their shared node nr joins them under the row
     device_y = n_ring[1] - 0.18 - 0.6 - 0.29 - 1.07
     detector = mos(cell, "n", 20.0, device_y, 0.42, 2, nf=4)
-    inverter_n = mos(cell, "n", 32.4, device_y, 0.42, 1)
-    p_ring = ring(cell, "p", (n_x0, device_y - 0.34, n_x1, device_y + 1.07))
+    inverter_n = mos(cell, "n", 32.4, device_y - 0.42, 0.84, 1)
+    run_n = mos(cell, "n", 34.4, device_y - 0.42, 0.84, 1)
+    rect(cell, "nsdm", 32.4 - 0.125, device_y - 0.545, run_n["box"][2] + 0.125, device_y + 0.545)
+    p_ring = ring(cell, "p", (n_x0, device_y - 1.1, n_x1, device_y + 1.07))
 
     # vdd_su: sources to the n ring
     for column in (copy["sd"][0], rows[0]["sd"][0]):
         rect(cell, "met1", n_ring[0], column[1], column[2], column[3])
-    for device in (inverter_p, injector):
-        drop(device["sd"][0], n_y0 - 0.1)
+    for column in (inverter_p["sd"][0], injector["sd"][0], run_p["sd"][0], hold_p["sd"][1]):
+        drop(column, n_y0 - 0.1)
 
     # pull-up chain: rows joined at alternate ends, gates on a vss spine down the middle
     for r in range(7):
@@ -986,8 +1086,12 @@ def draw_startup():
     # detector: det, vss, det, vss, nd from the left; the diode finger is the last
     det_c0, vss_c1, det_c2, vss_c3, nd_c4 = detector["sd"]
     tie(nd_c4, detector["gate"])
-    for column in (vss_c1, vss_c3, inverter_n["sd"][0]):
-        drop(column, device_y - 0.44)
+    for column in (vss_c1, vss_c3, run_n["sd"][1]):
+        drop(column, device_y - 1.2)
+    nr_det, nr_run = inverter_n["sd"][0], run_n["sd"][0]
+    drop(nr_det, device_y - 0.9)
+    drop(nr_run, device_y - 0.9)
+    rect(cell, "met1", nr_det[0], device_y - 0.9, nr_run[2], device_y - 0.6)
 
     # det: the chain's end, the detector drains, both inverter gates and the mim's capm
     det_line = (rows[-1]["sd"][0][0], detector["gate"][1], gate_via(inverter_n)[2], detector["gate"][3])
@@ -1003,12 +1107,32 @@ def draw_startup():
     det_cap = cap_mim(cell, 33.4, bottom_y + 7.5, 5, 5)
     rect(cell, "met4", 34.5, jog_y, 34.9, det_cap["top"][1] + 0.5)
 
-    # en: both inverter drains to the injector's gate
+    # en: the nand's drains to the injector's gate
     en_n, en_p = inverter_n["sd"][1], inverter_p["sd"][1]
     en_gate = gate_via(injector)
     hop(en_n, en_p)
     rect(cell, "met2", en_p[0], en_p[1], en_p[2], en_gate[3])
     rect(cell, "met2", en_p[0], en_gate[1], en_gate[2], en_gate[3])
+    en_run = run_p["sd"][1]
+    via_stack(cell, en_run, "met1", "met2")
+    rect(cell, "met2", en_gate[0], en_gate[1], en_run[2], en_gate[3])
+    rect(cell, "met2", en_run[0], en_gate[1], en_run[2], en_run[3])
+
+    # run: the nand's gates and hold_p's to a met3 riser right of the det mim, 1.34 um clear of its capm
+    run_x = 40.1
+    gate = run_n["gate"]
+    middle = centre(gate)
+    run_via = via_stack(cell, (middle - 0.25, gate[1] - 0.14, middle + 0.25, gate[3]), "met1", "met3")
+    rect(cell, "met3", run_via[0], run_via[1], run_x + 0.3, run_via[3])
+    gate = run_p["gate"]
+    rect(cell, "met1", gate[0], gate[1], run_x + 0.3, gate[3])
+    via_stack(cell, (run_x - 0.3, gate[1], run_x + 0.3, gate[3] + 0.2), "met1", "met3")
+
+    # det held high in standby: hold_p's drain up to det's jog to the mim
+    held = hold_p["sd"][0]
+    via_stack(cell, held, "met1", "met2")
+    rect(cell, "met2", held[0], held[1], held[2], jog_y + 0.4)
+    rect(cell, "met2", det_p[0], jog_y, held[2], jog_y + 0.4)
 
     # series resistor in its own guard ring, x at the top head and ni at the bottom
     res_y = n_y1 - 2.56 - 24
@@ -1027,13 +1151,13 @@ def draw_startup():
     # vss: substrate ring to the resistor's ring
     rect(cell, "met1", p_ring[2] - 0.29, device_y, res_ring[0] + 0.29, device_y + 0.42)
 
-    # nd on met3: the copy's drain down the bay and across to the diode
+    # nd on met4: the copy's drain down the bay and across to the diode, over run's met3
     nd_x = centre(copy["sd"][-1])
-    via_stack(cell, (nd_x - 0.2, copy_y + 1.5, nd_x + 0.2, copy_y + 2.5), "met1", "met3")
+    via_stack(cell, (nd_x - 0.2, copy_y + 1.5, nd_x + 0.2, copy_y + 2.5), "met1", "met4")
     diode_x = centre(nd_c4)
-    via_stack(cell, (diode_x - 0.2, device_y, diode_x + 0.2, device_y + 0.42), "met1", "met3")
-    rect(cell, "met3", nd_x - 0.25, device_y - 0.05, nd_x + 0.25, copy_y + 2.5)
-    rect(cell, "met3", diode_x - 0.25, device_y - 0.05, nd_x + 0.25, device_y + 0.45)
+    via_stack(cell, (diode_x - 0.2, device_y, diode_x + 0.2, device_y + 0.42), "met1", "met4")
+    rect(cell, "met4", nd_x - 0.25, device_y - 0.05, nd_x + 0.25, copy_y + 2.5)
+    rect(cell, "met4", diode_x - 0.25, device_y - 0.05, nd_x + 0.25, device_y + 0.45)
 
     # ports on met3 at the top edge
     top_edge = n_y1 + 1.5
@@ -1056,8 +1180,194 @@ def draw_startup():
     vss_x = res_ring[2] - 0.6
     via_stack(cell, (vss_x - 0.3, res_ring[3] - 0.29, vss_x + 0.3, res_ring[3] + 0.31), "met1", "met3")
     ports.append(("vss", vss_x, res_ring[3] - 0.29))
+    ports.append(("run", run_x, run_via[1]))
     for name, x, y in ports:
         rect(cell, "met3", x - 0.3, y, x + 0.3, top_edge)
+        label(cell, "met3", x, top_edge - 0.3, name)
+    return cell
+
+
+def draw_enable():
+    cell = layout.create_cell("krestel_enable")
+
+    def centre(box):
+        return snap((box[0] + box[2]) / 2)
+
+    # resistor column at the left: ro0 .. ro3, sw at the top heads, off at the bottom heads
+    strip_w, strip_l, strip_pitch = 0.35, 250, 0.83
+    strip_x, body_y = 1.07, 7.15
+    strips = [res_high_po(cell, strip_x + i * strip_pitch, body_y, strip_w, strip_l) for i in range(4)]
+    res_inner = (strip_x - 0.48, body_y - 2.56, strip_x + 3 * strip_pitch + strip_w + 0.48, body_y + strip_l + 2.56)
+    res_ring = ring(cell, "p", res_inner)
+    rect(cell, "psdm", *grow(res_ring, 0.125))
+    rect(cell, "rpm", strip_x - 0.46, body_y - 2.28, strip_x + 3 * strip_pitch + strip_w + 0.46,
+         body_y + strip_l + 2.28)
+
+    # off0 .. off3 rise on met3 beside the ring; each bottom head reaches its own on a met2 level
+    # below the ring, the rightmost strip on the highest level, so that no level crosses a drop
+    off_x = [res_ring[2] + 0.6 + 0.9 * k for k in range(4)]
+    for k, strip in enumerate(strips):
+        head, level = strip["bottom"], 0.3 + 1.0 * k
+        via_stack(cell, (head[0], head[1] + 0.3, head[2], head[3] - 0.3), "met1", "met2")
+        rect(cell, "met2", head[0], level, head[2], head[3] - 0.3)
+        rect(cell, "met2", head[0], level, off_x[k] + 0.5, level + 0.5)
+        via_stack(cell, (off_x[k], level, off_x[k] + 0.5, level + 0.5), "met2", "met3")
+
+    # logic: twelve columns, nfets on a row over a substrate tap, pfets on a row under an n-well tap.
+    # A column's nfet and pfet share one poly gate, contacted at the nfet's bar, and the gate leaves
+    # on met1 to the left of the column. Drains rise on met2 from the nfet's left column to the
+    # pfet's, and the pfets' sources step aside on met1 to rise to the n-well tap between columns.
+    x0, space = 11.5, 1.4
+    column_x = [x0 + c * (1.08 + space) for c in range(12)]
+    track_y = [260.5 + 1.0 * (3 - i) for i in range(4)]
+    ptap = (res_ring[2] - 0.29, 264.6, column_x[11] + 2.0, 265.1)
+    row_n = ptap[3] + 0.8
+    stby_y, run_y, land_y = row_n + 2.0, row_n + 3.0, row_n + 4.0
+    row_p = row_n + 5.4
+    ntap = (x0 - 2.6, row_p + 2.0, column_x[11] + 3.0, row_p + 2.5)
+    top_edge = row_p + 3.5
+    tap_strip(cell, "p", ptap)
+    tap_strip(cell, "n", ntap)
+    rect(cell, "nwell", x0 - 3.0, row_p - 0.5, ntap[2] + 0.18, ntap[3] + 0.18)
+
+    # the resistors' ring joins the substrate tap
+    rect(cell, "met1", res_ring[2] - 0.29, res_ring[3] - 0.29, res_ring[2], ptap[3])
+
+    # per column: nfet width and pfet width (0 for none)
+    sizes = [(0.42, 0.84), (0.42, 0.84)] + [(0.84, 0.84)] * 8 + [(0, 1.0), (1.0, 0)]
+    nfets, pfets = [], []
+    for x, (wn, wp) in zip(column_x, sizes):
+        nfets.append(mos(cell, "n", x, row_n, wn, 0.5) if wn else None)
+        pfets.append(mos(cell, "p", x, row_p, wp, 0.5) if wp else None)
+        if wn and wp:
+            rect(cell, "poly", x + 0.29, row_n + wn + 0.3, x + 0.79, row_p - 0.05)
+
+    def gate_out(c, y):
+        """The nfet's gate of column c to a met1 to met3 stack left of the column at height y."""
+        gate, x = nfets[c]["gate"], column_x[c] - space / 2
+        rect(cell, "met1", x - 0.15, gate[1], gate[2], gate[3])
+        rect(cell, "met1", x - 0.15, gate[1], x + 0.15, y + 0.5)
+        return via_stack(cell, (x - 0.2, y, x + 0.2, y + 0.5), "met1", "met3")
+
+    def riser(c, low, high):
+        """Met2 from the nfet's left column (or from low) to the pfet's left column (or to high)."""
+        for device in (nfets[c], pfets[c]):
+            if device:
+                via_stack(cell, device["sd"][0], "met1", "met2")
+        x = column_x[c]
+        bottom = nfets[c]["box"][1] if low is None else low
+        top = pfets[c]["box"][3] if high is None else high
+        return rect(cell, "met2", x + 0.015, bottom, x + 0.275, top)
+
+    def to_bus(c, y):
+        x = column_x[c]
+        return via_stack(cell, (x - 0.05, y, x + 0.34, y + 0.5), "met2", "met3")
+
+    def to_ptap(column):
+        rect(cell, "met1", column[0], ptap[1], column[2], column[3])
+
+    def to_ntap(c, side):
+        """A pfet's source column steps aside on met1 and rises to the n-well tap."""
+        column = pfets[c]["sd"][side]
+        x = column_x[c] - space / 2 if side == 0 else column_x[c] + 1.08 + space / 2
+        rect(cell, "met1", min(column[0], x - 0.15), column[1] + 0.1, max(column[2], x + 0.15), column[3] - 0.1)
+        rect(cell, "met1", x - 0.15, column[1] + 0.1, x + 0.15, ntap[3])
+
+    ports = []
+
+    # inverters: stby = not ena in column 0, run = not stby in column 1
+    for c in (0, 1):
+        riser(c, None, None)
+        to_ptap(nfets[c]["sd"][1])
+        to_ntap(c, 1)
+    stby_via = to_bus(0, stby_y)
+    run_via = to_bus(1, run_y)
+    ena = gate_out(0, land_y)
+    ports.append(("ena", centre(ena), land_y))
+    stby = gate_out(1, stby_y)
+    ports.append(("stby", centre(stby), stby_y))
+
+    # nands: nb (run) under pa (run) in column a, na (en) under pb (en) in column b. The nfets'
+    # shared node o joins their right columns under the row; sw rises from na's left column
+    sw_risers = []
+    for i in range(4):
+        a, b = 2 + 2 * i, 3 + 2 * i
+        nb, na, pa, pb = nfets[a], nfets[b], pfets[a], pfets[b]
+        to_ptap(nb["sd"][0])
+        o_left, o_right = nb["sd"][1], na["sd"][1]
+        rect(cell, "met1", o_left[0], row_n - 0.5, o_left[2], o_left[3])
+        rect(cell, "met1", o_right[0], row_n - 0.5, o_right[2], o_right[3])
+        rect(cell, "met1", o_left[0], row_n - 0.5, o_right[2], row_n - 0.2)
+        rect(cell, "met1", pa["sd"][1][0], row_p + 0.1, pb["sd"][0][2], row_p + 0.74)
+        to_ntap(a, 0)
+        to_ntap(b, 1)
+        sw_risers.append(riser(b, track_y[i], None))
+        gate_out(a, run_y)
+        en = gate_out(b, land_y)
+        ports.append((f"en{i}", centre(en), land_y))
+
+    # sw: each riser on its own met2 track to its strip's top head; track 0 is the highest and
+    # ends furthest left, so no track crosses another's riser or drop
+    for i, (strip, sw) in enumerate(zip(strips, sw_risers)):
+        head = strip["top"]
+        via_stack(cell, (head[0], head[1] + 0.3, head[2], head[3] - 0.3), "met1", "met2")
+        rect(cell, "met2", head[0], head[1] + 0.3, head[2], track_y[i] + 0.5)
+        rect(cell, "met2", head[0], track_y[i], sw[2], track_y[i] + 0.5)
+
+    # standby switches: mvp (vp to vdd, gate run) in column 10, mx (x to vss, gate stby) in column 11;
+    # mvp's gate leaves to the right, onto run's riser, and vp rises from its drain over the n-well
+    mvp, mx = pfets[10], nfets[11]
+    to_ntap(10, 0)
+    run_x = column_x[11] - space / 2
+    gate = mvp["gate"]
+    rect(cell, "met1", gate[0], gate[1], run_x + 0.2, gate[3])
+    via_stack(cell, (run_x - 0.25, gate[1] - 0.1, run_x + 0.25, gate[3] + 0.1), "met1", "met3")
+    column = mvp["sd"][1]
+    vp = via_stack(cell, (column[0] - 0.07, column[1], column[2] + 0.07, column[3]), "met1", "met3")
+    ports.append(("vp", centre(vp), vp[1]))
+    gate_out(11, stby_y)
+    to_ptap(mx["sd"][0])
+    x_col = mx["sd"][1]
+    via_stack(cell, x_col, "met1", "met2")
+    x_x = centre(x_col)
+    rect(cell, "met2", x_col[0], x_col[1], x_col[2], top_edge - 0.2)
+    via_stack(cell, (x_x - 0.25, top_edge - 0.8, x_x + 0.25, top_edge - 0.2), "met2", "met3")
+    ports.append(("x", x_x, top_edge - 0.8))
+
+    # run and stby buses on met3 between the rows; run rises to its port at run_x
+    rect(cell, "met3", stby_via[0], stby_y, run_x + 0.25, stby_y + 0.5)
+    rect(cell, "met3", run_via[0], run_y, run_x + 0.25, run_y + 0.5)
+    ports.append(("run", run_x, run_y))
+
+    # off: each mim's capm to its track on met4, the plates on one met3 sheet on vss;
+    # a capm keeps 1.34 um from other nets' met3
+    mim_x, mim_size = off_x[-1] + 0.5 + 1.5, 32
+    mims = [cap_mim(cell, mim_x, track_y[3] - 1.0 - mim_size - k * (mim_size + 2.0), mim_size, mim_size)
+            for k in range(4)]
+    for k, mim in enumerate(mims):
+        middle = snap((mim["top"][1] + mim["top"][3]) / 2)
+        rect(cell, "met4", off_x[k], middle - 0.3, mim["top"][0] + 1.0, middle + 0.3)
+        via_stack(cell, (off_x[k], middle - 0.3, off_x[k] + 0.5, middle + 0.3), "met3", "met4")
+    sheet = rect(cell, "met3", mims[-1]["bottom"][0], mims[-1]["bottom"][1], mims[0]["bottom"][2],
+                 mims[0]["bottom"][3])
+    for k in range(4):
+        rect(cell, "met3", off_x[k], 0.3 + 1.0 * k, off_x[k] + 0.5, top_edge)
+        ports.append((f"off{k}", off_x[k] + 0.25, None))
+
+    # vss: the sheet rises on met3 through the substrate tap to the port
+    vss_x = x0 - 1.6
+    rect(cell, "met3", vss_x - 0.25, sheet[3] - 1.0, vss_x + 0.25, top_edge)
+    via_stack(cell, (vss_x - 0.25, ptap[1], vss_x + 0.25, ptap[3]), "met1", "met3")
+    ports.append(("vss", vss_x, None))
+
+    # vdd from the n-well tap
+    vdd_x = column_x[11] + 2.5
+    via_stack(cell, (vdd_x - 0.25, ntap[1], vdd_x + 0.25, ntap[3]), "met1", "met3")
+    ports.append(("vdd", vdd_x, ntap[1]))
+
+    for name, x, y in ports:
+        if y is not None:
+            rect(cell, "met3", x - 0.25, y, x + 0.25, top_edge)
         label(cell, "met3", x, top_edge - 0.3, name)
     return cell
 
@@ -1098,10 +1408,11 @@ def draw_top(blocks):
             stubs.setdefault(name, []).append(snap((-px if flipped else px) + trans.disp.x / 1000))
         x += box.width() / 1000 + gap
 
-    # vp, the ripple-critical net, runs between two vdd tracks
-    tracks = ["tap", "sb", "x", "vss", "vdd", "vp", "vdd"]
+    # vp, the ripple-critical net, runs between two vdd tracks; the enable block's lines lie above
+    # them, run (at vdd, with its ripple) next to vdd and away from tap, sb and x
+    tracks = ["tap", "sb", "x", "vss", "vdd", "vp", "vdd", "run", "stby", "off0", "off1", "off2", "off3"]
     pins = ["vdd", "vdd_su", "vss", "iout0", "iout1", "iout2", "iout3",
-            "tc4", "tc3", "tc2", "tc1", "tc0", "r14", "r13", "r12", "r11", "r10"]
+            "tc4", "tc3", "tc2", "tc1", "tc0", "r14", "r13", "r12", "r11", "r10", "ena", "en0", "en1", "en2", "en3"]
     pitch, width = 1.6, 0.6
     levels = {}
     for index, name in enumerate(tracks):
@@ -1149,9 +1460,9 @@ def main():
     write(draw_top(blocks), folder)
 
 
-# left to right in the top cell: the trim network beside the core, the start-up between the core and
-# the mirror, so that the vp track stays short
-BLOCKS = [draw_trim, draw_core, draw_startup, draw_mirror]
+# left to right in the top cell: the trim network beside the core, the start-up and the enable block
+# between the core and the mirror, so that the vp track stays short
+BLOCKS = [draw_trim, draw_core, draw_startup, draw_enable, draw_mirror]
 
 if __name__ == "__main__":
     main()

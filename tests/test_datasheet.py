@@ -48,3 +48,23 @@ def test_electrical_takes_min_typical_max():
 def test_electrical_refuses_a_missing_row():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.electrical({})
+
+
+def test_states_take_each_states_worst():
+    values = {"standby_supply": {"tt": ("0.8", "x"), "slow_cold": ("0.4", "x"), "fast_hot": ("1.2", "x")},
+              "standby_output": {"tt": ("0.05", "x"), "slow_cold": ("0.04", "x"), "fast_hot": ("0.06", "x")},
+              "enable_off": {"tt": ("0.18", "x"), "slow_cold": ("0.19", "x"), "fast_hot": ("0.17", "x")},
+              "enable_neighbour_steady": {"tt": ("0.02", "x"), "slow_cold": ("0.01", "x"),
+                                          "fast_hot": ("0.03", "x")}}
+    enable = {corner: {"supply_running_ua": 60 + k, "supply_off_ua": 61 + k}
+              for k, corner in enumerate(datasheet.CORNERS)}
+    table = datasheet.states(values, enable)
+    assert "60 to 62 uA" in table
+    assert "0.4 to 1.2 nA" in table
+    assert "output i at most 0.19 nA, the others within 0.03%" in table
+
+
+def test_states_refuse_a_missing_row():
+    enable = {corner: {"supply_running_ua": 60, "supply_off_ua": 61} for corner in datasheet.CORNERS}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.states({}, enable)
