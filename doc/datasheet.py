@@ -45,6 +45,23 @@ ELECTRICAL = [
 ]
 
 
+# the same for the power modes
+MODES = [
+    ("standby_supply", "Standby supply current", "ena low, vdd and vdd_su together", "nA", "extracted"),
+    ("standby_output", "Output current in standby", "ena low, largest output", "nA", "extracted"),
+    ("wake_time", "Wake time", "ena rising, to 1% of the running current", "us", "extracted"),
+    ("wake_branch", "Start-up branch current after a wake", "pin vdd_su", "uA", "extracted"),
+    ("ena_pulse_recovery", "Recovery from an ena pulse", "20 ns to 20 us low, to 1%", "us", "extracted"),
+    ("dip_restart", "Restart after a supply dip", "to 0.8 V and to 0 V for 20 us, from 1.62 V to 1%", "us",
+     "extracted"),
+    ("enable_off", "Switched-off output", "en_i low", "nA", "extracted"),
+    ("enable_on_time", "Output switch-on time", "en_i rising, to 1%", "us", "extracted"),
+    ("enable_neighbour_peak", "Other outputs while switching, peak", "en_i falling and rising", "%", "extracted"),
+    ("enable_neighbour_settle", "Other outputs, settling to 0.1%", "after each edge of en_i", "us", "extracted"),
+    ("enable_neighbour_steady", "Other outputs, steady change", "en_i low", "%", "extracted"),
+]
+
+
 def printed(path):
     """Every 'name = number' line of a bench's command log."""
     try:
@@ -61,11 +78,11 @@ def printed(path):
     return figures
 
 
-def bench_figures(bench, names):
+def bench_figures(bench, names, log="command.log"):
     """{corner: {name: value}} for the listed figures, each of which must be there."""
     found = {}
     for corner in CORNERS:
-        path = os.path.join(RUN, bench, corner, "command.log")
+        path = os.path.join(RUN, bench, corner, log)
         figures = printed(path)
         missing = [name for name in names if name not in figures]
         if missing:
@@ -89,9 +106,9 @@ def list_table(header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
-def electrical(values):
+def electrical(values, listed=ELECTRICAL):
     rows = []
-    for name, parameter, condition, unit, source in ELECTRICAL:
+    for name, parameter, condition, unit, source in listed:
         found = values.get(name)
         if not found:
             raise DatasheetError(f"row {name} is not in the run")
@@ -137,7 +154,8 @@ def areas():
     except (OSError, ValueError, KeyError) as error:
         raise DatasheetError(f"{LAYOUT_REPORT}: unreadable ({error})") from error
     rows = []
-    for cell in ("krestel_core", "krestel_trim", "krestel_mirror", "krestel_startup", "krestel_bias"):
+    for cell in ("krestel_core", "krestel_trim", "krestel_mirror", "krestel_startup", "krestel_enable",
+                 "krestel_bias"):
         key = f"{cell}.area_um2"
         if key not in figures:
             raise DatasheetError(f"{LAYOUT_REPORT}: no {key}")
@@ -161,6 +179,32 @@ def register(values):
     return list_table(["Figure", "Value", "Source"], rows)
 
 
+def span(values, unit, digits=3):
+    low, high = min(values), max(values)
+    if number(low, digits) == number(high, digits):
+        return f"{number(low, digits)} {unit}"
+    return f"{number(low, digits)} to {number(high, digits)} {unit}"
+
+
+def states(values, enable):
+    """The modes table: supply current and outputs in each state, over the three corners."""
+    def row(name):
+        found = values.get(name)
+        if not found:
+            raise DatasheetError(f"row {name} is not in the run")
+        return [float(value) for value, _ in found.values() if value]
+
+    running = [enable[corner]["supply_running_ua"] for corner in CORNERS]
+    switched = [enable[corner]["supply_off_ua"] for corner in CORNERS]
+    rows = [["1", "1", "running", span(running, "uA"), "10 uA each after trim"],
+            ["1", "0", "output i off", span(switched, "uA"),
+             f"output i at most {number(max(row('enable_off')))} nA, the others within "
+             f"{number(max(row('enable_neighbour_steady')))}% of their current"],
+            ["0", "any", "standby", span(row("standby_supply"), "nA"),
+             f"each at most {number(max(row('standby_output')))} nA"]]
+    return list_table(["ena", "en_i", "State", "Supply current (vdd and vdd_su)", "Outputs"], rows)
+
+
 def fill(text, tables):
     """The document with each marked block replaced by its table."""
     for name, table in tables.items():
@@ -178,8 +222,10 @@ def main(path):
     model = bench_figures("model", ["untrimmed_25c_pct", "trimmed_pct", "yield_pct", "spread_err_p99_pct",
                                     "spread_err_worst_pct", "spread_tc_worst_ppm", "untrimmed_sigma_pct",
                                     "pair_sigma_pct"])
+    enable = bench_figures("enable", ["supply_running_ua", "supply_off_ua"], "post.log")
     tables = {"electrical": electrical(values), "errors": errors(trim, model), "spread": spread(model),
-              "register": register(values), "areas": areas()}
+              "register": register(values), "areas": areas(), "modes": electrical(values, MODES),
+              "states": states(values, enable)}
     with open(path) as handle:
         text = handle.read()
     with open(path, "w") as handle:

@@ -12,8 +12,8 @@ cell (transistors with junction areas and wiring capacitance) in the run of ``ma
 come from the numpy and scipy model fitted at the same corner in the same run; the trim register's figures
 come from Icarus and from the stock OpenROAD flow in that run. The tables between the ``begin`` and ``end``
 markers of this file are written by ``doc/datasheet.py`` from that run, and the plots by ``doc/plots.py``.
-The corners are tt (tt, 1.8 V, 25 C), slow_cold (ss, 1.62 V, -40 C, high R) and fast_hot (ff, 1.98 V, 85 C,
-low R).
+The corners are tt (tt, 1.8 V, 25 C), slow_cold (ss, 1.62 V, -40 C, low R) and fast_hot (ff, 1.98 V, 85 C,
+high R).
 
 Block diagram
 -------------
@@ -26,7 +26,7 @@ Block diagram
               │     │          │  MIM vp-vdd  │ x        │  (two units each,  │    LNA, mixer,
               │     │          │              │          │   cascoded)        │    VCO, LO buffer
     vdd_su ─┐ │     │                         │          └────────────────────┘
-     krestel_startup: pmos copy on vp, current detector, weak pull-up, inverter, pmos injector into x
+     krestel_startup: pmos copy on vp, current detector, weak pull-up, nand with run, pmos injector into x
               │     │ vp                      │ x ── MIM x-vss
               │ krestel_core: MB (4 units) ◄─ divider b (x, tap)   divider a (x, tap) ─► MA
               │     │ sb                      │            MIM x-gb         MIM x-ga
@@ -34,6 +34,8 @@ Block diagram
               │               TC string x..vss with a 32-way nmos tap tree
     vss ──────┴─────┴─────────────────────────┴─────────────────────────────────────
               tc4..tc0, r14..r10 ◄── krestel_trim_reg (clk, rst_n, we, lock, wdata[9:0])
+              krestel_enable: ena, en0..en3 ─► run, stby (vp pull-up, x pull-down, start-up gate,
+                              feed-forward switch), off0..off3 (steering nfets at the outputs' unit drains)
 
 Pins
 ----
@@ -69,9 +71,18 @@ Pins
      - in
      - static CMOS levels, 0 or vdd
      - R1 code, 16 centred, a higher code gives more current
+   * - ena
+     - in
+     - static CMOS levels, 0 or vdd
+     - high: the reference runs; low: standby, every branch off and every output at zero
+   * - en0..en3
+     - in
+     - static CMOS levels, 0 or vdd
+     - high: output i sources its current; low: output i sources nothing while the others run; ignored while
+       ena is low
 
-In the chip the trim pins are driven by the trim register below. Every bench drives them from levels that
-follow vdd through 2 kohm with 1 ns edges.
+In the chip the trim pins are driven by the trim register below, and ena and en0..en3 by the transceiver's
+power controller. Every bench drives them from levels that follow vdd through 2 kohm with 1 ns edges.
 
 From floating gates to resistive dividers
 -----------------------------------------
@@ -97,7 +108,7 @@ Start-up
 --------
 
 The start-up senses the mirror's current: a small pmos copy on vp pulls a detector node against a weak pull-up,
-and below its trip an inverter turns on a current-limited pmos injector from vdd_su into x. The trip lies above
+and below its trip a nand with run turns on a current-limited pmos injector from vdd_su into x. The trip lies above
 the current at which the core holds itself up and below the operating current at every code pair, so the
 injector is fully off while the reference runs whatever the codes. The trim register resets to codes 16/16, and
 its rst_n is to be held low by the chip's power-on reset until vdd is up, so every power-up starts at centred
@@ -125,6 +136,155 @@ At each corner the model, fitted to that corner's block simulations, runs this p
 (``model/trim.py``) and the transistor benches apply its codes. ``bench/codes.csv`` holds them for the three
 corners and the fourteen crossings, written by ``bench/gen_codes.py model``; the row trim_codes_typed fails if
 the table and the model's trim differ.
+
+Power modes
+-----------
+
+ena low puts the reference in standby. A pfet pulls vp to vdd, which turns off every mirror unit, the start-up's
+copy and the cascode-bias sink, and an nfet pulls x to vss, which turns off MA, MB, both dividers and the TC
+string. The injector is gated by run inside the start-up, where a nand of det and run drives its gate,
+and a pfet opens the 8 Mohm feed-forward at vdd. Standby also sets det high, so that the injector acts the
+moment ena rises. A wake is therefore a start-up with the supply already up, timed from the ena edge.
+
+en_i low switches output i off while the others run. A 2/0.5 nfet from the unit's drain no_i to vss takes MO_i's
+current and turns the cascode MC_i off, so that the output sources nothing. No switch sits on vp, vc, R1, MB, a
+divider or an output, and MO_i stays saturated. The steered current still flows from vdd, so switching an output
+off saves no supply current. Each steering gate is driven from its nand through 230 kohm and 2 pF, and four
+4 pF MIMs hold vc to vdd, because the cascode's channel charge would otherwise reach vc within nanoseconds and
+move the other outputs by several percent. Every output is steered away in standby.
+
+.. begin states (written by doc/datasheet.py, do not edit)
+
+.. list-table::
+   :header-rows: 1
+
+   * - ena
+     - en_i
+     - State
+     - Supply current (vdd and vdd_su)
+     - Outputs
+   * - 1
+     - 1
+     - running
+     - 60.5 to 61 uA
+     - 10 uA each after trim
+   * - 1
+     - 0
+     - output i off
+     - 60.9 to 61.5 uA
+     - output i at most 0.227 nA, the others within 0.0238% of their current
+   * - 0
+     - any
+     - standby
+     - 0.848 to 1.27 nA
+     - each at most 0.0593 nA
+
+.. end states
+
+Figures are from the run of ``make signoff`` on the extracted top (enable, standby, pulse and dip benches),
+min to max over the three corners.
+
+.. begin modes (written by doc/datasheet.py, do not edit)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 7 7 7 8 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Source
+   * - Standby supply current
+     - ena low, vdd and vdd_su together
+     - 0.848
+     - 0.896
+     - 1.27
+     - nA
+     - extracted
+   * - Output current in standby
+     - ena low, largest output
+     - 0.0418
+     - 0.051
+     - 0.0593
+     - nA
+     - extracted
+   * - Wake time
+     - ena rising, to 1% of the running current
+     - 11.9
+     - 12.6
+     - 13.5
+     - us
+     - extracted
+   * - Start-up branch current after a wake
+     - pin vdd_su
+     - 0.0949
+     - 0.118
+     - 0.144
+     - uA
+     - extracted
+   * - Recovery from an ena pulse
+     - 20 ns to 20 us low, to 1%
+     - 10.7
+     - 10.7
+     - 11.6
+     - us
+     - extracted
+   * - Restart after a supply dip
+     - to 0.8 V and to 0 V for 20 us, from 1.62 V to 1%
+     - 18.8
+     - 25.9
+     - 30.8
+     - us
+     - extracted
+   * - Switched-off output
+     - en_i low
+     - 0.165
+     - 0.198
+     - 0.227
+     - nA
+     - extracted
+   * - Output switch-on time
+     - en_i rising, to 1%
+     - 0.751
+     - 0.9
+     - 1.35
+     - us
+     - extracted
+   * - Other outputs while switching, peak
+     - en_i falling and rising
+     - 1.38
+     - 1.54
+     - 1.88
+     - %
+     - extracted
+   * - Other outputs, settling to 0.1%
+     - after each edge of en_i
+     - 2.66
+     - 3.29
+     - 4.3
+     - us
+     - extracted
+   * - Other outputs, steady change
+     - en_i low
+     - 0.00201
+     - 0.00557
+     - 0.0238
+     - %
+     - extracted
+
+.. end modes
+
+.. image:: modes.png
+
+The wake and every recovery are measured at each corner's trimmed codes. At the code extremes, which neither the
+register's reset nor any trim gives, a wake takes longer (doc/crossings.rst). A supply dip to 0 V for 20 us
+leaves charge on x and on both gate nodes, which decays only through the dividers while the supply is down, and
+the restart then settles in the slow tail of the gate dividers: 25.9 us at tt, 18.8 us at slow_cold and 30.8 us
+at fast_hot. A dip to 0.8 V, which also stops the core, restarts in 15.7 to 20.1 us. dip_restart therefore stands
+unmet in the pending list, with three recorded attempts in ``doc/failures.rst``.
 
 Electrical characteristics
 --------------------------
@@ -154,37 +314,37 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - extracted
    * - Output error after trim
      - -40 to 85 C, corner supply, every output
-     - 0.511
-     - 0.618
+     - 0.501
+     - 0.624
      - 1.06
      - %
      - extracted
    * - Temperature coefficient after trim
      - box, -40 to 85 C
-     - 15.1
-     - 15.1
+     - 15.2
+     - 15.2
      - 42.2
      - ppm/C
      - extracted
    * - Line sensitivity
      - 1.62 to 1.98 V
-     - 0.00593
-     - 0.00593
+     - 0.00764
+     - 0.00764
      - 0.263
      - %/V
      - extracted
    * - Supply ripple to output
      - 1 MHz, vdd and vdd_su together
-     - 3.04
-     - 3.82
-     - 7.33
+     - 2.84
+     - 3.56
+     - 6.83
      - %/V
      - extracted
    * - Start-up time
      - 10 us ramp, after vdd crosses 1.62 V
-     - 8.37
-     - 8.98
-     - 10.4
+     - 10.5
+     - 10.5
+     - 11.8
      - us
      - extracted
    * - Start-up time
@@ -203,9 +363,9 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - extracted
    * - Output mismatch (sigma)
      - iout0 against iout1, 30 samples, before trim
-     - 0.326
-     - 0.326
-     - 0.326
+     - 0.367
+     - 0.367
+     - 0.367
      - %
      - extracted
    * - Quiescent current
@@ -224,9 +384,9 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - extracted
    * - Output noise density
      - 100 kHz, worst output
-     - 4.91
-     - 5.26
-     - 5.37
+     - 4.92
+     - 5.28
+     - 5.39
      - pA/rtHz
      - extracted
    * - Output compliance, low end
@@ -245,9 +405,9 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - extracted
    * - Model against transistors
      - trimmed outputs, -40 to 85 C
-     - 0.0821
-     - 0.0821
-     - 0.3
+     - 0.076
+     - 0.076
+     - 0.242
      - %
      - model, extracted
    * - Trimmed yield over mismatch
@@ -259,6 +419,20 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - model
 
 .. end electrical
+
+Supply ripple against frequency
+-------------------------------
+
+The ripple row holds 1 MHz. Over the rest of the band the worst output's ripple per volt on vdd and vdd_su
+together is plotted below (psrr bench, AC from 1 kHz to 100 MHz at the trimmed codes, extracted top).
+At slow_cold the ripple has a hump of 8.9 %/V near 250 kHz (4.5 %/V at tt, 3.8 %/V at fast_hot), inside
+the 10 %/V that the 1 MHz row holds. The ripple passes 10 %/V above 4.6 MHz at slow_cold, 5.1 MHz at
+tt and 5.5 MHz at fast_hot, and reaches 240 to 250 %/V at 100 MHz. Above a few MHz each output's cascode
+MC_i sees its drain-to-n-well capacitance from vdd, so the output current follows the supply through it
+whatever the mirror does. This is a property of a pmos current source, and the radio's bias nodes are to be
+decoupled for it.
+
+.. image:: ripple.png
 
 Errors before and after trim
 ----------------------------
@@ -285,23 +459,23 @@ corner.
    * - tt
      - 17 / 18
      - 2.2
-     - 2.49
+     - 2.48
      - 25.9
-     - 0.618
-     - 15.1
+     - 0.624
+     - 15.2
      - 2.15
      - 0.678
-     - 0.0821
+     - 0.076
    * - slow_cold
      - 15 / 6
      - 21
-     - 21
-     - 47.7
-     - 0.511
+     - 21.1
+     - 48.3
+     - 0.501
      - 38.7
      - 21.1
      - 0.365
-     - 0.3
+     - 0.242
    * - fast_hot
      - 19 / 26
      - 18.2
@@ -311,7 +485,7 @@ corner.
      - 42.2
      - 18.1
      - 0.979
-     - 0.0999
+     - 0.096
 
 .. end errors
 
@@ -374,7 +548,7 @@ The yield is the share with every output within ±6% at every temperature and a 
      - 100
      - 2.4
      - 3.05
-     - 75
+     - 74.9
      - 0.708
      - 0.406
 
@@ -467,11 +641,13 @@ Area is reported, not bound.
    * - krestel_trim
      - 43,746
    * - krestel_mirror
-     - 26,016
+     - 39,048
    * - krestel_startup
      - 1,430
+   * - krestel_enable
+     - 11,530
    * - krestel_bias
-     - 269,576
+     - 302,493
 
 .. end areas
 

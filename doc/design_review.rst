@@ -128,6 +128,31 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
        cell list. Every locked row runs on the flat extraction of the top, and the trim bench takes the top
        from $SIGNOFF_NETLIST alone.
      - Every locked row (source "extracted" in the README); top_function in signoff/krestel_layout.toml
+   * - An output switched at its shared gate: pulling MC_i's gate to vdd drives MO_i into triode, and its
+       channel charge moves every other output by about 7%. A gate reconnected from vdd collapses every output.
+     - Breaks enable_neighbour_peak
+     - Each output is steered at its unit's drain by a 2/0.5 nfet to vss, with no switch on vp, vc or the
+       output. The steered current returns to the mirror's own substrate ring, away from R1's foot and MA's
+       source. The cascode's own channel charge still reaches vc, which the review did not count: with a fast
+       edge the other outputs moved 7.6% at slow_cold. Two 4 pF MIMs from vc to vdd and 230 kohm with 2 pF
+       before each steering gate took it to about 1% (doc/failures.rst).
+     - enable_neighbour_peak, enable_neighbour_settle, enable_neighbour_steady, enable_off and enable_on_time
+       at the three corners (make signoff, extracted top)
+   * - Capacitor plates or enable lines over the resistor arrays load the gates: a vss plate over divider A
+       gives ga about 50 fF to ground, a vdd plate over ga, gb or sb couples supply ripple.
+     - Erodes startup_10us and supply_ripple_1mhz
+     - No plate moved. The enable block stands between the start-up and the mirror, its lines run as met2
+       tracks in the channel above the blocks, over no array, and the run track, which carries vdd's ripple,
+       has the upper vdd track and stby beside it, away from sb, x and tap.
+     - startup_10us and supply_ripple_1mhz at the three corners, and the crossings' start-up and ripple rows
+       (extracted top); the stacking of plates is left to the floorplan's compaction
+   * - A wake starts with no head start, unlike a power-up timed from the 1.62 V crossing, so a 10 us aim
+       fails at a row's own corner.
+     - Breaks wake_time at fast_hot
+     - Aim 15 us, own row 20 us, at every corner and crossing. Standby sets det high, so that the injector
+       acts the moment ena rises, also after an ena pulse of 200 ns.
+     - wake_time and ena_pulse_recovery at the three corners (make signoff), crossing_wake_time at the
+       fourteen crossings (make crossings), extracted top
 
 Budgets of the plan that are not met
 ------------------------------------

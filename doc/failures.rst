@@ -229,10 +229,58 @@ cga and MA. That capacitance to ground pulls divider a's fast, capacitive ratio 
 redistribution through the divider left a 1.8% tail in the outputs. The same capacitance moved to x gave
 9.4 us. A met1 plate on x now lies under the ga route, and the crossing settles in 12.98 us.
 
+Output switch moving the other outputs
+--------------------------------------
+The first output switch pulled no_i to vss straight from a nand gate, with a 1 ns edge. The other outputs
+jumped by 76% at tt and 7.6% at slow_cold for a few nanoseconds (enable bench, schematic). The steering
+collapses no_i in about 50 ns however slowly its gate moves, and the cascode MC_i turns off on the way. Its
+channel charge, about 80 fC, leaves vc, whose 3 pF of cascode gates fell by 50 mV, and MO_i's drain overlap
+moves vp by about 1 mV. Every other output's drain follows vc, and its capacitance discharges into the output.
+A 1 us edge on the steering gate alone left 4.3%, and 30 pF on vc with a 10 ns edge left 1.2%. Two 4 pF MIMs
+from vc to vdd, which keep vc following the supply as before, and 230 kohm with 2 pF between each nand and its
+steering gate gave 0.75 to 1.25% over the three corners on the schematic, settled within 0.1% in 3.1 us. On the
+extracted top, once the drain tracks below were shielded, slow_cold read 2.003% against the 2% limit, the dip
+as an output turns back on and its cascode takes its charge from vc again. Two more 4 pF MIMs on vc removed that
+dip, and what is left is the drain's step coupled into vp through MO_i's overlap and its wiring.
+
+Output drain tracks side by side
+--------------------------------
+On the first extracted top the other outputs still jumped by 15% when one was switched, at every corner. The
+mirror's four drain tracks ran side by side at 0.8 um pitch in both channels, with 31 fF between neighbours, and
+a drain that the steering nfet pulls down within 50 ns dragged its neighbour's drain with it. With those
+capacitors taken out of the extracted netlist the peak was 1.3%. A met2 line on vdd now runs between each two
+drain tracks, and a met1 one between their bus columns, which leaves 1.3 to 1.4 fF between drains.
+
+Short standby pulse
+-------------------
+A 200 ns pulse on ena cost 15.4 to 16.3 us of recovery at the three corners (pulse bench, schematic), longer
+than a 20 us pulse. The x pull-down empties x within the pulse, but det, which rose only through the 28 to
+80 nA pull-up once the copy current stopped, was still low when ena rose, so the injector waited while the core
+climbed back on its own. A 0.42/1 pfet from vdd_su to det, on while run is low, sets det in standby, and the
+injector acts the moment ena rises. The 200 ns pulse now recovers in 5.4 to 8.9 us.
+
+Standby current read across the wake edge
+-----------------------------------------
+The first standby figure was 76 nA at tt against 0.5 nA of leakage. The 10 us window ended at the wake, and
+the simulator's step straddled the ena edge, so the interpolated end point already held the wake's 44 uA. The
+window now ends 1 us before the wake. The mode pins were first driven by a behavioural source of time, which
+gives the simulator no breakpoint, so a 20 ns pulse could fall between two 100 ns steps. They are now a pwl
+level scaled by vdd.
+
+Recovery judged against a drifting reference
+--------------------------------------------
+The first recovery figures took each output's mean over the 10 us before the event as the target. At fast_hot
+the core's last percent still drifts 30 us after a ramp (10.02 uA at 30 us, 9.94 uA from 65 us on), so the
+target sat 0.6% above where the outputs settle, and a 2 us ena pulse read 24.6 us on the extracted top. The
+wake, pulse and dip figures now settle to each output's final current, as the start-up rows do, and a final
+current more than 5% from the one before the event prints the table's length. The same pulse reads 11.7 us.
+The neighbours' steady change is taken against the line through their means before en_i falls and at the end
+of the next 9 us, which took out 0.1% of drift at fast_hot.
+
 Limits missed
 =============
 
-No limit of a built part is missed in the last run. startup_10us was missed before the divider start-up
+dip_restart is missed in the last run (below). startup_10us was missed before the divider start-up
 was reached, startup_branch_current at the crossing ff 85 C 1.98 V low R by that start-up at codes 31/0, and
 the project's own startup_trip_above_sustain by the first current-sensing start-up.
 
@@ -259,3 +307,26 @@ The project's own limit is a trip at least 50% above the core's self-holding cur
 1. Copy 0.5/5, mirror 1:8, twelve pull-up units: -58% at tt (trip 0.06 uA).
 2. Copy of six 4/6.4 in series, mirror 1:4, sixteen pull-up units: +41% at slow_cold.
 3. The same with mirror 1:3: +97% at slow_cold, met.
+
+dip_restart
+-----------
+The project's own limit is 20 us from the supply crossing 1.62 V on its way back to every output within 1%,
+after a dip to 0.8 V and after one to 0 V, each held 20 us. A dip to 0 V leaves x at 0.23 V and both gate nodes
+near 0.24 V at fast_hot, since they discharge only through the string and the dividers while the supply is
+down. When the supply returns, x overshoots to 1.0 V before the cascode bias forms, and the gates settle in the
+dividers' slow tail.
+
+1. det set high in standby (the pulse repair above): 25.7 us at tt and 35.9 us at fast_hot for the dip to
+   0 V (schematic), unchanged.
+2. Injector resistor doubled and quadrupled, to lower x's overshoot: 36.4 and 37.2 us at fast_hot (schematic).
+3. x discharged to vss during the dip, the effect of a supply-low reset, tried with an ideal switch outside
+   the product: 33.2 us at fast_hot. With both gate nodes discharged as well, 13.8 us. A reset of the gate
+   nodes needs a drive that works with the supply down and puts switch junctions on ga and gb, where the
+   architecture allows no capacitance to ground.
+
+On the extracted top the dip to 0 V restarts in 25.9 us at tt, 18.8 us at slow_cold and 30.8 us at fast_hot,
+and the dip to 0.8 V in 15.7 to 20.1 us (make signoff). The row stays in signoff/pending with these figures. Not yet
+tried: a second input capacitor from the tap to each gate, as in the floating-gate original, sized so that the
+capacitive divider equals the resistive one, which aims at the same slow tail that sets the start-up time at
+the code extremes.
+

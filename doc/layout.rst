@@ -17,12 +17,14 @@ The plot is drawn by ``doc/layout_png.py`` from ``build/gds/krestel_bias.gds``.
 Top cell
 --------
 
-The blocks stand 8 um apart with their port edges level, from the left the trim network, the core, the start-up
-and the mirror. The mirror has its ports on its bottom edge and is turned by 180 degrees, so that its vp port
-faces the core. A channel of met2 tracks above the blocks (tap, sb, x, vss, vdd, vp, vdd) joins the shared nets.
-The vp track runs between the two vdd tracks over a met1 plate on vdd, so that its wiring faces vdd rather than
-the substrate, and the start-up stands between the core and the mirror to keep the track short (149 um). Each
-pin rises on met3 to the top edge and is labelled there.
+The blocks stand 8 um apart with their port edges level, from the left the trim network, the core, the
+start-up, the enable block and the mirror. The mirror has its ports on its bottom edge and is turned by 180
+degrees, so that its vp port faces the core. A channel of met2 tracks above the blocks joins the shared nets:
+tap, sb, x, vss, vdd, vp and vdd from the bottom, then the enable block's run, stby and off0 to off3. The vp
+track runs between the two vdd tracks over a met1 plate on vdd, so that its wiring faces vdd rather than the
+substrate, and the start-up and the enable block stand between the core and the mirror to keep the track short
+(about 200 um). The run track carries vdd's ripple and has the upper vdd track and stby beside it, away from sb,
+x and tap, and no enable line crosses an array. Each pin rises on met3 to the top edge and is labelled there.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +32,7 @@ pin rises on met3 to the top edge and is labelled there.
    * - Pin
      - x (um)
    * - vdd
-     - 2.73
+     - 5.975
    * - r14, r13, r12, r11, r10
      - 34.72, 42.77, 50.82, 58.87, 66.92
    * - vss
@@ -39,10 +41,12 @@ pin rises on met3 to the top edge and is labelled there.
      - 81.895, 82.795, 83.695, 84.595, 85.495
    * - vdd_su
      - 247.85
+   * - ena, en0, en1, en2, en3
+     - 276.57, 284.01, 288.97, 293.93, 298.89
    * - iout3, iout2, iout1, iout0
-     - 289.97, 301.58, 313.19, 324.8
+     - 339.975, 351.585, 363.195, 374.805
 
-Every pin is on met3 at the top edge (y = 524.3 um in the cell's frame).
+Every pin is on met3 at the top edge (y = 533.925 um in the cell's frame).
 
 Core
 ----
@@ -64,7 +68,12 @@ One poly line carries vp along each row under a met1 strap. The cascodes and MCB
 inside the same n-well ring, and MND and MNS share one diffusion outside it. The vp MIM (4 x 50 x 50 um) stands
 beside the array on the same n-well, with its met3 plate on vdd. It cannot lie over the transistors because the
 kit's rule capm.10 allows no diffusion, poly, li or met1 edge under a capm. The kit's sky130A.lydrc checks that
-rule and the deck that signoff runs does not.
+rule and the deck that signoff runs does not. The four vc MIMs (45 x 45 um, met3 plate on vdd) stand in a row
+above the vp MIMs on the same plate, and vc reaches them on met4 up the right-hand side. The four output
+switches stand below the sink pair, each drain on its output's drain track and each source on its own met1 to
+the substrate ring. In both channels and between the bus columns a vdd line separates each output's drain track
+from the next and from vn's, since a switched drain falls 1.5 V in about 50 ns and would drag its neighbour with
+it. That leaves 0.6 to 1.4 fF between two such nets, against 31 fF without the lines.
 
 Trim network
 ------------
@@ -82,13 +91,22 @@ Magic's resistance extraction, tried outside sign-off, puts the switch row's wir
 head of every res_high_po strip, which the kit's model already counts, so the rows use the capacitance-only
 extraction.
 
+Enable block
+------------
+
+The four 0.35 x 250 um resistors stand in a guard ring at the left, and the four 2 pF MIMs in a column beside
+them on one met3 plate on vss, with nothing under them. A band of twelve columns under the top edge holds the
+two inverters, the four nand gates and both standby switches, each column's nfet and pfet on one poly gate.
+run and stby run on met3 between the rows. The feed-forward's switch stands above the top of its string in the
+trim network, with its own n-well tap, and takes stby from the channel.
+
 Start-up
 --------
 
 One n-well ring on vdd_su holds every pfet: the six 4/6.4 units of the vp copy on one diffusion along the top,
 the sixteen 0.5/15 pull-up units in eight rows of two with their gates on a vss spine, and a bay with the
-inverter's pfet, the injector and the det MIM. The detector and the inverter's nfet stand in a substrate ring
-below, and the injector's resistor has a guard ring of its own. vp is the copy's gate bar and a short riser to
+nand's two pfets, the det pfet that standby turns on, the injector and the det MIM. The detector and the nand's
+two series nfets stand in a substrate ring below, and the injector's resistor has a guard ring of its own. vp is the copy's gate bar and a short riser to
 its port, nearly all of it over the n-well. The pull-up rows stand 2.8 um below the copy because their gates are
 on vss. At 0.8 um vp had 3.2 fF to vss against 1.9 fF now.
 
@@ -119,6 +137,11 @@ Own rows
      - krestel_startup
      - ``bench/startup_block.sp`` holds vp with one 64/6.4 unit as a diode at 5 uA and x at 0.8 V, and
        measures the current from vdd_su, at most 1 uA.
+   * - enable_levels
+     - krestel_enable
+     - ``bench/enable_block.sp`` sets four input states at DC (standby, then running with en at 1111, 1010 and
+       0101), with vp and x on 1 Mohm to the other rail, and counts the 32 checked nodes that sit more than 10%
+       of vdd from their rail, at most 0.
    * - top_function
      - krestel_bias
      - ``bench/func.sp`` on the top cell at tt, at most 6%.
@@ -129,8 +152,8 @@ vp's capacitance
 The ripple at 1 MHz rises by about 0.04 %/V at slow_cold for every fF from vp to a quiet node.
 ``python3 doc/vp_capacitance.py build/extracted/krestel_bias.spice``, after
 ``signoff extract signoff/krestel_layout.toml krestel_bias``, lists it net by net. On the extracted top vp has
-21.10 pF to vdd (20 pF of MIM and 1.10 pF of wiring) and 135.4 fF to other nets, 0.64% of that. Of the 135 fF,
-73.5 fF goes to the mirror's six cascoded drain nodes, which follow vdd and cost little, 24.3 fF to vss and
-16.1 fF to vdd_su. About 12 fF of the 24 fF to vss is the fringe that Magic gives the capm edges. The gates add about
-20 pF to vp's capacitance to vdd at 1 MHz (41.5 pF for the whole node at tt), so the share against all of it is
-near 0.33%.
+21.11 pF to vdd (20 pF of MIM and 1.11 pF of wiring) and 140.5 fF to other nets, 0.67% of that. Of the 140 fF,
+73.2 fF goes to the mirror's six cascoded drain nodes, which follow vdd and cost little, 21.3 fF to vss,
+16.0 fF to vdd_su, 6.9 fF to vc, which the vc MIMs hold to vdd, and 2.1 fF to run, which sits at vdd. About
+12 fF of the 21 fF to vss is the fringe that Magic gives the capm edges. The gates add about 20 pF to vp's
+capacitance to vdd at 1 MHz (41.5 pF for the whole node at tt), so the share against all of it is near 0.34%.

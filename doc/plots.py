@@ -33,7 +33,7 @@ def trimmed_current():
     axes.axhspan(9.4, 10.6, color="0.9", zorder=0)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("output current (uA)")
-    axes.set_title("trimmed outputs at the model's codes, extracted top, corner supply")
+    axes.set_title("trimmed outputs at the model's codes, extracted top, corner supply", fontsize=10)
     axes.legend()
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "trimmed_current.png"))
@@ -49,7 +49,7 @@ def untrimmed_against_trimmed():
     axes.axhspan(9.4, 10.6, color="0.9", zorder=0)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("iout0 (uA)")
-    axes.set_title("before trim (codes 16/16) and after, extracted top, corner supply")
+    axes.set_title("before trim (codes 16/16) and after, extracted top, corner supply", fontsize=10)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "untrimmed_trimmed.png"))
@@ -65,7 +65,7 @@ def model_against_transistors():
     axes.set_ylim(-1.2, 1.2)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("model / transistors - 1 (%)")
-    axes.set_title("model against the extracted top, trimmed codes, corner supply")
+    axes.set_title("model against the extracted top, trimmed codes, corner supply", fontsize=10)
     axes.legend()
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "model_agreement.png"))
@@ -88,8 +88,50 @@ def startup():
     figure.savefig(os.path.join(ROOT, "doc", "startup.png"))
 
 
+def ripple():
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        operating = measure.read_table(os.path.join(RUN, "psrr", corner, "psrr_op.dat"))
+        columns = measure.read_table(os.path.join(RUN, "psrr", corner, "psrr.dat"))
+        ratio = np.max([columns[f"ripple{k}"] / operating[f"iout{k}"][-1] for k in range(4)], axis=0)
+        ratio = ratio / columns["supply"]
+        axes.loglog(columns["frequency"], ratio * 100, label=corner)
+    axes.axhline(10, color="0.5", linestyle="--", linewidth=1)
+    axes.set_xlim(1e4, 1e8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output ripple (%/V)")
+    axes.set_title("worst output's ripple per volt on vdd and vdd_su, extracted top", fontsize=10)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "ripple.png"))
+
+
+def modes():
+    figure, panels = plt.subplots(1, 2, figsize=(7, 3.4), dpi=100)
+    for corner in CORNERS:
+        columns = measure.read_table(os.path.join(RUN, "standby", corner, "standby.dat"))
+        time = columns["time"]
+        shown = (time >= 30e-6) & (time <= 130e-6)
+        panels[0].plot(time[shown] * 1e6, columns["aout0"][shown] * 1e6, label=corner)
+        columns = measure.read_table(os.path.join(RUN, "enable", corner, "enable.dat"))
+        time = columns["time"]
+        shown = (time >= 45e-6) & (time <= 70e-6)
+        line, = panels[1].plot(time[shown] * 1e6, columns["iout0"][shown] * 1e6, label=f"{corner}, iout0")
+        panels[1].plot(time[shown] * 1e6, columns["iout1"][shown] * 1e6, color=line.get_color(), linestyle=":")
+    panels[0].set_xlabel("time (us), ena low from 40 to 100 us")
+    panels[1].set_xlabel("time (us), en0 low from 50 to 60 us")
+    panels[0].set_ylabel("output current (uA)")
+    panels[0].legend(fontsize=7)
+    panels[1].set_title("iout0 solid, iout1 dotted", fontsize=8)
+    figure.suptitle("standby and wake (iout0), and one output switched, extracted top, trimmed codes", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "modes.png"))
+
+
 if __name__ == "__main__":
     trimmed_current()
     untrimmed_against_trimmed()
     model_against_transistors()
     startup()
+    ripple()
+    modes()

@@ -27,7 +27,7 @@ crossings of the specification's ranges (`doc/crossings.rst`).
            │     │          │  MIM vp-vdd  │ x        │  (two units each,  │    LNA, mixer,
            │     │          │              │          │   cascoded)        │    VCO, LO buffer
  vdd_su ─┐ │     │                         │          └────────────────────┘
-  krestel_startup: pmos copy on vp, current detector, weak pull-up, inverter, pmos injector into x
+  krestel_startup: pmos copy on vp, current detector, weak pull-up, nand with run, pmos injector into x
            │     │ vp                      │ x ── MIM x-vss
            │ krestel_core: MB (4 units) ◄─ divider b (x, tap)   divider a (x, tap) ─► MA
            │     │ sb                      │            MIM x-gb         MIM x-ga
@@ -35,6 +35,8 @@ crossings of the specification's ranges (`doc/crossings.rst`).
            │               TC string x..vss with a 32-way nmos tap tree
  vss ──────┴─────┴─────────────────────────┴─────────────────────────────────────
            tc4..tc0, r14..r10 (static CMOS levels)
+           krestel_enable: ena, en0..en3 ─► run, stby (vp pull-up, x pull-down, start-up gate,
+                           feed-forward switch), off0..off3 (steering nfets at the outputs' unit drains)
 ```
 
 | pin | direction | function |
@@ -44,6 +46,8 @@ crossings of the specification's ranges (`doc/crossings.rst`).
 | iout0..iout3 | out | 10 uA sourced each, into the LNA, mixer, VCO and LO-buffer bias nodes |
 | tc4..tc0 | in | TC tap code, a higher code gives a higher TC |
 | r14..r10 | in | R1 code, a higher code gives more current |
+| ena | in | high: the reference runs; low: standby, every branch off |
+| en0..en3 | in | high: output i sources its current; low: output i sources nothing while the others run; ignored while ena is low |
 
 | block | file |
 |---|---|
@@ -51,6 +55,7 @@ crossings of the specification's ranges (`doc/crossings.rst`).
 | core | cells/krestel_core.spice |
 | trim network | cells/krestel_trim.spice, typed out by cells/gen_trim.py |
 | mirror | cells/krestel_mirror.spice |
+| enable | cells/krestel_enable.spice |
 | top | cells/krestel_bias.spice |
 | trim register | rtl/krestel_trim_reg.sv |
 
@@ -60,45 +65,57 @@ Every figure below comes from the flat extraction of the drawn top cell (transis
 extracted wiring capacitance), run by `make signoff` at the commit that last changed this table, except where
 the source column names the model, the trim register's RTL simulation or its routed layout. The table is
 printed by `doc/results.py` from that run's `build/signoff/krestel_bias/spec/values.csv`. A row over mismatch
-samples shows its worst sample. The rows from startup_final_match down are the project's own. Both
-configurations, `signoff/krestel_bias.toml` and `signoff/krestel_layout.toml`, end SIGNOFF PASS in that run,
-with the four planted faults caught.
+samples shows its worst sample. The rows from startup_final_match down are the project's own. In that run
+`signoff/krestel_layout.toml` ends SIGNOFF PASS and `signoff/krestel_bias.toml` ends SIGNOFF OPEN: every row
+is met but dip_restart, which stands in `signoff/pending` after three recorded attempts. The five planted faults
+are caught.
 
 | row | limit | unit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 6 | % | 2.204 |  |  | extracted |
-| function_corners | ≤ 30 | % | 2.204 | 20.32 | 18.58 | extracted |
-| trimmed_accuracy | ≤ 6 | % | 0.618 | 0.5107 | 1.061 | extracted |
-| tc_trimmed | ≤ 250 | ppm/C | 15.12 | 38.67 | 42.18 | extracted |
-| line_sensitivity | ≤ 2 | %/V | 0.005927 | 0.1958 | 0.2631 | extracted |
-| supply_ripple_1mhz | ≤ 10 | %/V | 3.817 | 7.327 | 3.036 | extracted |
-| startup_10us | ≤ 20 | us | 8.983 | 8.374 | 10.43 | extracted |
+| function_tt | ≤ 6 | % | 2.198 |  |  | extracted |
+| function_corners | ≤ 30 | % | 2.198 | 20.33 | 18.58 | extracted |
+| trimmed_accuracy | ≤ 6 | % | 0.624 | 0.5008 | 1.058 | extracted |
+| tc_trimmed | ≤ 250 | ppm/C | 15.19 | 38.7 | 42.21 | extracted |
+| line_sensitivity | ≤ 2 | %/V | 0.007644 | 0.2008 | 0.2625 | extracted |
+| supply_ripple_1mhz | ≤ 10 | %/V | 3.565 | 6.833 | 2.837 | extracted |
+| startup_10us | ≤ 20 | us | 10.49 | 10.74 | 11.85 | extracted |
 | startup_1ms | ≤ 20 | us | 0 | 0 | 0 | extracted |
 | startup_branch_current | ≤ 1 | uA | 0.116 | 0.1061 | 0.134 | extracted |
-| output_mismatch | ≤ 0.7 | % | 0.3256 |  |  | extracted |
+| output_mismatch | ≤ 0.7 | % | 0.3666 |  |  | extracted |
 | quiescent_tt | ≤ 80 | uA | 20.74 |  |  | extracted |
-| model_agreement | ≤ 1 | % | 0.08206 | 0.3003 | 0.09988 | model against extracted |
-| core_loop_gain | ≤ 0.9 |  | 0.3471 | 0.3245 | 0.363 | extracted |
-| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 15.12 | 38.67 | 42.18 | extracted |
-| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 5.259 | 5.369 | 4.912 | extracted |
+| model_agreement | ≤ 1 | % | 0.07604 | 0.2424 | 0.09597 | model against extracted |
+| core_loop_gain | ≤ 0.9 |  | 0.3472 | 0.3246 | 0.363 | extracted |
+| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 15.19 | 38.7 | 42.21 | extracted |
+| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 5.276 | 5.389 | 4.925 | extracted |
 | logic_bench | ≤ 0 |  | 0 |  |  | RTL, Icarus |
 | logic_reset | ≤ 0 |  | 0 |  |  | RTL, Icarus |
 | flow_routed | ≤ 0 |  | 0 |  |  | routed, OpenROAD |
 | flow_setup_slack | ≥ 0 | ns | 77.81 |  |  | routed, OpenROAD |
 | flow_hold_slack | ≥ 0 | ns | 0.2217 |  |  | routed, OpenROAD |
-| startup_final_match | ≤ 1 | % | 1.471e-05 | 9.005e-08 | 0.0004132 | extracted |
-| startup_trip_above_sustain | ≥ 50 | % | 524.5 | 112.8 | 1491 | extracted |
-| startup_trip_below_operating | ≥ 50 | % | 82 | 92.59 | 63.84 | extracted |
+| startup_final_match | ≤ 1 | % | 1.198e-05 | 5.339e-08 | 0.0003782 | extracted |
+| startup_trip_above_sustain | ≥ 50 | % | 525.2 | 113.2 | 1505 | extracted |
+| startup_trip_below_operating | ≥ 50 | % | 81.98 | 92.58 | 63.52 | extracted |
 | codes_branch | ≤ 1 | uA | 0.1642 | 0.1625 | 0.1737 | extracted |
-| codes_output_floor | ≥ 3 | uA | 5.582 | 6.75 | 4.755 | extracted |
+| codes_output_floor | ≥ 3 | uA | 5.582 | 6.751 | 4.755 | extracted |
 | compliance_low | ≤ 0.3 | V | 0 | 0 | 0 | extracted |
 | compliance_headroom | ≤ 0.35 | V | 0.2025 | 0.1823 | 0.2228 | extracted |
 | trim_in_range | ≤ 0 |  | 0 | 0 | 0 | extracted |
 | trim_codes_typed | ≤ 0 |  | 0 | 0 | 0 | extracted |
-| model_slope_agreement | ≤ 0.15 | % | 0.01624 | 0.003382 | 0.01574 | model against extracted |
+| model_slope_agreement | ≤ 0.15 | % | 0.01623 | 0.003127 | 0.01578 | model against extracted |
 | trimmed_yield (stretch) | ≥ 99 | % | 100 | 100 | 100 | model |
-| trimmed_accuracy_mismatch | ≤ 6 | % | 1.424 |  |  | extracted |
-| tc_trimmed_mismatch | ≤ 250 | ppm/C | 32.13 |  |  | extracted |
+| trimmed_accuracy_mismatch | ≤ 6 | % | 1.611 |  |  | extracted |
+| tc_trimmed_mismatch | ≤ 250 | ppm/C | 40.06 |  |  | extracted |
+| standby_supply | ≤ 100 | nA | 0.8957 | 0.8476 | 1.266 | extracted |
+| standby_output | ≤ 1 | nA | 0.05095 | 0.04182 | 0.05931 | extracted |
+| wake_time | ≤ 20 | us | 12.61 | 13.52 | 11.93 | extracted |
+| wake_branch | ≤ 1 | uA | 0.1177 | 0.09491 | 0.1444 | extracted |
+| ena_pulse_recovery | ≤ 20 | us | 10.67 | 11.56 | 11.64 | extracted |
+| dip_restart | ≤ 20 | us | 25.9 | 18.84 | 30.77 | extracted |
+| enable_off | ≤ 1 | nA | 0.1979 | 0.1647 | 0.2268 | extracted |
+| enable_neighbour_peak | ≤ 2 | % | 1.54 | 1.883 | 1.379 | extracted |
+| enable_neighbour_settle | ≤ 5 | us | 3.295 | 2.658 | 4.303 | extracted |
+| enable_neighbour_steady | ≤ 0.1 | % | 0.005566 | 0.002014 | 0.02375 | extracted |
+| enable_on_time | ≤ 5 | us | 0.8999 | 0.7509 | 1.348 | extracted |
 
 The model's trim at each corner gives these codes, which `bench/codes.csv` holds for every bench that applies
 trimmed codes. The trim bench applies them to the extracted top from -40 to 85 C at the corner's supply. The
@@ -107,7 +124,7 @@ ten mismatch samples at tt are each trimmed on their own transistors, as a produ
 | corner | tc code | r1 code | worst output error, -40 to 85 C | box TC | model against transistors |
 |---|---|---|---|---|---|
 | tt | 17 | 18 | 0.62% | 15 ppm/C | 0.08% |
-| slow_cold | 15 | 6 | 0.51% | 39 ppm/C | 0.30% |
+| slow_cold | 15 | 6 | 0.50% | 39 ppm/C | 0.24% |
 | fast_hot | 19 | 26 | 1.06% | 42 ppm/C | 0.10% |
 
 ![trimmed outputs](doc/trimmed_current.png)
@@ -115,6 +132,34 @@ ten mismatch samples at tt are each trimmed on their own transistors, as a produ
 ![start-up](doc/startup.png)
 
 Both plots are drawn by `doc/plots.py` from the same run's tables (extracted top); the datasheet has the others.
+
+## Power modes
+
+ena low puts the reference in standby, and en_i low switches output i off while the others run. The gating is
+one static CMOS block, `krestel_enable`. In standby a pfet pulls vp to vdd and an nfet pulls x to vss, which stop
+every mirror unit, the core, both dividers and the TC string; a nand of det and run gates the start-up's
+injector, a pfet opens the 8 Mohm feed-forward at vdd, and det is set high so that the injector acts the moment
+ena rises. An output is switched off by a 2/0.5 nfet that steers its unit's current to vss at the unit's drain,
+so that the cascode turns off. No switch sits on vp, vc, R1, MB, a divider or an output. The steering gate is
+driven through 230 kohm and 2 pF, and 16 pF of MIM hold vc to vdd, because the cascode's channel charge would
+otherwise move the other outputs by several percent. Switching an output off saves no supply current.
+
+| ena | en_i | state | supply current (vdd and vdd_su) | outputs |
+|---|---|---|---|---|
+| 1 | 1 | running | 60.5 to 61.0 uA | 10 uA each after trim |
+| 1 | 0 | output i off | 60.9 to 61.5 uA | output i at most 0.23 nA, the others within 0.024% |
+| 0 | any | standby | 0.85 to 1.27 nA | each at most 0.06 nA |
+
+The rows standby_supply to enable_on_time in the results table hold the modes at the three corners on the
+extracted top, and the table above is from the same run. The wake takes 11.9 to 13.5 us from ena rising, and a
+pulse on ena of 20 ns to 20 us ends in a running reference within 11.6 us. The planted fault
+`fault_standby_leak` (`tests/faults/standby_leak.patch`) leaves a met2 strap across the feed-forward switch, in
+the drawn trim network and its netlist alike, and standby_supply catches it at 204 to 253 nA. dip_restart is not
+met. After a dip to 0 V for 20 us the outputs take 25.9 us at tt and 30.8 us at fast_hot to settle, because x
+and both gate nodes keep charge that decays only through the dividers while the supply is down, and a dip to
+0.8 V takes 20.1 us at tt (`doc/failures.rst`). The row stands in `signoff/pending` with those figures.
+
+![standby, wake and one output switched](doc/modes.png)
 
 ## Set-up
 
@@ -127,7 +172,8 @@ make test       # installs numpy, scipy, pytest, matplotlib and klayout, then ru
 make signoff    # draws the layout, runs signoff on krestel_bias.toml and krestel_layout.toml, prints the pending list
 ```
 
-`bash .ci/run` runs both; a whole CI run from a fresh clone took 521 s on 8 cores. `make func CORNER=slow_cold` runs one bench at one corner, `make mismatch` runs the
+`bash .ci/run` runs both; a whole CI run from a fresh clone took 521 s on 8 cores. `make func CORNER=slow_cold` runs one bench at one corner (the power modes' benches are standby, pulse, dip and
+enable), `make mismatch` runs the
 30-sample mismatch bench, `make logic` and `make flow` run the trim register's two benches, and `make crossings`
 runs `signoff/krestel_crossings.toml` (outside CI). `make codes` runs the model bench at every corner and
 crossing and writes the code table `bench/codes.csv` from the model's trims, then `bench/codes.sp` and the
@@ -166,11 +212,12 @@ floorplan, the pins and each cell's own row in `signoff/krestel_layout.toml`.
 
 | cell | size (um) | area (um²) |
 |---|---|---|
-| krestel_core | 110.0 x 510.0 | 56,178 |
-| krestel_trim | 85.8 x 510.0 | 43,746 |
-| krestel_mirror | 248.2 x 104.8 | 26,016 |
+| krestel_core | 110.1 x 510.1 | 56,178 |
+| krestel_trim | 85.8 x 510.1 | 43,746 |
+| krestel_mirror | 250.0 x 154.6 | 38,654 |
 | krestel_startup | 46.1 x 31.0 | 1,430 |
-| krestel_bias (top) | 514.1 x 524.3 | 269,576 |
+| krestel_enable | 42.0 x 274.5 | 11,530 |
+| krestel_bias (top) | 565.9 x 533.9 | 302,172 |
 
 Areas are CELL.area_um2 from `signoff run signoff/krestel_layout.toml`. Area is reported, not bound.
 
@@ -220,7 +267,7 @@ high trim pin from the rippling supply with each corner's trimmed codes.
 
 The start-up senses the mirror's current. Six 4/6.4 pfets in series on vp copy about 1/70 of a mirror unit's
 current into a 1:3 nmos mirror, which pulls the detector node against sixteen 0.5/15 pull-up units in series;
-an inverter then turns off a 2/1 pmos injector that feeds x from vdd_su through about 23 kohm. The trip lies at
+a nand of det and run then turns off a 2/1 pmos injector that feeds x from vdd_su through about 23 kohm. The trip lies at
 0.38 to 1.42 uA of MB current over the corners and crossings, at least 1.78 times the current at which the core
 holds itself up and at most 1/1.69 of the operating current at every code pair, so its off-condition depends
 on no code. The `codes` bench starts the reference at codes 0/0, 0/31, 31/0, 31/31 and 16/16 and steps the pins
