@@ -191,7 +191,7 @@ def compliance():
     print(f"headroom_v = {float(np.max(column(columns, 'supply'))) - high:.4g}")
 
 
-# power modes: every deck runs from 40 us, 30 us after its ramp, against the 10 us before
+# power modes: no mode changes before 40 us, 30 us after the 10 us ramp
 MODE_START = 40e-6
 RUNNING_WINDOW = 10e-6
 FINAL_WINDOW = 2e-6
@@ -312,8 +312,8 @@ def enable():
         # each window is judged against the outputs just before it, which leaves out the core's slow
         # settling over the run; an output found dead there is judged against its first running value
         before = [measure.window_mean(t, current, low - ENABLE_WINDOW, low) for current in currents]
-        before = [value if abs(value / NOMINAL - 1) * 100 <= DEAD_PCT else first
-                  for value, first in zip(before, initial)]
+        before = [value if abs(value / NOMINAL - 1) * 100 <= DEAD_PCT else reference
+                  for value, reference in zip(before, initial)]
         off.append(abs(measure.window_mean(t, currents[k], high - ENABLE_WINDOW, high)))
         drawn.append(measure.window_mean(t, supply, high - ENABLE_WINDOW, high))
         on.append(measure.recovery_time(t[t <= end], [currents[k][t <= end]], high, [before[k]]))

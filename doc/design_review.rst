@@ -134,8 +134,9 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
      - Each output is steered at its unit's drain by a 2/0.5 nfet to vss, with no switch on vp, vc or the
        output. The steered current returns to the mirror's own substrate ring, away from R1's foot and MA's
        source. The cascode's own channel charge still reaches vc, which the review did not count: with a fast
-       edge the other outputs moved 7.6% at slow_cold. Two 4 pF MIMs from vc to vdd and 230 kohm with 2 pF
-       before each steering gate took it to about 1% (doc/failures.rst).
+       edge the other outputs moved 7.6% at slow_cold, and on the extracted top the drain tracks' 31 fF to
+       each other moved them 15%. Four 4 pF MIMs from vc to vdd, 230 kohm with 2 pF before each steering gate
+       and vdd lines between the drain tracks leave 1.38 to 1.88% (doc/failures.rst).
      - enable_neighbour_peak, enable_neighbour_settle, enable_neighbour_steady, enable_off and enable_on_time
        at the three corners (make signoff, extracted top)
    * - Capacitor plates or enable lines over the resistor arrays load the gates: a vss plate over divider A
@@ -168,13 +169,19 @@ in the README.
      - Figure
      - Decision
    * - Ripple at slow_cold, 5 %/V
-     - 7.3 %/V extracted
-     - Stays. vp's extracted capacitance to nets other than vdd is 135 fF, 0.64% of its 21.1 pF of MIM and
-       wiring to vdd; with the gates (about 20 pF more at 1 MHz) the share is near 0.33%. The MIMs cannot go
+     - 6.8 %/V extracted
+     - Stays. vp's extracted capacitance to nets other than vdd is 140 fF, 0.67% of its 21.1 pF of MIM and
+       wiring to vdd; with the gates (about 20 pF more at 1 MHz) the share is near 0.34%. The MIMs cannot go
        over the mirror (capm.10 forbids device edges under a capm), and every fF on vp costs about
        0.04 %/V, so the rest of the margin to the 10 %/V limit is kept by keeping vp's wiring short: the
        start-up sits between the core and the mirror, and the vp track runs between two vdd tracks over a vdd
        plate.
+   * - Start-up, 10 us
+     - 10.5 to 11.9 us extracted (limit 20)
+     - Stays. The start-up took 8.4 to 10.4 us before the power modes. The MIMs that hold vc to vdd for the
+       output switches are discharged through the cascode-bias sink only once the core runs, and the start-up
+       grew with them: 9.8 to 11.0 us with the first 8 pF, 10.5 to 11.9 us with the 16 pF now (make signoff,
+       extracted). The wake takes 11.9 to 13.5 us.
    * - R1 step, 2.7%
      - 3.0% (code 30 to 31)
      - Stays. Half a step adds 0.15% to the accuracy sum, which reaches 4.85% against the 6% limit, and the
