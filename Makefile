@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/krestel_bias.toml
 CONFIGS := signoff/krestel_bias.toml signoff/krestel_layout.toml
 CORNER ?= tt
-BENCHES := func trim model compliance line psrr startup iq stab noise standby pulse dip enable
+BENCHES := func trim model compliance line psrr startup iq stab noise standby pulse dip enable wake_codes
 
 .PHONY: deps test signoff cells codes layout crossings mismatch logic flow datasheet $(BENCHES)
 

@@ -7,7 +7,8 @@ the transistors (high R with slow is against them, low R with fast likewise). Th
 ``signoff/krestel_crossings.toml`` by ``make crossings``, on the flat extraction of the drawn top, and hold each
 figure to the specification's limit as the project's own rows. The benches are those of
 ``signoff/krestel_bias.toml``: startup and codes for the start-up, stab for the core, trim for the trim
-network and the model, func and psrr for the mirror, and the model bench for the trimmed yield. Each crossing's
+network and the model, func and psrr for the mirror, the model bench for the trimmed yield, and standby and
+wake_codes for the power modes. Each crossing's
 trimmed codes are the model's trim at that crossing, its entry in ``bench/codes.csv``; the trim bench applies them
 to the transistors and compares the model with them.
 
@@ -93,8 +94,9 @@ to the transistors and compares the model with them.
 Results
 -------
 
-The figures below are from the last ``make crossings`` run on the extracted top, which ended SIGNOFF PASS.
-Every row is met at every crossing.
+The figures below are from the last ``make crossings`` run on the extracted top, which ended SIGNOFF OPEN:
+every row is met at every crossing but crossing_wake_time, which five crossings miss and which stands in
+``signoff/pending``. wake_code_extremes is a stretch row that gates nothing.
 
 .. list-table::
    :header-rows: 2
@@ -117,6 +119,11 @@ Every row is met at every crossing.
      - supply_ripple
      - model_agreement
      - trimmed_yield
+     - standby_supply
+     - standby_output
+     - wake_time
+     - wake_branch
+     - wake_code_extremes
    * - Limit
      - ≤ 20 us
      - ≤ 20 us
@@ -135,264 +142,340 @@ Every row is met at every crossing.
      - ≤ 10 %/V
      - ≤ 1 %
      - ≥ 99 %
+     - ≤ 100 nA
+     - ≤ 1 nA
+     - ≤ 20 us
+     - ≤ 1 uA
+     - ≤ 20 us
    * - ff_cold_1v62_rhigh
-     - 11.09
+     - 12.79
      - 0
-     - 0.0916
-     - 0.0003533
-     - 296.5
+     - 0.09161
+     - 0.0003371
+     - 296.7
      - 86.97
      - 0.133
-     - 4.667
+     - 4.668
      - 0.3066
-     - 1.268
-     - 50.92
+     - 1.264
+     - 50.91
      - 0
      - 0
      - 17.93
-     - 5.035
-     - 0.2709
+     - 4.545
+     - 0.2667
      - 100
+     - 0.8607
+     - 0.04128
+     - 13.43
+     - 0.1014
+     - 35.23
    * - ff_cold_1v62_rlow
-     - 7.344
+     - 8.847
      - 0
      - 0.11
-     - 1.179e-07
-     - 188.3
-     - 90.75
+     - 3.224e-08
+     - 192.9
+     - 90.61
      - 0.1667
      - 6.454
      - 0.3255
-     - 0.781
-     - 27.41
+     - 0.789
+     - 27.49
      - 0
      - 0
-     - 14.46
-     - 6.215
-     - 0.2483
+     - 14.47
+     - 5.833
+     - 0.2405
      - 100
+     - 0.8592
+     - 0.04118
+     - 11.62
+     - 0.1023
+     - 20.83
    * - ff_hot_1v62_rhigh
-     - 10.03
+     - 12.43
      - 0
      - 0.09354
-     - 0.0008677
-     - 592.4
-     - 84.3
+     - 0.0007864
+     - 607
+     - 83.97
      - 0.133
-     - 4.782
+     - 4.783
      - 0.3625
-     - 1.268
-     - 50.92
+     - 1.264
+     - 50.91
      - 0
      - 0
      - 18.48
-     - 3.326
-     - 0.2709
+     - 3.05
+     - 0.2667
      - 100
+     - 1.105
+     - 0.05774
+     - 14.12
+     - 0.1039
+     - 36.74
    * - ff_hot_1v62_rlow
-     - 6.593
+     - 8.6
      - 0
      - 0.1123
-     - 7.801e-07
-     - 397.2
-     - 88.87
+     - 5.084e-07
+     - 403.4
+     - 88.74
      - 0.1682
      - 6.662
      - 0.3825
-     - 0.781
-     - 27.41
+     - 0.789
+     - 27.49
      - 0
      - 0
-     - 15.05
-     - 3.957
-     - 0.2483
+     - 15.06
+     - 3.751
+     - 0.2405
      - 100
+     - 1.099
+     - 0.05746
+     - 12.1
+     - 0.1042
+     - 21.86
    * - ff_hot_1v98_rlow
-     - 6.997
+     - 8.246
      - 0
-     - 0.1527
-     - 1.127e-07
-     - 1045
-     - 74.33
+     - 0.1528
+     - 6.241e-08
+     - 1047
+     - 74.28
      - 0.2091
      - 6.624
      - 0.3832
-     - 0.625
-     - 31.2
+     - 0.632
+     - 31.28
      - 0
      - 0
-     - 14.97
-     - 3.63
-     - 0.107
+     - 14.98
+     - 3.495
+     - 0.1002
      - 100
+     - 1.261
+     - 0.05906
+     - 10.42
+     - 0.1446
+     - 21.07
    * - fs_hot_1v62_rhigh
-     - 9.688
+     - 12.52
      - 0
      - 0.09736
-     - 0.0008347
-     - 492.4
-     - 85.11
+     - 0.0007792
+     - 505.9
+     - 84.78
      - 0.1393
      - 5.033
      - 0.3569
-     - 0.5979
+     - 0.5934
      - 29.67
      - 0
      - 0
-     - 13.69
-     - 3.396
-     - 0.1813
+     - 13.68
+     - 3.135
+     - 0.1767
      - 100
+     - 1.039
+     - 0.05687
+     - 23.69
+     - 0.1052
+     - 36.64
    * - fs_hot_1v62_rlow
-     - 6.472
+     - 8.674
      - 0
      - 0.1171
-     - 5.615e-07
-     - 327.8
-     - 89.44
+     - 4.295e-07
+     - 337.4
+     - 89.21
      - 0.1764
      - 7.007
-     - 0.3778
-     - 0.913
+     - 0.3779
+     - 0.921
      - 33.73
      - 0
      - 0
-     - 21.69
-     - 4.214
-     - 0.1731
+     - 21.7
+     - 4.026
+     - 0.1652
      - 100
+     - 1.036
+     - 0.05659
+     - 12.94
+     - 0.1054
+     - 21.8
    * - sf_cold_1v62_rhigh
-     - 12.72
+     - 15.08
      - 0
-     - 0.08152
-     - 0.0002719
-     - 195.8
+     - 0.08153
+     - 0.0002535
+     - 195.9
      - 90.05
      - 0.1214
-     - 4.619
-     - 0.3105
-     - 0.4029
-     - 51.01
+     - 4.62
+     - 0.3106
+     - 0.3973
+     - 50.96
      - 0
      - 0
      - 18.66
-     - 6.476
-     - 0.3214
+     - 5.707
+     - 0.3159
      - 100
+     - 0.7913
+     - 0.04264
+     - 21.01
+     - 0.09197
+     - 34.49
    * - sf_cold_1v62_rlow
-     - 8.805
+     - 11.04
      - 0
-     - 0.09938
-     - 4.097e-08
-     - 117.8
-     - 92.85
+     - 0.09939
+     - 3.229e-08
+     - 120.3
+     - 92.77
      - 0.1517
-     - 6.39
-     - 0.3285
-     - 0.5925
-     - 20.47
+     - 6.391
+     - 0.3286
+     - 0.5831
+     - 20.51
      - 0
      - 0
-     - 13.46
-     - 8.039
-     - 0.3195
+     - 13.47
+     - 7.425
+     - 0.3097
      - 100
+     - 0.7889
+     - 0.04252
+     - 13.4
+     - 0.09175
+     - 20.55
    * - ss_cold_1v62_rhigh
-     - 12.36
+     - 15.39
      - 0
      - 0.08729
-     - 0.000303
-     - 183.8
-     - 89.87
+     - 0.00029
+     - 184.5
+     - 89.85
      - 0.1297
      - 4.883
      - 0.3055
-     - 1.339
-     - 39.67
+     - 1.333
+     - 39.66
      - 0
      - 0
      - 13.67
-     - 5.751
-     - 0.2595
+     - 5.14
+     - 0.2535
      - 100
+     - 0.8498
+     - 0.04194
+     - 24.39
+     - 0.09444
+     - 34.28
    * - ss_cold_1v98_rhigh
-     - 11.41
+     - 12.37
      - 0
      - 0.1316
-     - 0.0001231
-     - 743.5
-     - 69.88
+     - 0.0001302
+     - 745.3
+     - 69.82
      - 0.1748
-     - 4.856
+     - 4.858
      - 0.3066
-     - 1.112
-     - 30.23
+     - 1.107
+     - 30.27
      - 0
      - 0
-     - 13.64
-     - 4.161
-     - 0.08088
+     - 13.63
+     - 3.784
+     - 0.07565
      - 100
+     - 1.015
+     - 0.0436
+     - 21.55
+     - 0.1388
+     - 33.01
    * - ss_cold_1v98_rlow
-     - 7.52
+     - 8.344
      - 0
      - 0.1505
-     - 2.281e-08
-     - 514
-     - 78.64
+     - 3.424e-08
+     - 528
+     - 78.15
      - 0.2107
-     - 6.722
+     - 6.723
      - 0.3268
-     - 0.7083
-     - 46.34
+     - 0.6992
+     - 46.3
      - 0
      - 0
-     - 20.52
-     - 5.247
-     - 0.1019
+     - 20.53
+     - 4.964
+     - 0.09266
      - 100
+     - 1.016
+     - 0.04351
+     - 10.21
+     - 0.1392
+     - 18.87
    * - ss_hot_1v62_rhigh
-     - 12.98
+     - 17.79
      - 0
-     - 0.08719
-     - 0.0006195
-     - 357
-     - 88.34
+     - 0.0872
+     - 0.0005626
+     - 366.5
+     - 88.1
      - 0.1281
      - 4.994
      - 0.3614
-     - 1.339
-     - 39.67
+     - 1.333
+     - 39.66
      - 0
      - 0
      - 14.27
-     - 3.568
-     - 0.2595
+     - 3.24
+     - 0.2535
      - 100
+     - 1.072
+     - 0.05888
+     - 25.24
+     - 0.09491
+     - 35.67
    * - ss_hot_1v62_rlow
-     - 8.675
+     - 10.65
      - 0
      - 0.1064
-     - 2.623e-07
-     - 230.4
-     - 91.71
+     - 1.707e-07
+     - 231.2
+     - 91.7
      - 0.1643
      - 6.957
      - 0.3822
-     - 0.5107
-     - 38.67
+     - 0.5008
+     - 38.7
      - 0
      - 0
-     - 20.95
-     - 4.359
-     - 0.3003
+     - 20.96
+     - 4.11
+     - 0.2424
      - 100
+     - 1.068
+     - 0.05859
+     - 13.78
+     - 0.09481
+     - 21.2
 
-Summary over the fourteen crossings: settling after the 10 us ramp 6.5 to 13.0 us, start-up branch at most
+Summary over the fourteen crossings: settling after the 10 us ramp 8.2 to 17.8 us, start-up branch at most
 0.15 uA (0.21 uA over the code extremes), loop-gain peak 0.31 to 0.38, trimmed error at the model's codes 0.40
-to 1.34% and box TC 20 to 51 ppm/C, the model within 0.08 to 0.32% of the transistors, ripple 3.3 to 8.0 %/V
-at 1 MHz, and a trimmed yield over the model's 10,000 mismatch samples of 100% at every crossing. The run of
-``make crossings`` ended SIGNOFF PASS after 1062 s of simulation.
+to 1.33% and box TC 21 to 51 ppm/C, the model within 0.08 to 0.32% of the transistors, ripple 3.1 to 7.4 %/V
+at 1 MHz, a trimmed yield over the model's 10,000 mismatch samples of 100% at every crossing, standby supply
+0.79 to 1.26 nA with every output under 0.06 nA, and a wake in 10.2 to 25.2 us. The run of ``make crossings``
+ended SIGNOFF OPEN after 1099 s of simulation.
 
 Failure found and mended
 ------------------------
@@ -401,13 +484,28 @@ The first run on the extracted top settled in 21.25 us at ss_hot_1v62_rhigh, ove
 every other row. The cause was 57 fF from ga to the substrate along its route in the core; ``doc/failures.rst``
 gives the trace. A met1 plate on x under that route took the crossing to 12.98 us, and the crossing's
 startup_10us row holds the case. The same change took the three locked corners from 9.9, 9.9 and 11.2 us to
-9.0, 8.4 and 10.4 us.
+9.0, 8.4 and 10.4 us. With the power modes the crossing takes 17.8 us and the three corners 10.5 to 11.9 us.
+
+Wake missed at five crossings
+-----------------------------
+
+The wake misses its 20 us at the five crossings that combine high R with a slow nfet or pfet: 25.2 us at
+ss_hot_1v62_rhigh, 24.4 us at ss_cold_1v62_rhigh, 23.7 us at fs_hot_1v62_rhigh, 21.6 us at ss_cold_1v98_rhigh
+and 21.0 us at sf_cold_1v62_rhigh. The start-up at the same crossings grew in the same change, to 17.8 us at
+ss_hot_1v62_rhigh against 13.0 us before. No repair has been tried; ``doc/failures.rst`` has the case and
+``signoff/pending`` the row.
 
 Cases recorded, not held by a row
 ---------------------------------
 
-At the code extremes (tc and r1 each 0 or 31) the outputs settle 12.2 to 29.7 us after a 10 us ramp (codes
-bench on the extracted top, at the three corners and the fourteen crossings), against 6.5 to 12.7 us at centred
+At the code extremes (tc and r1 each 0 or 31) the outputs settle 12.5 to 29.6 us after a 10 us ramp (codes
+bench on the extracted top, at the three corners and the fourteen crossings), against 8.3 to 15.8 us at centred
 codes. This is the slow tail of the core's gate dividers, and the tap code sets it. The codes bench holds
 the branch current and the output floor at the code extremes, not their settling time. A power-up never meets
 these codes: the trim register resets to 16/16 and every trim uses tap codes 14 to 19.
+
+A wake at the same four code pairs, after a 10 us ramp with ena low, takes 16.3 to 35.6 us at the three corners
+(the worst pair 20.3 us at slow_cold, 27.1 us at tt and 35.6 us at fast_hot, ``signoff sim
+signoff/krestel_bias.toml wake_codes`` at each corner) and 18.9 to 36.7 us for the worst pair at the crossings
+(stretch row wake_code_extremes of the run above). It misses 20 us nearly everywhere, for the same reason as the
+start-up at these codes.

@@ -115,9 +115,9 @@ its rst_n is to be held low by the chip's power-on reset until vdd is up, so eve
 codes; the start-up rows are measured there, on 10 us and 1 ms ramps.
 
 With the tap code forced to 0 or 31 through a power-up, codes that neither the reset nor any corner's trim
-gives (the trims use tap codes 14 to 19), the outputs settle in 12.2 to 29.7 us after a 10 us ramp, the slow
+gives (the trims use tap codes 14 to 19), the outputs settle in 12.5 to 29.6 us after a 10 us ramp, the slow
 tail of the core's gate dividers (codes bench on the extracted top, three corners and fourteen crossings).
-Centred codes settle in 6.5 to 12.7 us at every corner and crossing.
+Centred codes settle in 8.2 to 17.8 us at every corner and crossing.
 
 .. image:: startup.png
 

@@ -76,9 +76,10 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
    * - A 1 ms ramp could leave the core held at a small current at the detector's trip point. Settling is
        judged against the output's own final value, so a dead reference would pass.
      - A dead reference passes
-     - The detector trips at 2.1 to 16 times the current at which the core holds itself up at centred codes,
-       and at least 1.78 times at the code extremes. The start-up bench compares the final outputs of both
-       ramps with the output 100 us after a 10 us ramp.
+     - The detector trips at 2.1 to 16 times the current at which the core holds itself up at centred codes
+       (make signoff and make crossings, with the start-up's nand), and at least 1.78 times at the code
+       extremes in the run that chose the detector, before the nand. The start-up bench compares the final
+       outputs of both ramps with the output 100 us after a 10 us ramp.
      - startup_final_match and startup_trip_above_sustain (the project's own rows)
    * - The ripple bench held the trim pins quiet, while in the chip they carry the supply ripple, and the R1
        switches' gate charge couples it into R1.
@@ -98,7 +99,7 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
    * - A timed boost lifted the trip to within about 60 mV of the operating x after a fast ramp, where
        extraction or mismatch could cross it.
      - Erodes startup_10us and startup_branch_current
-     - Removed with the current detector. Settling is 8.4 to 10.4 us at the three corners and 6.5 to 13.0 us
+     - Removed with the current detector. Settling is 10.5 to 11.9 us at the three corners and 8.2 to 17.8 us
        at the crossings (extracted top).
      - startup_10us, startup_1ms
    * - ngspice printed time with seven digits, so two steps 20 fs apart read as one time and the start-up post

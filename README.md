@@ -268,12 +268,12 @@ high trim pin from the rippling supply with each corner's trimmed codes.
 The start-up senses the mirror's current. Six 4/6.4 pfets in series on vp copy about 1/70 of a mirror unit's
 current into a 1:3 nmos mirror, which pulls the detector node against sixteen 0.5/15 pull-up units in series;
 a nand of det and run then turns off a 2/1 pmos injector that feeds x from vdd_su through about 23 kohm. The trip lies at
-0.38 to 1.42 uA of MB current over the corners and crossings, at least 1.78 times the current at which the core
-holds itself up and at most 1/1.69 of the operating current at every code pair, so its off-condition depends
-on no code. The `codes` bench starts the reference at codes 0/0, 0/31, 31/0, 31/31 and 16/16 and steps the pins
+0.40 to 1.49 uA of MB current over the corners and crossings at centred codes, at least 2.13 times the current
+at which the core holds itself up and at most 1/2.74 of the operating current (startup bench, make signoff and
+make crossings), and its off-condition depends on no code. The `codes` bench starts the reference at codes 0/0, 0/31, 31/0, 31/31 and 16/16 and steps the pins
 between them while running. The trim register resets to 16/16, so every power-up starts at centred codes, which
-settle in 6.5 to 12.7 us at every corner and crossing. With the tap code held at 0 or 31 through a power-up,
-which neither the reset nor any trim gives, the outputs settle in 12.2 to 29.7 us after a 10 us ramp, the slow
+settle in 8.2 to 17.8 us at every corner and crossing. With the tap code held at 0 or 31 through a power-up,
+which neither the reset nor any trim gives, the outputs settle in 12.5 to 29.6 us after a 10 us ramp, the slow
 tail of the core's gate dividers.
 
 Every deck instances the reference through one fixture, `bench/dut.sp`: the supply through 1 ohm, vdd_su through
