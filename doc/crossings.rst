@@ -492,8 +492,8 @@ Wake missed at five crossings
 The wake misses its 20 us at the five crossings that combine high R with a slow nfet or pfet: 25.2 us at
 ss_hot_1v62_rhigh, 24.4 us at ss_cold_1v62_rhigh, 23.7 us at fs_hot_1v62_rhigh, 21.6 us at ss_cold_1v98_rhigh
 and 21.0 us at sf_cold_1v62_rhigh. The start-up at the same crossings grew in the same change, to 17.8 us at
-ss_hot_1v62_rhigh against 13.0 us before. No repair has been tried; ``doc/failures.rst`` has the case and
-``signoff/pending`` the row.
+ss_hot_1v62_rhigh against 13.0 us before. The cause is not found yet and no repair has been tried;
+``doc/failures.rst`` has the case and ``signoff/pending`` the row.
 
 Cases recorded, not held by a row
 ---------------------------------

@@ -337,6 +337,7 @@ takes 11.9 to 13.5 us. The run of ``make crossings`` on the extracted top misses
 combine high R with a slow nfet or pfet: 25.2 us at ss_hot_1v62_rhigh, 24.4 us at ss_cold_1v62_rhigh, 23.7 us at
 fs_hot_1v62_rhigh, 21.6 us at ss_cold_1v98_rhigh and 21.0 us at sf_cold_1v62_rhigh. The start-up at those
 crossings grew in the same change, to 17.8 us at ss_hot_1v62_rhigh against 13.0 us before the power modes. The
-16 pF on vc are the change that the start-up grew with at the three corners (see the review's budgets), and
-they are the first suspect here. No repair has been tried, and the row stands in signoff/pending.
+16 pF on vc, which the start-up grew with at the three corners (see the review's budgets), are not the cause of
+the wake: with the four vc MIMs taken out of that crossing's extracted netlist, its wake still takes 25.0 us.
+The cause is not found yet, no repair has been tried, and the row stands in signoff/pending.
 
