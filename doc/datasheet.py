@@ -106,15 +106,21 @@ def list_table(header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
+def corner_values(values, name):
+    """{corner: value} of one row of the run, which must be there with at least one value."""
+    found = values.get(name)
+    if not found:
+        raise DatasheetError(f"row {name} is not in the run")
+    numbers = {corner: float(value) for corner, (value, _) in found.items() if value}
+    if not numbers:
+        raise DatasheetError(f"row {name} has no value")
+    return numbers
+
+
 def electrical(values, listed=ELECTRICAL):
     rows = []
     for name, parameter, condition, unit, source in listed:
-        found = values.get(name)
-        if not found:
-            raise DatasheetError(f"row {name} is not in the run")
-        numbers = {corner: float(value) for corner, (value, _) in found.items() if value}
-        if not numbers:
-            raise DatasheetError(f"row {name} has no value")
+        numbers = corner_values(values, name)
         typical = number(numbers["tt"]) if "tt" in numbers else ""
         rows.append([parameter, condition, number(min(numbers.values())), typical, number(max(numbers.values())),
                      unit, source])
@@ -189,10 +195,7 @@ def span(values, unit, digits=3):
 def states(values, enable):
     """The modes table: supply current and outputs in each state, over the three corners."""
     def row(name):
-        found = values.get(name)
-        if not found:
-            raise DatasheetError(f"row {name} is not in the run")
-        return [float(value) for value, _ in found.values() if value]
+        return list(corner_values(values, name).values())
 
     running = [enable[corner]["supply_running_ua"] for corner in CORNERS]
     switched = [enable[corner]["supply_off_ua"] for corner in CORNERS]

@@ -116,7 +116,7 @@ def modes():
         columns = measure.read_table(os.path.join(RUN, "enable", corner, "enable.dat"))
         time = columns["time"]
         shown = (time >= 45e-6) & (time <= 70e-6)
-        line, = panels[1].plot(time[shown] * 1e6, columns["iout0"][shown] * 1e6, label=f"{corner}, iout0")
+        line, = panels[1].plot(time[shown] * 1e6, columns["iout0"][shown] * 1e6)
         panels[1].plot(time[shown] * 1e6, columns["iout1"][shown] * 1e6, color=line.get_color(), linestyle=":")
     panels[0].set_xlabel("time (us), ena low from 40 to 100 us")
     panels[1].set_xlabel("time (us), en0 low from 50 to 60 us")
