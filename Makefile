@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/krestel_bias.toml
 CONFIGS := signoff/krestel_bias.toml signoff/krestel_layout.toml
 CORNER ?= tt
-BENCHES := func trim model compliance line psrr startup iq stab noise standby pulse dip enable wake_codes
+BENCHES := func trim model compliance line psrr startup trip iq stab noise standby pulse dip enable wake_codes transition
 
 .PHONY: deps test signoff cells codes layout crossings mismatch logic flow datasheet $(BENCHES)
 
@@ -28,8 +28,9 @@ crossings: layout
 	@status=0; signoff run signoff/krestel_crossings.toml || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# after make signoff: the datasheet's tables and plots from that run
+# after make signoff: the datasheet's tables and plots from that run, and one wake's inner nodes at tt
 datasheet:
+	signoff sim $(CONFIG) transition --corner tt
 	$(PYTHON) doc/datasheet.py
 	$(PYTHON) doc/plots.py
 

@@ -110,7 +110,7 @@ xl0 l0 0 load_lna
 xl1 l1 0 load_mixer
 xl2 l2 0 load_vco
 xl3 l3 0 load_lobuf
-xm vdd 0 vp x iout0 iout1 iout2 iout3 0 0 0 0 krestel_mirror
+xm vdd 0 vp vc x iout0 iout1 iout2 iout3 0 0 0 0 krestel_mirror
 
 .nodeset v(vp)=0.7
 .control

@@ -15,34 +15,34 @@ xc4 sup krestel_fixture tc=16 r1=16 tc_next=0 r1_next=0 t_step=50u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(sup) i(v.xc0.vsu) i(v.xc0.vs0) i(v.xc0.vs1) i(v.xc0.vs2) i(v.xc0.vs3)
-save i(v.xc1.vsu) i(v.xc1.vs0) i(v.xc1.vs1) i(v.xc1.vs2) i(v.xc1.vs3)
-save i(v.xc2.vsu) i(v.xc2.vs0) i(v.xc2.vs1) i(v.xc2.vs2) i(v.xc2.vs3)
-save i(v.xc3.vsu) i(v.xc3.vs0) i(v.xc3.vs1) i(v.xc3.vs2) i(v.xc3.vs3)
-save i(v.xc4.vsu) i(v.xc4.vs0) i(v.xc4.vs1) i(v.xc4.vs2) i(v.xc4.vs3)
+save v(sup) i(v.xc0.vsu) i(v.xc0.vssu) i(v.xc0.vs0) i(v.xc0.vs1) i(v.xc0.vs2) i(v.xc0.vs3)
+save i(v.xc1.vsu) i(v.xc1.vssu) i(v.xc1.vs0) i(v.xc1.vs1) i(v.xc1.vs2) i(v.xc1.vs3)
+save i(v.xc2.vsu) i(v.xc2.vssu) i(v.xc2.vs0) i(v.xc2.vs1) i(v.xc2.vs2) i(v.xc2.vs3)
+save i(v.xc3.vsu) i(v.xc3.vssu) i(v.xc3.vs0) i(v.xc3.vs1) i(v.xc3.vs2) i(v.xc3.vs3)
+save i(v.xc4.vsu) i(v.xc4.vssu) i(v.xc4.vs0) i(v.xc4.vs1) i(v.xc4.vs2) i(v.xc4.vs3)
 tran 100n 120u 0 100n
 let supply = v(sup)
-let branch0 = i(v.xc0.vsu)
+let branch0 = i(v.xc0.vsu) + i(v.xc0.vssu)
 let c0out0 = i(v.xc0.vs0)
 let c0out1 = i(v.xc0.vs1)
 let c0out2 = i(v.xc0.vs2)
 let c0out3 = i(v.xc0.vs3)
-let branch1 = i(v.xc1.vsu)
+let branch1 = i(v.xc1.vsu) + i(v.xc1.vssu)
 let c1out0 = i(v.xc1.vs0)
 let c1out1 = i(v.xc1.vs1)
 let c1out2 = i(v.xc1.vs2)
 let c1out3 = i(v.xc1.vs3)
-let branch2 = i(v.xc2.vsu)
+let branch2 = i(v.xc2.vsu) + i(v.xc2.vssu)
 let c2out0 = i(v.xc2.vs0)
 let c2out1 = i(v.xc2.vs1)
 let c2out2 = i(v.xc2.vs2)
 let c2out3 = i(v.xc2.vs3)
-let branch3 = i(v.xc3.vsu)
+let branch3 = i(v.xc3.vsu) + i(v.xc3.vssu)
 let c3out0 = i(v.xc3.vs0)
 let c3out1 = i(v.xc3.vs1)
 let c3out2 = i(v.xc3.vs2)
 let c3out3 = i(v.xc3.vs3)
-let branch4 = i(v.xc4.vsu)
+let branch4 = i(v.xc4.vsu) + i(v.xc4.vssu)
 let c4out0 = i(v.xc4.vs0)
 let c4out1 = i(v.xc4.vs1)
 let c4out2 = i(v.xc4.vs2)

@@ -8,7 +8,7 @@ vsup sup 0 {vdd}
 rsup sup vdd 1
 xpins vdd tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 trim_pins tc={trimmed_tc} r1={trimmed_r1}
 + tc_next={trimmed_tc} r1_next={trimmed_r1} t_step=1
-xdut vdd vdd 0 iout0 iout1 iout2 iout3 tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 vdd vdd vdd vdd vdd krestel_bias
+xdut vdd vdd 0 iout0 iout1 iout2 iout3 tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 vdd vdd vdd vdd vdd 0 krestel_bias
 vs0 iout0 out0 0
 * the output swept as a fraction of the supply, which a .control line cannot read as a parameter
 vfraction fraction 0 0.4

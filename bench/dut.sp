@@ -1,5 +1,5 @@
 * krestel_fixture: the reference as every deck sees it
-* supply through 1 ohm, vdd_su through its own ammeter (vsu), trim pins through 2 kohm,
+* supply through 1 ohm, vdd_su and vss_su through their own ammeters (vsu, vssu), trim pins through 2 kohm,
 * each output into its radio bias-node model behind a 0 V sense source (vs0..vs3)
 * the pins switch from tc/r1 to tc_next/r1_next at t_step with a 1 ns edge
 * ena and en0..en3 are high but from <pin>_low to <pin>_high, with 1 ns edges
@@ -8,6 +8,7 @@
 + ena_low=1 ena_high=2 en0_low=1 en0_high=2 en1_low=1 en1_high=2 en2_low=1 en2_high=2 en3_low=1 en3_high=2
 rsup sup vdd 1
 vsu vdd vdd_su 0
+vssu vss_su 0 0
 xpins vdd tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 trim_pins tc={tc} r1={r1}
 + tc_next={tc_next < 0 ? tc : tc_next} r1_next={r1_next < 0 ? r1 : r1_next} t_step={t_step}
 xena vdd ena mode_pin low={ena_low} high={ena_high}
@@ -15,7 +16,7 @@ xen0 vdd en0 mode_pin low={en0_low} high={en0_high}
 xen1 vdd en1 mode_pin low={en1_low} high={en1_high}
 xen2 vdd en2 mode_pin low={en2_low} high={en2_high}
 xen3 vdd en3 mode_pin low={en3_low} high={en3_high}
-xdut vdd vdd_su 0 iout0 iout1 iout2 iout3 tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 ena en0 en1 en2 en3 krestel_bias
+xdut vdd vdd_su 0 iout0 iout1 iout2 iout3 tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 ena en0 en1 en2 en3 vss_su krestel_bias
 vs0 iout0 l0 0
 vs1 iout1 l1 0
 vs2 iout2 l2 0

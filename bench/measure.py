@@ -355,3 +355,24 @@ def excursion_pct(t, y, start, stop, reference):
         raise MeasureError(f"window {start:g}..{stop:g} lies outside {t[0]:g}..{t[-1]:g} or is empty")
     inside = (t >= start) & (t <= stop)
     return float(np.max(np.abs(y[inside] / reference - 1.0)) * 100.0)
+
+
+def overshoot_pct(t, ys, start, finals):
+    """Largest (max y / final - 1) in percent from start to the table's end, worst output; 0 with no overshoot."""
+    ys = list(ys)
+    finals = list(finals)
+    if not ys:
+        raise MeasureError("no outputs")
+    if len(finals) != len(ys):
+        raise MeasureError(f"{len(ys)} outputs, {len(finals)} final values")
+    start = _scalar("start", start)
+    worst = 0.0
+    for y, final in zip(ys, finals):
+        times, values = _time_axis(t, y)
+        final = _scalar("final", final)
+        if final <= 0:
+            raise MeasureError("final current is not positive")
+        if not times[0] <= start < times[-1]:
+            raise MeasureError(f"start {start:g} outside {times[0]:g}..{times[-1]:g}")
+        worst = max(worst, float(np.max(values[times >= start])) / final - 1.0)
+    return worst * 100.0

@@ -1,5 +1,5 @@
 krestel_mirror ratio: 5 uA into the vp diode, x and outputs held at 0.8 V
-xdut vdd 0 vp x iout0 iout1 iout2 iout3 0 0 0 0 krestel_mirror
+xdut vdd 0 vp vc x iout0 iout1 iout2 iout3 0 0 0 0 krestel_mirror
 
 vsup sup 0 {vdd}
 rsup sup vdd 1

@@ -12,6 +12,10 @@ NOMINAL = 10e-6
 
 # a bench whose outputs are this far from nominal has found the zero-current state
 DEAD_PCT = 30.0
+# an event's final current this far from the current before it is a wrong state
+RECOVERED_PCT = 5.0
+# an event that ends in a wrong state has no final current to overshoot, and prints this instead
+NOT_SETTLED_PCT = 100.0
 
 FUNC_TIME = 100e-6
 BRANCH_WINDOW = 50e-6
@@ -116,7 +120,7 @@ def startup():
     t = columns["time"]
     late = t >= t[-1] - BRANCH_WINDOW
     match = 0.0
-    branch = []
+    branch, overshoot = [], []
     for ramp, name in (("f", "10us"), ("s", "1ms")):
         currents = outputs(columns, f"{ramp}out")
         start = measure.crossing_time(t, columns[f"{ramp}supply"], CROSSING)
@@ -124,19 +128,42 @@ def startup():
         print(f"settle_{name}_us = {settle * 1e6:.4g}")
         if ramp == "f":
             reference = [measure.value_at(t, current, FUNC_TIME) for current in currents]
-        match = max(match, max(abs(c[-1] / r - 1) * 100 for c, r in zip(currents, reference)))
+        errors = [abs(c[-1] / r - 1) * 100 for c, r in zip(currents, reference)]
+        match = max(match, max(errors))
+        # from the ramp's start: the outputs may peak before the supply reaches 1.62 V
+        overshoot.append(NOT_SETTLED_PCT if max(errors) > RECOVERED_PCT else
+                         measure.overshoot_pct(t, currents, t[0], [c[-1] for c in currents]))
         branch.append(float(np.mean(columns[f"{ramp}branch"][late])))
         print(f"branch_{name}_ua = {branch[-1] * 1e6:.4g}")
+        print(f"overshoot_{name}_pct = {overshoot[-1]:.4g}")
     print(f"final_match_pct = {match:.4g}")
+    print(f"overshoot_pct = {max(overshoot):.4g}")
     print(f"branch_ua = {max(branch) * 1e6:.4g}")
 
-    # core with x forced: equilibria at zero net current, trip where the enable crosses half the supply
+
+def trip():
+    """Core with x forced: equilibria at zero net current, trip where the enable crosses half the supply."""
     core = table("startup_core")
     x = core["v-sweep"]
-    equilibria = measure.zero_crossings(x, core["core_net"])
-    if len(equilibria) != 2:
-        raise measure.MeasureError(f"core with x forced has {len(equilibria)} equilibria, not two")
-    sustain, operating = (measure.value_at(x, core["core_current"], point) for point in equilibria)
+    net = core["core_net"]
+    # the operating point is the highest equilibrium where the net current falls through zero, and the
+    # sustaining one the rise through zero just below it; the core may also rest at a few nA below that
+    falling, rising = [], []
+    for point in measure.zero_crossings(x, net):
+        after = x[x > point]
+        if after.size == 0:
+            raise measure.MeasureError(f"equilibrium at the sweep's end, x = {point:.4g} V")
+        (falling if net[x > point][0] < 0 else rising).append(point)
+    if not falling:
+        raise measure.MeasureError("core with x forced has no operating point")
+    operating_x = falling[-1]
+    below = [point for point in rising if point < operating_x]
+    operating = measure.value_at(x, core["core_current"], operating_x)
+    if below:
+        sustain = measure.value_at(x, core["core_current"], below[-1])
+    else:
+        # no self-holding state down to the sweep's first point: its current bounds the one below it
+        sustain = float(core["core_current"][0])
     trip_x = measure.crossing_time(x, core["enable"], core["supply"][0] / 2)
     trip = measure.value_at(x, core["core_current"], trip_x)
     above, below = measure.trip_margins_pct(sustain, trip, operating)
@@ -195,7 +222,6 @@ def compliance():
 MODE_START = 40e-6
 RUNNING_WINDOW = 10e-6
 FINAL_WINDOW = 2e-6
-RECOVERED_PCT = 5.0
 WAKE = 100e-6
 STANDBY_WINDOW = 10e-6
 # the simulator's step can straddle the wake edge, so the window ends a little before it
@@ -220,58 +246,92 @@ def running(t, currents, end=MODE_START):
 
 
 def recovered(t, currents, start, before):
-    """Settling from start to each output's final current, as the start-up rows judge it.
+    """Settling from start to each output's final current, as the start-up rows judge it, and the overshoot over it.
 
     The core's last percent still drifts 30 us after a ramp, so the current before the event is only a check:
-    a final current more than RECOVERED_PCT from it is a wrong state, which gets the table's length after start.
+    a final current more than RECOVERED_PCT from it is a wrong state, which gets the table's length after start
+    and NOT_SETTLED_PCT of overshoot.
     """
     finals = [measure.window_mean(t, current, t[-1] - FINAL_WINDOW, t[-1]) for current in currents]
     if any(abs(final / reference - 1) * 100 > RECOVERED_PCT for final, reference in zip(finals, before)):
-        return float(t[-1] - start)
-    return measure.recovery_time(t, currents, start, finals)
+        return float(t[-1] - start), NOT_SETTLED_PCT
+    return measure.recovery_time(t, currents, start, finals), measure.overshoot_pct(t, currents, start, finals)
 
 
 def standby():
     columns = table("standby")
     t = columns["time"]
     reference = running(t, outputs(columns, "aout"))
-    supply, leak, wake, branch = [], [], [], []
+    supply, leak, wake, overshoot, branch = [], [], [], [], []
     for name in ("a", "b"):
         window = (WAKE - STANDBY_GUARD - STANDBY_WINDOW, WAKE - STANDBY_GUARD)
         supply.append(measure.window_mean(t, column(columns, f"{name}supply"), *window))
         leak.append(max(abs(measure.window_mean(t, current, *window)) for current in outputs(columns, f"{name}out")))
-        wake.append(recovered(t, outputs(columns, f"{name}out"), WAKE, reference))
+        time, peak = recovered(t, outputs(columns, f"{name}out"), WAKE, reference)
+        wake.append(time)
+        overshoot.append(peak)
         branch.append(measure.window_mean(t, column(columns, f"{name}branch"), t[-1] - STANDBY_WINDOW, t[-1]))
         print(f"supply_{name}_na = {supply[-1] * 1e9:.4g}")
         print(f"wake_{name}_us = {wake[-1] * 1e6:.4g}")
+        print(f"overshoot_{name}_pct = {overshoot[-1]:.4g}")
     print(f"supply_na = {max(supply) * 1e9:.4g}")
     print(f"output_na = {max(leak) * 1e9:.4g}")
     print(f"wake_us = {max(wake) * 1e6:.4g}")
+    print(f"overshoot_pct = {max(overshoot):.4g}")
     print(f"branch_ua = {max(branch) * 1e6:.4g}")
 
 
 def pulse():
     columns = table("pulse")
     t = columns["time"]
-    recovery = []
+    recovery, overshoot = [], []
     for k, width in enumerate(ENA_PULSES):
         currents = outputs(columns, f"p{k}out")
-        recovery.append(recovered(t, currents, MODE_START + width, running(t, currents)))
+        time, peak = recovered(t, currents, MODE_START + width, running(t, currents))
+        recovery.append(time)
+        overshoot.append(peak)
         print(f"recovery_{width * 1e9:.0f}ns_us = {recovery[-1] * 1e6:.4g}")
+        print(f"overshoot_{width * 1e9:.0f}ns_pct = {overshoot[-1]:.4g}")
     print(f"recovery_us = {max(recovery) * 1e6:.4g}")
+    print(f"overshoot_pct = {max(overshoot):.4g}")
 
 
 def dip():
     columns = table("dip")
     t = columns["time"]
     after = t >= DIP_END
-    restart = []
+    restart, overshoot = [], []
     for name in ("a", "b"):
         currents = outputs(columns, f"{name}out")
         back = measure.crossing_time(t[after], column(columns, f"{name}supply")[after], CROSSING)
-        restart.append(recovered(t, currents, back, running(t, currents)))
+        time, peak = recovered(t, currents, back, running(t, currents))
+        restart.append(time)
+        # the overshoot counts from the dip's start, since the outputs may come back before the crossing
+        overshoot.append(peak if peak == NOT_SETTLED_PCT else
+                         measure.overshoot_pct(t, currents, MODE_START, [c[-1] for c in currents]))
         print(f"restart_{name}_us = {restart[-1] * 1e6:.4g}")
+        print(f"overshoot_{name}_pct = {overshoot[-1]:.4g}")
     print(f"restart_us = {max(restart) * 1e6:.4g}")
+    print(f"overshoot_pct = {max(overshoot):.4g}")
+
+
+def transition():
+    """Phases of one wake after running: the kick, the trip, the release and the settling."""
+    columns = table("transition")
+    t = columns["time"]
+    after = t >= WAKE
+    half = measure.value_at(t, column(columns, "supply"), WAKE) / 2
+    phases = {
+        "kick_end": measure.crossing_time(t[after], column(columns, "sk")[after], half, rising=False),
+        "trip": measure.crossing_time(t[after], column(columns, "en")[after], half),
+        "release": measure.crossing_time(t[after], column(columns, "hold")[after], half, rising=False),
+    }
+    currents = outputs(columns, "out")
+    time, peak = recovered(t, currents, WAKE, running(t, currents))
+    for name, at in phases.items():
+        print(f"{name}_us = {(at - WAKE) * 1e6:.4g}")
+    print(f"wake_us = {time * 1e6:.4g}")
+    print(f"overshoot_pct = {peak:.4g}")
 
 
 # tc and r1 of the four fixtures of bench/wake_codes.sp, which wake at WAKE_CODES_AT
@@ -348,7 +408,8 @@ def enable():
 
 BENCHES = {"codes": codes, "compliance": compliance, "dip": dip, "enable": enable, "func": func, "iq": iq,
            "line": line, "mismatch": mismatch, "noise": noise, "psrr": psrr, "pulse": pulse, "standby": standby,
-           "startup": startup, "stab": stab, "wake_codes": wake_codes}
+           "startup": startup, "stab": stab, "transition": transition, "trip": trip,
+           "wake_codes": wake_codes}
 
 if __name__ == "__main__":
     try:

@@ -9,11 +9,11 @@ vsu vdd vdd_su 0
 xpins vdd tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 trim_pins tc=16 r1=16
 
 * blocks instanced apart, mp_a's drain (xo) broken from the rest of x
-xstartup vdd_su 0 x vp run krestel_startup
+xstartup vdd_su 0 0 x vp vc run hold krestel_startup
 xcore x vp sb tap 0 krestel_core
 xtrim vdd 0 x sb tap tc4 tc3 tc2 tc1 tc0 r14 r13 r12 r11 r10 stby krestel_trim
-xmirror vdd 0 vp xo iout0 iout1 iout2 iout3 off0 off1 off2 off3 krestel_mirror
-xenable vdd 0 vdd vdd vdd vdd vdd vp x run stby off0 off1 off2 off3 krestel_enable
+xmirror vdd 0 vp vc xo iout0 iout1 iout2 iout3 off0 off1 off2 off3 krestel_mirror
+xenable vdd 0 vdd vdd vdd vdd vdd vp x run stby off0 off1 off2 off3 hold krestel_enable
 cwx x 0 30f
 cwvp vp 0 30f
 cwsb sb 0 20f

@@ -16,13 +16,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save i(vsupa) i(vsupb) i(v.xa.vsu) i(v.xb.vsu) i(v.xa.vs0) i(v.xa.vs1) i(v.xa.vs2) i(v.xa.vs3)
+save i(vsupa) i(vsupb) i(v.xa.vsu) i(v.xb.vsu) i(v.xa.vssu) i(v.xb.vssu) i(v.xa.vs0) i(v.xa.vs1) i(v.xa.vs2) i(v.xa.vs3)
 + i(v.xb.vs0) i(v.xb.vs1) i(v.xb.vs2) i(v.xb.vs3)
 tran 100n 140u 0 100n
 let asupply = -i(vsupa)
 let bsupply = -i(vsupb)
-let abranch = i(v.xa.vsu)
-let bbranch = i(v.xb.vsu)
+let abranch = i(v.xa.vsu) + i(v.xa.vssu)
+let bbranch = i(v.xb.vsu) + i(v.xb.vssu)
 let aout0 = i(v.xa.vs0)
 let aout1 = i(v.xa.vs1)
 let aout2 = i(v.xa.vs2)

@@ -10,8 +10,8 @@ R1_BITS = [("par", 4), ("par", 2), ("ser", 1), ("ser", 2), ("ser", 4)]
 
 # tc string unit and its ends, in units
 TC_UNIT = "w=0.35 l=38.4"
-TC_BOTTOM_UNITS = 21
-TC_TOP_UNITS = 52
+TC_BOTTOM_UNITS = 15
+TC_TOP_UNITS = 58
 TAPS = 32
 
 # supply feed-forward into sb, in divider units

@@ -1,6 +1,6 @@
 * krestel_mirror: cascoded pmos mirror, vp diode, x feed and four outputs
 
-.subckt krestel_mirror vdd vss vp x iout0 iout1 iout2 iout3 off0 off1 off2 off3
+.subckt krestel_mirror vdd vss vp vc x iout0 iout1 iout2 iout3 off0 off1 off2 off3
 
 * unit: 64/6.4 runs 5 uA at 0.5 uA per square with 410 um2 of gate
 * mp_b is cascoded like every other unit, so all units run at the same vsd

@@ -32,7 +32,7 @@ ELECTRICAL = [
     ("supply_ripple_1mhz", "Supply ripple to output", "1 MHz, vdd and vdd_su together", "%/V", "extracted"),
     ("startup_10us", "Start-up time", "10 us ramp, after vdd crosses 1.62 V", "us", "extracted"),
     ("startup_1ms", "Start-up time", "1 ms ramp, after vdd crosses 1.62 V", "us", "extracted"),
-    ("startup_branch_current", "Start-up branch current", "pin vdd_su, settled", "uA", "extracted"),
+    ("startup_branch_current", "Start-up branch current", "pins vdd_su and vss_su, settled", "uA", "extracted"),
     ("output_mismatch", "Output mismatch (sigma)", "iout0 against iout1, 30 samples, before trim", "%",
      "extracted"),
     ("quiescent_tt", "Quiescent current", "supply less outputs", "uA", "extracted"),
@@ -50,10 +50,14 @@ MODES = [
     ("standby_supply", "Standby supply current", "ena low, vdd and vdd_su together", "nA", "extracted"),
     ("standby_output", "Output current in standby", "ena low, largest output", "nA", "extracted"),
     ("wake_time", "Wake time", "ena rising, to 1% of the running current", "us", "extracted"),
-    ("wake_branch", "Start-up branch current after a wake", "pin vdd_su", "uA", "extracted"),
+    ("wake_overshoot", "Wake overshoot", "largest output over its final current", "%", "extracted"),
+    ("wake_branch", "Start-up branch current after a wake", "pins vdd_su and vss_su", "uA", "extracted"),
     ("ena_pulse_recovery", "Recovery from an ena pulse", "20 ns to 20 us low, to 1%", "us", "extracted"),
+    ("pulse_overshoot", "Overshoot after an ena pulse", "the same pulses", "%", "extracted"),
     ("dip_restart", "Restart after a supply dip", "to 0.8 V and to 0 V for 20 us, from 1.62 V to 1%", "us",
      "extracted"),
+    ("dip_overshoot", "Overshoot after a supply dip", "the same dips", "%", "extracted"),
+    ("startup_overshoot", "Start-up overshoot", "10 us and 1 ms ramps, centred codes", "%", "extracted"),
     ("enable_off", "Switched-off output", "en_i low", "nA", "extracted"),
     ("enable_on_time", "Output switch-on time", "en_i rising, to 1%", "us", "extracted"),
     ("enable_neighbour_peak", "Other outputs while switching, peak", "en_i falling and rising", "%", "extracted"),
@@ -208,6 +212,31 @@ def states(values, enable):
     return list_table(["ena", "en_i", "State", "Supply current (vdd and vdd_su)", "Outputs"], rows)
 
 
+TRANSITION = os.path.join(ROOT, "build", "signoff", "krestel_bias.sim.transition", "spec", "transition", "tt")
+
+# the phases of one wake: name, what happens, and the figure that ends it
+PHASES = [
+    ("kick", "The injector drives x from vdd_su through about 140 kohm, and two bounded sinks pull vp and vc "
+             "down towards vss_su. A 16/3.2 copy on vp stops both sinks and the injector once the mirror carries "
+             "about half its running current, so the sinks never act on a running mirror.", "kick_end_us"),
+    ("trip", "The detector's copy of the mirror current passes its trip and the nand turns the injector's "
+             "enable off. The loop takes x, vp and the gates the rest of the way to their running levels.",
+     "trip_us"),
+    ("hold", "The steering switches hold every unit's drain at vss from the kick until a timer of about 2 us "
+             "after the trip runs out, so that no charge from the kick reaches an output. A second timer of "
+             "about 8 us from the kick releases the outputs whatever the detector does.", "release_us"),
+    ("release", "The outputs rise once, through the steering gates' 230 kohm and 2 pF edge, to within 1% of "
+                "their running current.", "wake_us"),
+]
+
+
+def transition(figures):
+    """The phases of the transition run's wake, each with the time at which it ends."""
+    rows = [[phase, text, f"ends {number(figures[name])} us after ena rises"] for phase, text, name in PHASES]
+    rows[-1][2] += f", {number(figures['overshoot_pct'])}% over its final current at most"
+    return list_table(["Phase", "What happens", "At tt"], rows, [14, 60, 26])
+
+
 def fill(text, tables):
     """The document with each marked block replaced by its table."""
     for name, table in tables.items():
@@ -226,9 +255,13 @@ def main(path):
                                     "spread_err_worst_pct", "spread_tc_worst_ppm", "untrimmed_sigma_pct",
                                     "pair_sigma_pct"])
     enable = bench_figures("enable", ["supply_running_ua", "supply_off_ua"], "post.log")
+    wake = printed(os.path.join(TRANSITION, "post.log"))
+    missing = [name for name in [phase[-1] for phase in PHASES] + ["overshoot_pct"] if name not in wake]
+    if missing:
+        raise DatasheetError(f"{TRANSITION}/post.log: no {', '.join(missing)}")
     tables = {"electrical": electrical(values), "errors": errors(trim, model), "spread": spread(model),
               "register": register(values), "areas": areas(), "modes": electrical(values, MODES),
-              "states": states(values, enable)}
+              "states": states(values, enable), "transition": transition(wake)}
     with open(path) as handle:
         text = handle.read()
     with open(path, "w") as handle:

@@ -26,7 +26,8 @@ Block diagram
               │     │          │  MIM vp-vdd  │ x        │  (two units each,  │    LNA, mixer,
               │     │          │              │          │   cascoded)        │    VCO, LO buffer
     vdd_su ─┐ │     │                         │          └────────────────────┘
-     krestel_startup: pmos copy on vp, current detector, weak pull-up, nand with run, pmos injector into x
+     krestel_startup: pmos copy on vp, current detector, weak pull-up, nand with run, pmos injector into x,
+     vss_su ─┘        vp and vc sinks stopped on current, release timers ─► hold
               │     │ vp                      │ x ── MIM x-vss
               │ krestel_core: MB (4 units) ◄─ divider b (x, tap)   divider a (x, tap) ─► MA
               │     │ sb                      │            MIM x-gb         MIM x-ga
@@ -34,7 +35,7 @@ Block diagram
               │               TC string x..vss with a 32-way nmos tap tree
     vss ──────┴─────┴─────────────────────────┴─────────────────────────────────────
               tc4..tc0, r14..r10 ◄── krestel_trim_reg (clk, rst_n, we, lock, wdata[9:0])
-              krestel_enable: ena, en0..en3 ─► run, stby (vp pull-up, x pull-down, start-up gate,
+              krestel_enable: ena, en0..en3, hold ─► run, stby (vp pull-up, x pull-down, start-up gate,
                               feed-forward switch), off0..off3 (steering nfets at the outputs' unit drains)
 
 Pins
@@ -57,6 +58,11 @@ Pins
      - tied to vdd
      - start-up branch supply, kept apart so that its current can be measured; every start-up current
        flows through it
+   * - vss_su
+     - supply
+     - tied to vss
+     - return of the start-up's vp and vc sinks, kept apart so that a sink's current shows in the start-up
+       branch figures with vdd_su's
    * - iout0..iout3
      - out
      - compliance 0.3 V to vdd - 0.35 V
@@ -112,12 +118,14 @@ and below its trip a nand with run turns on a current-limited pmos injector from
 the current at which the core holds itself up and below the operating current at every code pair, so the
 injector is fully off while the reference runs whatever the codes. The trim register resets to codes 16/16, and
 its rst_n is to be held low by the chip's power-on reset until vdd is up, so every power-up starts at centred
-codes; the start-up rows are measured there, on 10 us and 1 ms ramps.
+codes; the start-up rows are measured there, on 10 us and 1 ms ramps. A power-up, a wake and the restart after a
+dip or an ena pulse all pass through the same phases (Transitions below), and no output sources current until
+the core runs.
 
 With the tap code forced to 0 or 31 through a power-up, codes that neither the reset nor any corner's trim
-gives (the trims use tap codes 14 to 19), the outputs settle in 12.5 to 29.6 us after a 10 us ramp, the slow
-tail of the core's gate dividers (codes bench on the extracted top, three corners and fourteen crossings).
-Centred codes settle in 8.2 to 17.8 us at every corner and crossing.
+gives (the trims use tap codes 15 to 20), the outputs settle in 4.0 to 11.9 us after a 10 us ramp, against 4.2
+to 7.7 us at centred codes (codes and startup benches on the extracted top, three corners and fourteen
+crossings).
 
 .. image:: startup.png
 
@@ -141,9 +149,9 @@ Power modes
 -----------
 
 ena low puts the reference in standby. A pfet pulls vp to vdd, which turns off every mirror unit, the start-up's
-copy and the cascode-bias sink, and an nfet pulls x to vss, which turns off MA, MB, both dividers and the TC
+copies and the cascode-bias sink, and an nfet pulls x to vss, which turns off MA, MB, both dividers and the TC
 string. The injector is gated by run inside the start-up, where a nand of det and run drives its gate,
-and a pfet opens the 8 Mohm feed-forward at vdd. Standby also sets det high, so that the injector acts the
+and a pfet opens the 8 Mohm feed-forward at vdd. Standby also sets det high, so that the start-up acts the
 moment ena rises. A wake is therefore a start-up with the supply already up, timed from the ena edge.
 
 en_i low switches output i off while the others run. A 2/0.5 nfet from the unit's drain no_i to vss takes MO_i's
@@ -166,22 +174,22 @@ move the other outputs by several percent. Every output is steered away in stand
    * - 1
      - 1
      - running
-     - 60.5 to 61 uA
+     - 60.1 to 61.1 uA
      - 10 uA each after trim
    * - 1
      - 0
      - output i off
-     - 60.9 to 61.5 uA
-     - output i at most 0.227 nA, the others within 0.0238% of their current
+     - 60.7 to 61.6 uA
+     - output i at most 0.228 nA, the others within 0.00535% of their current
    * - 0
      - any
      - standby
-     - 0.848 to 1.27 nA
-     - each at most 0.0593 nA
+     - 0.84 to 1.47 nA
+     - each at most 0.0595 nA
 
 .. end states
 
-Figures are from the run of ``make signoff`` on the extracted top (enable, standby, pulse and dip benches),
+Figures are from the run of ``make signoff`` on the extracted top (enable, standby, pulse, dip and startup benches),
 min to max over the three corners.
 
 .. begin modes (written by doc/datasheet.py, do not edit)
@@ -199,79 +207,107 @@ min to max over the three corners.
      - Source
    * - Standby supply current
      - ena low, vdd and vdd_su together
-     - 0.848
-     - 0.896
-     - 1.27
+     - 0.84
+     - 1.02
+     - 1.47
      - nA
      - extracted
    * - Output current in standby
      - ena low, largest output
-     - 0.0418
-     - 0.051
-     - 0.0593
+     - 0.042
+     - 0.0512
+     - 0.0595
      - nA
      - extracted
    * - Wake time
      - ena rising, to 1% of the running current
-     - 11.9
-     - 12.6
-     - 13.5
+     - 6.99
+     - 7.33
+     - 9.18
      - us
      - extracted
+   * - Wake overshoot
+     - largest output over its final current
+     - 0.000558
+     - 0.115
+     - 0.423
+     - %
+     - extracted
    * - Start-up branch current after a wake
-     - pin vdd_su
-     - 0.0949
-     - 0.118
-     - 0.144
+     - pins vdd_su and vss_su
+     - 0.123
+     - 0.154
+     - 0.194
      - uA
      - extracted
    * - Recovery from an ena pulse
      - 20 ns to 20 us low, to 1%
-     - 10.7
-     - 10.7
+     - 7.88
+     - 11
      - 11.6
      - us
      - extracted
+   * - Overshoot after an ena pulse
+     - the same pulses
+     - 0.667
+     - 1.02
+     - 1.06
+     - %
+     - extracted
    * - Restart after a supply dip
      - to 0.8 V and to 0 V for 20 us, from 1.62 V to 1%
-     - 18.8
-     - 25.9
-     - 30.8
+     - 6.79
+     - 11.1
+     - 15.6
      - us
+     - extracted
+   * - Overshoot after a supply dip
+     - the same dips
+     - 1.32
+     - 1.95
+     - 1.95
+     - %
+     - extracted
+   * - Start-up overshoot
+     - 10 us and 1 ms ramps, centred codes
+     - 0.388
+     - 0.488
+     - 0.709
+     - %
      - extracted
    * - Switched-off output
      - en_i low
-     - 0.165
-     - 0.198
-     - 0.227
+     - 0.166
+     - 0.199
+     - 0.228
      - nA
      - extracted
    * - Output switch-on time
      - en_i rising, to 1%
-     - 0.751
-     - 0.9
-     - 1.35
+     - 0.78
+     - 0.916
+     - 1.34
      - us
      - extracted
    * - Other outputs while switching, peak
      - en_i falling and rising
      - 1.38
-     - 1.54
-     - 1.88
+     - 1.53
+     - 1.86
      - %
      - extracted
    * - Other outputs, settling to 0.1%
      - after each edge of en_i
-     - 2.66
-     - 3.29
-     - 4.3
+     - 2.69
+     - 3.42
+     - 4.26
      - us
      - extracted
    * - Other outputs, steady change
      - en_i low
-     - 0.00201
-     - 0.00557
-     - 0.0238
+     - 0.00281
+     - 0.00535
+     - 0.00535
      - %
      - extracted
 
@@ -280,11 +316,47 @@ min to max over the three corners.
 .. image:: modes.png
 
 The wake and every recovery are measured at each corner's trimmed codes. At the code extremes, which neither the
-register's reset nor any trim gives, a wake takes longer (doc/crossings.rst). A supply dip to 0 V for 20 us
-leaves charge on x and on both gate nodes, which decays only through the dividers while the supply is down, and
-the restart then settles in the slow tail of the gate dividers: 25.9 us at tt, 18.8 us at slow_cold and 30.8 us
-at fast_hot. A dip to 0.8 V, which also stops the core, restarts in 15.7 to 20.1 us. dip_restart therefore stands
-unmet in the pending list, with three recorded attempts in ``doc/failures.rst``.
+register's reset nor any trim gives, a wake takes longer (doc/crossings.rst).
+
+Transitions
+-----------
+
+Every transition that starts the core (a power-up, a wake, the end of an ena pulse, the return from a dip)
+runs through four phases, shown here for a wake after running at tt (``make transition``, extracted top):
+
+.. begin transition (written by doc/datasheet.py, do not edit)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60 26
+
+   * - Phase
+     - What happens
+     - At tt
+   * - kick
+     - The injector drives x from vdd_su through about 140 kohm, and two bounded sinks pull vp and vc down towards vss_su. A 16/3.2 copy on vp stops both sinks and the injector once the mirror carries about half its running current, so the sinks never act on a running mirror.
+     - ends 1.3 us after ena rises
+   * - trip
+     - The detector's copy of the mirror current passes its trip and the nand turns the injector's enable off. The loop takes x, vp and the gates the rest of the way to their running levels.
+     - ends 3.5 us after ena rises
+   * - hold
+     - The steering switches hold every unit's drain at vss from the kick until a timer of about 2 us after the trip runs out, so that no charge from the kick reaches an output. A second timer of about 8 us from the kick releases the outputs whatever the detector does.
+     - ends 5.94 us after ena rises
+   * - release
+     - The outputs rise once, through the steering gates' 230 kohm and 2 pF edge, to within 1% of their running current.
+     - ends 7.24 us after ena rises, 0.158% over its final current at most
+
+.. end transition
+
+.. image:: transition.png
+
+Each gate's step ratio from x matches its DC transfer a + (1 - a)·t with the gate capacitance at the running
+point (14 pF from x to gb, 1.15 pF to ga), and the dividers' 0.25 Mohm units let what remains decay within the
+hold, so no slow tail follows the release. The overshoot rows (startup_overshoot, wake_overshoot,
+pulse_overshoot and dip_overshoot) hold the largest output over its final current after each event at 10% at
+the three corners.
+
+.. image:: dip.png
 
 Electrical characteristics
 --------------------------
@@ -307,44 +379,44 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - Source
    * - Output error before trim
      - centred codes, corner temperature and supply
-     - 2.2
-     - 2.2
-     - 20.3
+     - 2.66
+     - 2.66
+     - 19.5
      - %
      - extracted
    * - Output error after trim
      - -40 to 85 C, corner supply, every output
-     - 0.501
-     - 0.624
-     - 1.06
+     - 0.701
+     - 0.701
+     - 1.42
      - %
      - extracted
    * - Temperature coefficient after trim
      - box, -40 to 85 C
-     - 15.2
-     - 15.2
-     - 42.2
+     - 19.4
+     - 19.4
+     - 36.3
      - ppm/C
      - extracted
    * - Line sensitivity
      - 1.62 to 1.98 V
-     - 0.00764
-     - 0.00764
-     - 0.263
+     - 0.39
+     - 0.425
+     - 0.506
      - %/V
      - extracted
    * - Supply ripple to output
      - 1 MHz, vdd and vdd_su together
-     - 2.84
-     - 3.56
-     - 6.83
+     - 2.98
+     - 3.84
+     - 7.26
      - %/V
      - extracted
    * - Start-up time
      - 10 us ramp, after vdd crosses 1.62 V
-     - 10.5
-     - 10.5
-     - 11.8
+     - 4.36
+     - 5.38
+     - 7.84
      - us
      - extracted
    * - Start-up time
@@ -355,38 +427,38 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - us
      - extracted
    * - Start-up branch current
-     - pin vdd_su, settled
-     - 0.106
-     - 0.116
-     - 0.134
+     - pins vdd_su and vss_su, settled
+     - 0.136
+     - 0.151
+     - 0.176
      - uA
      - extracted
    * - Output mismatch (sigma)
      - iout0 against iout1, 30 samples, before trim
-     - 0.367
-     - 0.367
-     - 0.367
+     - 0.389
+     - 0.389
+     - 0.389
      - %
      - extracted
    * - Quiescent current
      - supply less outputs
-     - 20.7
-     - 20.7
-     - 20.7
+     - 20.8
+     - 20.8
+     - 20.8
      - uA
      - extracted
    * - Core loop gain, peak
      - 10 Hz to 1 GHz
-     - 0.325
-     - 0.347
-     - 0.363
+     - 0.331
+     - 0.352
+     - 0.367
      - 
      - extracted
    * - Output noise density
      - 100 kHz, worst output
-     - 4.92
-     - 5.28
-     - 5.39
+     - 6.35
+     - 7.09
+     - 7.11
      - pA/rtHz
      - extracted
    * - Output compliance, low end
@@ -405,9 +477,9 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - extracted
    * - Model against transistors
      - trimmed outputs, -40 to 85 C
-     - 0.076
-     - 0.076
-     - 0.242
+     - 0.0854
+     - 0.0854
+     - 0.268
      - %
      - model, extracted
    * - Trimmed yield over mismatch
@@ -457,35 +529,35 @@ corner.
      - Model after trim (%)
      - Model against transistors (%)
    * - tt
-     - 17 / 18
-     - 2.2
-     - 2.48
-     - 25.9
-     - 0.624
-     - 15.2
-     - 2.15
-     - 0.678
-     - 0.076
+     - 18 / 19
+     - 2.66
+     - 3
+     - 35.4
+     - 0.701
+     - 19.4
+     - 2.6
+     - 0.769
+     - 0.0854
    * - slow_cold
-     - 15 / 6
-     - 21
-     - 21.1
-     - 48.3
-     - 0.501
-     - 38.7
-     - 21.1
-     - 0.365
-     - 0.242
+     - 16 / 7
+     - 20
+     - 20.1
+     - 33.7
+     - 1.14
+     - 36.2
+     - 20.2
+     - 0.981
+     - 0.268
    * - fast_hot
      - 19 / 26
-     - 18.2
-     - 18.6
-     - 61.6
-     - 1.06
-     - 42.2
-     - 18.1
-     - 0.979
-     - 0.096
+     - 18.5
+     - 18.9
+     - 71.9
+     - 1.42
+     - 36.3
+     - 18.4
+     - 1.33
+     - 0.109
 
 .. end errors
 
@@ -532,24 +604,24 @@ The yield is the share with every output within ±6% at every temperature and a 
      - Pair sigma (%)
    * - tt
      - 100
-     - 2.04
-     - 2.87
-     - 46.9
-     - 0.823
+     - 2.08
+     - 2.78
+     - 44.8
+     - 0.825
      - 0.387
    * - slow_cold
      - 100
-     - 2
-     - 2.8
-     - 86.2
-     - 0.989
-     - 0.363
+     - 2.08
+     - 2.67
+     - 86
+     - 0.991
+     - 0.364
    * - fast_hot
      - 100
      - 2.4
-     - 3.05
-     - 74.9
-     - 0.708
+     - 2.98
+     - 75.5
+     - 0.71
      - 0.406
 
 .. end spread
@@ -637,17 +709,17 @@ Area is reported, not bound.
    * - Cell
      - Area (um²)
    * - krestel_core
-     - 56,178
+     - 33,511
    * - krestel_trim
      - 43,746
    * - krestel_mirror
      - 39,048
    * - krestel_startup
-     - 1,430
+     - 17,328
    * - krestel_enable
-     - 11,530
+     - 12,603
    * - krestel_bias
-     - 302,493
+     - 325,619
 
 .. end areas
 

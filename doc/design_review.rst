@@ -22,8 +22,8 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
    * - The dividers and the TC string bleed current from x, so MA carries less than MP_A delivers. An equation
        that ignores it misses the current by 15% and the model's TC by 240 ppm/C.
      - Breaks model_agreement, then tc_trimmed
-     - The bleed is in the hand equation (model/hand_r1.py). It is 0.24 uA, 4.8% of MP_A's 5 uA, since the
-       start-up no longer loads x.
+     - The bleed is in the hand equation (model/hand_r1.py). It is 0.29 uA, 5.8% of MP_A's 5 uA, with the
+       dividers' 0.25 Mohm units.
      - tests/test_hand_r1.py; the model (model/krestel.py) carries the bleed through the string, both
        dividers and the tap tree; model_agreement at every corner
    * - Mirror units sized for matching at gm/I = 10, where the headroom allows only about 0.5 uA per square.
@@ -99,8 +99,8 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
    * - A timed boost lifted the trip to within about 60 mV of the operating x after a fast ramp, where
        extraction or mismatch could cross it.
      - Erodes startup_10us and startup_branch_current
-     - Removed with the current detector. Settling is 10.5 to 11.9 us at the three corners and 8.2 to 17.8 us
-       at the crossings (extracted top).
+     - Removed with the current detector. Settling is 4.4 to 7.8 us at the three corners and 4.2 to 7.1 us at
+       the crossings (extracted top).
      - startup_10us, startup_1ms
    * - ngspice printed time with seven digits, so two steps 20 fs apart read as one time and the start-up post
        stopped on a time axis that did not rise.
@@ -155,6 +155,47 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
        acts the moment ena rises, also after an ena pulse of 200 ns.
      - wake_time and ena_pulse_recovery at the three corners (make signoff), crossing_wake_time at the
        fourteen crossings (make crossings), extracted top
+   * - A vp sink stopped by the detector runs past the running point: about 30 uA, needed to move 45 pF by
+       1.15 V in 1.5 us, drives vp about 0.3 V below it, and after a 20 ns ena pulse it would drag a running
+       mirror for about 1 us.
+     - Breaks the overshoot rows and ena_pulse_recovery
+     - The sink stops on current: a 16/3.2 copy on vp with 0.75 Mohm turns it off at about half the running
+       current, through nor(cs, en), which also holds it off in standby. A second sink on the same gate takes vc
+       to its running level with vp, and both return through vss_su. The two draw 32 to 38 uA for about 1.3 us
+       at tt.
+     - wake_overshoot, pulse_overshoot (20 ns to 20 us pulses) and wake_time at the three corners (make signoff,
+       extracted top); crossing_wake_overshoot and crossing_wake_time at the fourteen crossings
+   * - Outputs released at the trip open into the loop's recovery: the mirror current is still 49% high
+       0.7 us after the trip at tt, and the outputs open at about +15 to +25%.
+     - Breaks the overshoot rows
+     - The steering switches hold every unit's drain at vss from the kick until a timer runs out about 2 us
+       after the trip (hold = nor(ht, kt) into go = nor(stby, hold)), and the injector stops with the vp sink, so
+       x is driven no higher than the running x needs. With the sinks in place a release at the trip overshoots
+       by under 2% on the schematic, so the planted early release is not caught (doc/failures.rst).
+     - startup_overshoot, wake_overshoot, pulse_overshoot and dip_overshoot at the three corners (make
+       signoff, extracted top); fault_early_release, listed in signoff/pending
+   * - A tap capacitor on each gate lengthens ga's tail, since the gate's own capacitance returns to MA's
+       source and the tap lags x by 1 to 3 us.
+     - Breaks wake_time and dip_restart at high R
+     - No tap capacitor. 14 pF from x to gb and 1.15 pF to ga, chosen by the wake at the three corners, and
+       divider units of 0.25 Mohm, which halve the tail's time; the TC string's split moved from 21/52 to 15/58
+       units so that the dividers' heavier load on the tap leaves the trimmed codes near the centre.
+     - wake_time, dip_restart, ena_pulse_recovery and startup_10us at the three corners, the crossings' wake
+       and start-up rows (make crossings), core_loop_gain and supply_ripple_1mhz at every corner
+   * - A sink on vp or vc draws its current from vdd through the mirror, so a leak raises every output while
+       startup_branch_current still reads 0.12 uA.
+     - Hides a start-up left on
+     - Every sink returns through vss_su, a pin after en3 tied to vss in the chip, with its own ammeter in the
+       fixture; the start-up branch rows add vdd_su's and vss_su's currents.
+     - startup_branch_current, wake_branch and codes_branch at the three corners; fault_injector_on, whose
+       stuck enable leaves the sink's copy drawing 1.7 to 2.9 uA, caught by codes_branch
+   * - A detector that never trips would hold every output off, and the 0.42/2 detector mirror spread its 1:3
+       ratio by about 20% per sigma.
+     - Breaks every output in about one part in two hundred
+     - A second timer releases the outputs about 8 us after the kick whatever the detector does. The detector
+       mirror is four 1/5 nfets, six times the gate area at the same weak-inversion ratio.
+     - startup_trip_mismatch (10 mismatch samples at fast_hot, the corner with the least margin),
+       startup_trip_below_operating and startup_trip_above_sustain at the three corners
 
 Budgets of the plan that are not met
 ------------------------------------
@@ -170,26 +211,23 @@ in the README.
      - Figure
      - Decision
    * - Ripple at slow_cold, 5 %/V
-     - 6.8 %/V extracted
-     - Stays. vp's extracted capacitance to nets other than vdd is 140 fF, 0.67% of its 21.1 pF of MIM and
-       wiring to vdd; with the gates (about 20 pF more at 1 MHz) the share is near 0.34%. The MIMs cannot go
+     - 7.3 %/V extracted
+     - Stays. It was 6.8 %/V before the divider units were halved for the transitions, which were to leave it
+       at 7.3 %/V at most. vp's extracted capacitance to nets other than vdd is 143 fF, 0.68% of its 21.1 pF of
+       MIM and wiring to vdd; with the gates (about 20 pF more at 1 MHz) the share is near 0.34%. The MIMs cannot go
        over the mirror (capm.10 forbids device edges under a capm), and every fF on vp costs about
        0.04 %/V, so the rest of the margin to the 10 %/V limit is kept by keeping vp's wiring short: the
        start-up sits between the core and the mirror, and the vp track runs between two vdd tracks over a vdd
        plate.
-   * - Start-up, 10 us
-     - 10.5 to 11.9 us extracted (limit 20)
-     - Stays. The start-up took 8.4 to 10.4 us before the power modes. The MIMs that hold vc to vdd for the
-       output switches are discharged through the cascode-bias sink only once the core runs, and the start-up
-       grew with them: 9.8 to 11.0 us with the first 8 pF, 10.5 to 11.9 us with the 16 pF now (make signoff,
-       extracted). The wake takes 11.9 to 13.5 us.
    * - R1 step, 2.7%
      - 3.0% (code 30 to 31)
      - Stays. Half a step adds 0.15% to the accuracy sum, which reaches 4.85% against the 6% limit, and the
        trims at the three corners and the crossings end 0.4 to 1.4% from 10 uA over temperature.
    * - Bleed from x, 5%
-     - 4.8%
-     - Met since the start-up no longer loads x.
+     - 5.8% (0.29 uA at 5 uA, model/hand_r1.py)
+     - Stays. The divider units were halved to 0.25 Mohm so that the gates' tail decays within the hold after a
+       wake, and the dividers now bleed 0.12 uA of it. The hand sizing and the model carry the bleed, and
+       model_agreement holds it at every corner.
    * - R1 switches' series resistance, 0.2% of R1
      - 0.38% at code 31 (five 40/0.15 channels), 0.49% with the drawn wiring
      - Stays. The channels' resistance enters R1's value and its temperature coefficient, and both are inside

@@ -277,12 +277,76 @@ current more than 5% from the one before the event prints the table's length. Th
 The neighbours' steady change is taken against the line through their means before en_i falls and at the end
 of the next 9 us, which took out 0.1% of drift at fast_hot.
 
+Transitions
+-----------
+The power modes left every transition with an overshoot of two to five times the running current and a slow
+tail, and dip_restart and the wake at five high-R crossings above 20 us. The circuit now holds the outputs off
+until the core runs, kicks vp and vc with bounded sinks that stop on current, and matches each gate's step
+ratio to its DC transfer. The attempts, in order (wake after running unless named, schematic):
+
+1. Outputs held at the steering switches while the injector is on and about 3 us after the trip, with a
+   release after about 8 us whatever the detector does; a vp sink stopped by a copy at half the running
+   current; the injector stopped with the sink; 14 pF on gb; the 16 pF on vc taken out. The wake took 11.9 us
+   at tt and 21.7 us at fast_hot, and the dip to 0.8 V 22.8 us at fast_hot. Without the vc MIMs
+   enable_neighbour_peak rose to 4.0% at tt, so they were put back (0.81% at tt, 1.10% at slow_cold).
+2. The sink's gate, an inverter of inj, floated at 0.55 V in standby after a ramp with ena low, and the sink
+   drew 385 nA through vss_su: standby_supply read 447 nA at tt. The gate is now nor(cs, en), held low in
+   standby (0.62 nA).
+3. ga's MIM scanned with the 0.5 Mohm divider units at fast_hot: 20, 28, 30, 32 and 40 um squares gave
+   18.6 us (with 32% overshoot), 19.8, 12.5, 23.4 and 27.4 us. The tail's sign flips between 28 and 30 um and
+   its zero moves with the corner: at 29 um the wake took 9.1, 18.3 and 15.6 us (tt, slow_cold, fast_hot) and
+   the dip to 0 V 20.0, 14.3 and 24.6 us. A tail of about 8 us through 0.9 to 3.3 Mohm leaves no margin for
+   the spread of the gate capacitance.
+4. The start-up's copy of six 4/6.4 pfets in series moves its channel charge on its own 0.2 uA when vp
+   falls, so det tripped 5.3 us after the wake at fast_hot. Three 2/6.4 in series have the same ratio and a
+   quarter of the gate area, and trip 3.5 us after it.
+5. Divider units of 0.125 Mohm took the wake to 8.0 to 12.5 us and the dips to 5.5 to 12.8 us, but the
+   dividers' load on the tap moved the trimmed tc codes from 17 to 3 to 5 and the centred current by 23%. Units
+   of 0.25 Mohm halve the tail's time and move the codes by six, with the current at codes 16/16 12% low
+   (function_tt 11.9% against 6%). The TC string's split was moved from 21 units below the taps and 52 above
+   to 15 and 58, which puts the trimmed tc codes at 15 to 20 and function_tt at 2.7% on the schematic. The
+   bleed from x rises from 0.24 to 0.29 uA, carried in the model and the hand sizing.
+6. With 0.25 Mohm units ga's MIM was scanned again: 28, 26, 24 and 22 um squares gave 14.1, 10.5, 6.8 and
+   7.6 us at tt, 11.1, 9.0, 6.5 and 5.2 us at slow_cold and 17.6, 12.4, 8.4 and 10.8 us at fast_hot, the last
+   with 1.3 to 1.8% of overshoot. 24 um (1.15 pF) stays.
+7. vc came down from standby on the bias sink's 5 uA alone, 3 to 5 us after vp, and a release before it had
+   settled gave 20% of overshoot at slow_cold. A second sink on sk takes vc to its running level with vp
+   through 60 kohm (0.48 V against 0.49 V at tt).
+
+With these the wake takes 6.5 to 8.4 us, the pulses 6.2 to 9.3 us, the dips 3.0 to 15.5 us and the start-up
+3.5 to 7.4 us at the three corners, each overshooting by at most 1.7% (schematic).
+
+Start-up trip against a moving reference
+----------------------------------------
+The detector's trip was swept in the start-up bench after its two 1.2 ms ramps, and ngspice then started
+every point of the sweep from gmin stepping: the bench ran for over ten minutes. The sweep is a bench of its
+own (trip). Its sweep started at x = 0.2 V, and in 4 of 10 mismatch samples at fast_hot the core held no
+self-sustaining state above that, so the post found one equilibrium and gave no figure. The sweep now starts at
+0.02 V, the operating point is the highest fall of the net current through zero and the sustaining point the
+rise just below it, and a core that rises from the sweep's first point takes that point's current as its bound.
+The bench's start-up also joined vp to vc through its two sinks and the shared, floating vss_su, which moved the
+equilibria while the sinks were on; its vc now floats on a node of its own.
+
+With that fixed the trip lay only 16% above the sustaining current at slow_cold (0.29 against 0.25 uA,
+schematic; 22% extracted), against 50%: the 0.25 Mohm dividers' bleed raised the current that the core needs to
+hold itself from about 0.14 uA. Twelve pull-up units instead of sixteen raise the trip by about 1.4 times, to
+0.41 uA at slow_cold (+64%), while fast_hot keeps it at 38% of the running current (schematic).
+
+Release that needs no hold
+--------------------------
+fault_early_release lets the outputs go at the detector's trip. On the schematic the wake then takes 5.2 to
+6.3 us and overshoots by 0.8% at most, pulses by 0.9% and dips by 1.9%, against 10%: with vp and vc brought to
+their running levels by the sinks, the loop has recovered by the trip. The hold is kept, since nothing else
+bounds a release into a loop that has not recovered at every crossing and mismatch sample, and it costs about
+2.3 us on every recovery. wake_overshoot does not catch the patch, and the fault stands in signoff/pending.
+
 Limits missed
 =============
 
-dip_restart is missed in the last run (below). startup_10us was missed before the divider start-up
-was reached, startup_branch_current at the crossing ff 85 C 1.98 V low R by that start-up at codes 31/0, and
-the project's own startup_trip_above_sustain by the first current-sensing start-up.
+enable_neighbour_peak is missed against its 1.5% in the last run (below). startup_10us was missed before the
+divider start-up was reached, startup_branch_current at the crossing ff 85 C 1.98 V low R by that start-up at
+codes 31/0, the project's own startup_trip_above_sustain by the first current-sensing start-up, and
+dip_restart until the transitions' changes (Transitions, above).
 
 startup_10us
 ------------
@@ -308,9 +372,28 @@ The project's own limit is a trip at least 50% above the core's self-holding cur
 2. Copy of six 4/6.4 in series, mirror 1:4, sixteen pull-up units: +41% at slow_cold.
 3. The same with mirror 1:3: +97% at slow_cold, met.
 
+enable_neighbour_peak
+---------------------
+The project's own limit is 1.5% at the three corners, so that the 2% of the output switch's row also holds at
+colder cases with a higher supply. On the extracted top the other outputs move by 1.38 to 1.86% (slow_cold),
+all three together, +1.7% as en_i falls and -1.6% as it rises, against 0.68 to 1.10% on the schematic. A
+common move points at vp: the switched unit's drain falls about 1.3 V, and the extraction adds 11.7 to 14.9 fF
+from vp to each unit's drain node to the devices' overlap (doc/vp_capacitance.py), which at slow_cold's gm/I
+moves every mirror unit by about a percent.
+
+1. vc's 16 pF of MIM taken out: 4.0% at tt on the schematic, so they stay.
+2. vc's MIMs grown to 24 pF (four 55 x 55 um), with the vc sink at 40 kohm: 1.08% at slow_cold on the schematic
+   against 1.10%.
+3. The steering edge slowed to twice its time (4 pF on each off_i): 1.05% at slow_cold on the schematic, with
+   the switch-on time at fast_hot from 1.15 to 2.22 us.
+
+Neither vc nor the edge sets the peak. What remains is the charge from the unit's drain into vp, which a smaller
+drain swing or less coupling from the drain tracks to vp would cut; a capacitor from off_i to vp to cancel it
+would face vss while running and cost 0.04 %/V of ripple a fF at slow_cold. The row stays in signoff/pending.
+
 dip_restart
 -----------
-The project's own limit is 20 us from the supply crossing 1.62 V on its way back to every output within 1%,
+Met since the transitions' changes (Transitions, above). The project's own limit is 20 us from the supply crossing 1.62 V on its way back to every output within 1%,
 after a dip to 0.8 V and after one to 0 V, each held 20 us. A dip to 0 V leaves x at 0.23 V and both gate nodes
 near 0.24 V at fast_hot, since they discharge only through the string and the dividers while the supply is
 down. When the supply returns, x overshoots to 1.0 V before the cascode bias forms, and the gates settle in the
@@ -324,11 +407,11 @@ dividers' slow tail.
    nodes needs a drive that works with the supply down and puts switch junctions on ga and gb, where the
    architecture allows no capacitance to ground.
 
-On the extracted top the dip to 0 V restarts in 25.9 us at tt, 18.8 us at slow_cold and 30.8 us at fast_hot,
-and the dip to 0.8 V in 15.7 to 20.1 us (make signoff). The row stays in signoff/pending with these figures. Not yet
-tried: a second input capacitor from the tap to each gate, as in the floating-gate original, sized so that the
-capacitive divider equals the resistive one, which aims at the same slow tail that sets the start-up time at
-the code extremes.
+Before the transitions' changes the dip to 0 V restarted in 25.9 us at tt, 18.8 us at slow_cold and 30.8 us at
+fast_hot on the extracted top, and the dip to 0.8 V in 15.7 to 20.1 us. A tap capacitor on each gate, the
+floating-gate original's second input, was not tried, since the gate's own capacitance returns to MA's source
+and not to the tap (doc/design_review.rst). The gates' matched step ratios and the shorter divider units took
+the restart to 11.1 us at tt, 6.8 us at slow_cold and 15.6 us at fast_hot (make signoff, extracted top).
 
 crossing_wake_time
 ------------------

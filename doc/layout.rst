@@ -20,11 +20,13 @@ Top cell
 The blocks stand 8 um apart with their port edges level, from the left the trim network, the core, the
 start-up, the enable block and the mirror. The mirror has its ports on its bottom edge and is turned by 180
 degrees, so that its vp port faces the core. A channel of met2 tracks above the blocks joins the shared nets:
-tap, sb, x, vss, vdd, vp and vdd from the bottom, then the enable block's run, stby and off0 to off3. The vp
-track runs between the two vdd tracks over a met1 plate on vdd, so that its wiring faces vdd rather than the
-substrate, and the start-up and the enable block stand between the core and the mirror to keep the track short
-(about 200 um). The run track carries vdd's ripple and has the upper vdd track and stby beside it, away from sb,
-x and tap, and no enable line crosses an array. Each pin rises on met3 to the top edge and is labelled there.
+tap, sb, x, vss, vdd, vp and vdd from the bottom, then vc, which joins the mirror's cascode gates to the
+start-up's vc sink, and the enable block's run, stby, hold and off0 to off3. The vp track runs between the two
+vdd tracks over a met1 plate on vdd, so that its wiring faces vdd rather than the substrate, and the start-up and
+the enable block stand between the core and the mirror to keep the track short. vc hangs from vdd and lies next
+to the upper vdd track. The run track carries vdd's ripple and lies away from sb, x and tap, and no enable line
+crosses an array. Each pin rises on met3 to the top edge and is labelled there; vss_su is the start-up's own
+return, beside its block.
 
 .. list-table::
    :header-rows: 1
@@ -39,24 +41,28 @@ x and tap, and no enable line crosses an array. Each pin rises on met3 to the to
      - 71.045
    * - tc4, tc3, tc2, tc1, tc0
      - 81.895, 82.795, 83.695, 84.595, 85.495
+   * - vss_su
+     - 250.375
    * - vdd_su
-     - 247.85
+     - 286.625
    * - ena, en0, en1, en2, en3
-     - 276.57, 284.01, 288.97, 293.93, 298.89
+     - 312.51, 319.95, 324.91, 329.87, 334.83
    * - iout3, iout2, iout1, iout0
-     - 339.975, 351.585, 363.195, 374.805
+     - 379.655, 391.265, 402.875, 414.485
 
-Every pin is on met3 at the top edge (y = 533.925 um in the cell's frame).
+Every pin is on met3 at the top edge (y = 26.7 um in the cell's frame).
 
 Core
 ----
 
-The divider array holds 68 identical 0.35 x 500 um strips in one guard ring: two dummies at each end and
+The divider array holds 68 identical 0.35 x 250 um strips in one guard ring: two dummies at each end and
 dividers a and b in a b b a order, so that both serpentines have the same centroid. Each end of the array
 alternates met1 links between neighbours with met2 links over two strips. MA and MB form one row (dummy, b, b,
-a, b, b, dummy) in a ring of its own, mirrored about MA, and each pair of MB units shares its facing drains so
-that vp's metal borders only vp and gb. The MIMs stand in a column beside the array: cgb and cga with their met3
-plates on x, the two dampers with theirs on vss.
+a, b, b, dummy) in a ring of its own at the top right, mirrored about MA, and each pair of MB units shares its
+facing drains so that vp's metal borders only vp and gb. Beside the array and under the row stand the two
+halves of cgb (63 x 56 um each) and cga (24 x 24 um) on one met3 plate on x, with their capm plates joined on
+met4, and below them the two dampers on a met3 plate of their own on vss, away from ga's and gb's wiring. No MIM
+lies over the array, since capm.10 allows no poly or met1 edge under a capm.
 
 Mirror
 ------
@@ -69,7 +75,8 @@ inside the same n-well ring, and MND and MNS share one diffusion outside it. The
 beside the array on the same n-well, with its met3 plate on vdd. It cannot lie over the transistors because the
 kit's rule capm.10 allows no diffusion, poly, li or met1 edge under a capm. The kit's sky130A.lydrc checks that
 rule and the deck that signoff runs does not. The four vc MIMs (45 x 45 um, met3 plate on vdd) stand in a row
-above the vp MIMs on the same plate, and vc reaches them on met4 up the right-hand side. The four output
+above the vp MIMs on the same plate, and vc reaches them on met4 up the right-hand side. vc also leaves on met3
+at the bottom edge, from the foot of that riser, for the start-up's vc sink. The four output
 switches stand below the sink pair, each drain on its output's drain track and each source on its own met1 to
 the substrate ring. In both channels and between the bus columns a vdd line separates each output's drain track
 from the next and from vn's, since a switched drain falls 1.5 V in about 50 ns and would drag its neighbour with
@@ -95,20 +102,23 @@ Enable block
 ------------
 
 The four 0.35 x 250 um resistors stand in a guard ring at the left, and the four 2 pF MIMs in a column beside
-them on one met3 plate on vss, with nothing under them. A band of twelve columns under the top edge holds the
-two inverters, the four nand gates and both standby switches, each column's nfet and pfet on one poly gate.
-run and stby run on met3 between the rows. The feed-forward's switch stands above the top of its string in the
+them on one met3 plate on vss, with nothing under them. A band of fourteen columns under the top edge holds the
+two inverters, the four nand gates, both standby switches and the nor that makes go from stby and hold, each
+column's nfet and pfet on one poly gate. run, stby and go run on met3 between the rows. The feed-forward's switch stands above the top of its string in the
 trim network, with its own n-well tap, and takes stby from the channel.
 
 Start-up
 --------
 
-One n-well ring on vdd_su holds every pfet: the six 4/6.4 units of the vp copy on one diffusion along the top,
-the sixteen 0.5/15 pull-up units in eight rows of two with their gates on a vss spine, and a bay with the
-nand's two pfets, the det pfet that standby turns on, the injector and the det MIM. The detector and the nand's
-two series nfets stand in a substrate ring below, and the injector's resistor has a guard ring of its own. vp is the copy's gate bar and a short riser to
-its port, nearly all of it over the n-well. The pull-up rows stand 2.8 um below the copy because their gates are
-on vss. At 0.8 um vp had 3.2 fF to vss against 1.9 fF now.
+The 22 resistors of the start-up stand at the left in one guard ring of 250 um strips and shorter ones: the
+two timers' eight strips each, the sink copy's three, the injector's 150 um strip and the two sinks' 64 and
+32 um strips. A logic row under the top edge, laid out like the enable block's, holds the injector's two
+switches, the inverters, the sink's nor, both sinks, the hold nor and the timers' reset nfets, with nine met3
+lines between its rows out to the strip heads. To the right, one n-well ring on vdd_su holds the vp copy (three
+2/6.4 units on one diffusion) and the 16/3.2 sink copy on one vp gate line, the twelve 0.5/15 pull-up units in
+six rows of two, and a bay with the nand's pfets, the det pfet that standby turns on and the det MIM. The
+detector (four 1/5 fingers on one diffusion, the diode at the end) and the nand's nfets stand in a substrate
+ring below, and the timers' four 32 x 32 um MIMs below that, on one met3 plate on vss.
 
 Own rows
 --------
@@ -139,9 +149,9 @@ Own rows
        measures the current from vdd_su, at most 1 uA.
    * - enable_levels
      - krestel_enable
-     - ``bench/enable_block.sp`` sets four input states at DC (standby, then running with en at 1111, 1010 and
-       0101), with vp and x on 1 Mohm to the other rail, and counts the 32 checked nodes that sit more than 10%
-       of vdd from their rail, at most 0.
+     - ``bench/enable_block.sp`` sets five input states at DC (standby, then running with en at 1111, 1010 and
+       0101, and running with en at 1111 while the start-up's hold is high), with vp and x on 1 Mohm to the
+       other rail, and counts the 40 checked nodes that sit more than 10% of vdd from their rail, at most 0.
    * - top_function
      - krestel_bias
      - ``bench/func.sp`` on the top cell at tt, at most 6%.
@@ -152,8 +162,8 @@ vp's capacitance
 The ripple at 1 MHz rises by about 0.04 %/V at slow_cold for every fF from vp to a quiet node.
 ``python3 doc/vp_capacitance.py build/extracted/krestel_bias.spice``, after
 ``signoff extract signoff/krestel_layout.toml krestel_bias``, lists it net by net. On the extracted top vp has
-21.11 pF to vdd (20 pF of MIM and 1.11 pF of wiring) and 140.5 fF to other nets, 0.67% of that. Of the 140 fF,
-73.2 fF goes to the mirror's six cascoded drain nodes, which follow vdd and cost little, 21.3 fF to vss,
-16.0 fF to vdd_su, 6.9 fF to vc, which the vc MIMs hold to vdd, and 2.1 fF to run, which sits at vdd. About
+21.13 pF to vdd (20 pF of MIM and 1.12 pF of wiring) and 143.2 fF to other nets, 0.68% of that. Of the 143 fF,
+73.2 fF goes to the mirror's six cascoded drain nodes, which follow vdd and cost little, 22.0 fF to vss,
+15.8 fF to vdd_su, 7.6 fF to vc, which the vc MIMs hold to vdd, and 1.8 fF to run, which sits at vdd. About
 12 fF of the 21 fF to vss is the fringe that Magic gives the capm edges. The gates add about 20 pF to vp's
 capacitance to vdd at 1 MHz (41.5 pF for the whole node at tt), so the share against all of it is near 0.34%.

@@ -255,7 +255,7 @@ def draw_core():
     cell = layout.create_cell("krestel_core")
 
     # divider array: 2 dummies, 64 strips in A B B A order, 2 dummies
-    pitch, strip_w, strip_l = 0.83, 0.35, 500
+    pitch, strip_w, strip_l = 0.83, 0.35, 250
     count = 68
     first_x, body_y = 0.29 + 0.48, 0.29 + 0.48 + 2.08
     strips = [res_high_po(cell, first_x + i * pitch, body_y, strip_w, strip_l) for i in range(count)]
@@ -301,18 +301,37 @@ def draw_core():
     def strip_x(i):
         return first_x + i * pitch
 
-    top_edge, right_edge = 510.0, 110.0
+    # mim field right of the ga channel: cgb's halves under the row, cga below them on their x plate,
+    # the dampers beside cga on a vss plate of their own. Keep every capm off the array: the kit's
+    # capm.10 allows no poly, li or met1 edge under a capm, and the deck that signoff runs does not check it
+    top_edge = array_ring[3] + 4.3
+    row_y = top_edge - 18.0
+    column_x, cga_side = 62.5, 24
+    cgb_w, cgb_l = 63, 56
+    cgb_high = cap_mim(cell, column_x, row_y - 3.0 - cgb_l, cgb_w, cgb_l)
+    cgb_low = cap_mim(cell, column_x, row_y - 4.0 - 2 * cgb_l, cgb_w, cgb_l)
+    cga = cap_mim(cell, column_x, row_y - 5.0 - 2 * cgb_l - cga_side, cga_side, cga_side)
+    damper_x = column_x + cga_side + 2.0
+    cd2 = cap_mim(cell, damper_x, 1.5, 40, 50)
+    cd1 = cap_mim(cell, damper_x, 52.5, 40, 50)
+    right_edge = cd1["bottom"][2]
+
+    # shared plates: met3 across the gaps between capms on one net
+    for below, above in ((cga, cgb_low), (cgb_low, cgb_high), (cd2, cd1)):
+        rect(cell, "met3", min(below["bottom"][0], above["bottom"][0]), below["bottom"][3] - 0.2,
+             max(below["bottom"][2], above["bottom"][2]), above["bottom"][1] + 0.2)
+    rect(cell, "met4", cgb_low["top"][0], cgb_low["top"][3] - 0.5, cgb_low["top"][0] + 2.0, cgb_high["top"][1] + 0.5)
 
     # ma and mb: d b b a b b d, each its own diffusion
-    row_x, row_y, unit_pitch = 64.0, 492.0, 5.18
+    row_x, unit_pitch = 64.0, 5.18
     units = [mos(cell, "n", row_x + d * unit_pitch, row_y, 10, 4) for d in range(7)]
     dummy_l, b1, b2, ma, b3, b4, dummy_r = units
     rect(cell, "nsdm", row_x - 0.125, row_y - 0.125, units[-1]["box"][2] + 0.125, row_y + 10.125)
     row_inner = (units[0]["ring"][0], units[0]["ring"][1], units[-1]["ring"][2], units[0]["ring"][3])
     ring(cell, "p", row_inner)
 
-    rect(cell, "met1", row_inner[0], 500.0, dummy_l["sd"][1][2], 500.5)
-    rect(cell, "met1", dummy_r["sd"][0][0], 500.0, row_inner[2], 500.5)
+    rect(cell, "met1", row_inner[0], row_y + 8.0, dummy_l["sd"][1][2], row_y + 8.5)
+    rect(cell, "met1", dummy_r["sd"][0][0], row_y + 8.0, row_inner[2], row_y + 8.5)
     for dummy in (dummy_l, dummy_r):
         middle = (dummy["gate"][0] + dummy["gate"][2]) / 2
         rect(cell, "met1", middle - 0.25, dummy["gate"][1], middle + 0.25, row_inner[3])
@@ -327,11 +346,12 @@ def draw_core():
     # every femtofarad from vp to ground costs supply rejection
     vp_cols = [b1["sd"][1], b2["sd"][0], b3["sd"][1], b4["sd"][0]]
     sb_cols = [b1["sd"][0], b2["sd"][1], b3["sd"][0], b4["sd"][1]]
-    tie(vp_cols, 493.0, 493.32, vp_cols[0][0], 101.5)
-    tie(sb_cols, 494.5, 494.82, sb_cols[0][0], 103.5)
-    tie([dummy_l["sd"][0], dummy_l["sd"][1], ma["sd"][0]], 496.0, 496.5, array_ring[2] - 0.29, ma["sd"][0][2])
-    via_stack(cell, (array_ring[2] - 0.29, 496.0, array_ring[2], 496.5), "met1", "met2")
-    tie([ma["sd"][1]], 497.5, 498.0, ma["sd"][1][0], right_edge)
+    tie(vp_cols, row_y + 1.0, row_y + 1.32, vp_cols[0][0], 101.5)
+    tie(sb_cols, row_y + 2.5, row_y + 2.82, sb_cols[0][0], 103.5)
+    tie([dummy_l["sd"][0], dummy_l["sd"][1], ma["sd"][0]], row_y + 4.0, row_y + 4.5, array_ring[2] - 0.29,
+        ma["sd"][0][2])
+    via_stack(cell, (array_ring[2] - 0.29, row_y + 4.0, array_ring[2], row_y + 4.5), "met1", "met2")
+    tie([ma["sd"][1]], row_y + 5.5, row_y + 6.0, ma["sd"][1][0], right_edge)
 
     # gate stubs: gb on met4 above the row, ga on met3
     def stub(device, height, top):
@@ -341,68 +361,60 @@ def draw_core():
         rect(cell, "met2", box[0], box[1], box[2], height)
         return via_stack(cell, (box[0], height - 0.5, box[2], height), "met2", top)
 
-    gb_stubs = [stub(device, 506.7, "met4") for device in (b1, b2, b3, b4)]
-    ga_stub = stub(ma, 504.5, "met3")
+    gb_stubs = [stub(device, top_edge - 3.3, "met4") for device in (b1, b2, b3, b4)]
+    ga_stub = stub(ma, top_edge - 5.5, "met3")
 
-    # mim column: cgb, cga, cd1, cd2
-    column_x = 62.5
-    cgb = cap_mim(cell, column_x, 445.0, 45, 45)
-    cga = cap_mim(cell, column_x, 410.0, 28, 28)
-    cd1 = cap_mim(cell, column_x, 355.0, 40, 50)
-    cd2 = cap_mim(cell, column_x, 300.0, 40, 50)
-
-    # x: array top to the right-hand met4 drop, ma's drain, both gate caps' met3 and the dampers' capm
+    # x: array top to the right-hand met4 drop, ma's drain, the gate caps' met3 and the dampers' capm
     via_stack(cell, x_node, "met1", "met4")
     rect(cell, "met4", x_node[0], x_node[1], x_node[2], top_edge)
-    rect(cell, "met4", x_node[0], 507.6, right_edge, 508.1)
-    rect(cell, "met4", right_edge - 1.0, 324.5, right_edge, 508.1)
-    via_stack(cell, (right_edge - 1.0, 497.5, right_edge, 498.0), "met2", "met4")
-    for cap, middle in ((cgb, 467.5), (cga, 424.0)):
+    rect(cell, "met4", x_node[0], top_edge - 2.4, right_edge, top_edge - 1.9)
+    rect(cell, "met4", right_edge - 1.0, cd2["top"][1], right_edge, top_edge - 1.9)
+    via_stack(cell, (right_edge - 1.0, row_y + 5.5, right_edge, row_y + 6.0), "met2", "met4")
+    for cap in (cgb_low, cgb_high):
+        middle = (cap["bottom"][1] + cap["bottom"][3]) / 2
         rect(cell, "met3", cap["bottom"][2] - 0.1, middle - 0.5, right_edge, middle + 0.5)
         via_stack(cell, (right_edge - 1.0, middle - 0.5, right_edge, middle + 0.5), "met3", "met4")
-    for cap, middle in ((cd1, 380.0), (cd2, 325.0)):
-        rect(cell, "met4", cap["top"][2] - 0.3, middle - 0.5, right_edge, middle + 0.5)
     x_port = via_stack(cell, (x_node[0], top_edge - 1.1, x_node[2], top_edge), "met3", "met4")
 
-    # gb: array top to the mb stubs and cgb's capm
-    gb_via = (strip_x(5), 503.2, strip_x(6) + strip_w, 504.5)
+    # gb: array top to the mb stubs, down beside the row to cgb's capm
+    gb_via = (strip_x(5), top_edge - 6.8, strip_x(6) + strip_w, top_edge - 5.5)
     via_stack(cell, gb_via, "met2", "met4")
-    rect(cell, "met4", gb_via[0], gb_via[1], gb_via[2], 506.7)
-    rect(cell, "met4", gb_via[0], 506.2, gb_stubs[-1][2], 506.7)
-    rect(cell, "met4", 60.5, 466.0, 61.5, 506.7)
-    rect(cell, "met4", 60.5, 466.0, cgb["top"][0] + 0.3, 467.0)
+    rect(cell, "met4", gb_via[0], gb_via[1], gb_via[2], top_edge - 3.3)
+    rect(cell, "met4", gb_via[0], top_edge - 3.8, gb_stubs[-1][2], top_edge - 3.3)
+    gb_y = (cgb_high["top"][1] + cgb_high["top"][3]) / 2
+    rect(cell, "met4", 60.5, gb_y - 0.5, 61.5, top_edge - 3.3)
+    rect(cell, "met4", 60.5, gb_y - 0.5, cgb_high["top"][0] + 0.3, gb_y + 0.5)
 
     # ga: array bottom, up the channel to cga's capm and ma's stub
     ga_via = (strip_x(23), 1.3, strip_x(24) + strip_w, 2.3)
     via_stack(cell, ga_via, "met2", "met3")
     rect(cell, "met3", ga_via[0], 1.3, 59.8, 1.9)
-    rect(cell, "met3", 59.2, 1.3, 59.8, 504.5)
-    rect(cell, "met3", 59.2, 504.0, ga_stub[2], 504.5)
-    via_stack(cell, (59.2, 423.5, 59.8, 424.5), "met3", "met4")
-    rect(cell, "met4", 59.2, 423.5, cga["top"][0] + 0.3, 424.5)
+    rect(cell, "met3", 59.2, 1.3, 59.8, top_edge - 5.5)
+    rect(cell, "met3", 59.2, top_edge - 6.0, ga_stub[2], top_edge - 5.5)
+    ga_y = (cga["top"][1] + cga["top"][3]) / 2
+    via_stack(cell, (59.2, ga_y - 0.5, 59.8, ga_y + 0.5), "met3", "met4")
+    rect(cell, "met4", 59.2, ga_y - 0.5, cga["top"][0] + 0.3, ga_y + 0.5)
 
-    # a met1 plate on x under the ga channel, tied to x's met4 at the top. 57 fF from ga to
-    # the substrate left a 1.8% tail in the outputs that took 20 us to settle at ss 85 C
-    # 1.62 V high R; the same capacitance to x does no harm
-    rect(cell, "met1", 58.4, 2.0, 60.6, 508.1)
-    via_stack(cell, (58.4, 507.6, 59.2, 508.1), "met1", "met4")
+    # a met1 plate on x under the ga channel and the gb drop, tied to x's met4 at the top.
+    # 57 fF from ga to the substrate left a 1.8% tail in the outputs that took 20 us to settle
+    # at ss 85 C 1.62 V high R; the same capacitance to x does no harm
+    rect(cell, "met1", 58.4, 2.0, 61.6, top_edge - 1.9)
+    via_stack(cell, (58.4, top_edge - 2.4, 59.2, top_edge - 1.9), "met1", "met4")
 
-    # damper plates to the array ring on met2, under the ga channel
-    for cap, middle in ((cd1, 380.0), (cd2, 325.0)):
-        rect(cell, "met3", 61.1, middle - 0.3, cap["bottom"][0] + 0.1, middle + 0.3)
-        via_stack(cell, (61.1, middle - 0.3, 61.9, middle + 0.3), "met2", "met3")
-        rect(cell, "met2", array_ring[2] - 0.29, middle - 0.3, 61.9, middle + 0.3)
-        via_stack(cell, (array_ring[2] - 0.29, middle - 0.3, array_ring[2], middle + 0.3), "met1", "met2")
+    # damper plate to the array ring along the bottom edge, clear of the ga channel
+    rect(cell, "met1", array_ring[2] - 0.29, 0.0, damper_x + 3.0, 0.6)
+    via_stack(cell, (damper_x - 0.2, 0.0, damper_x + 3.0, 0.6), "met1", "met3")
+    rect(cell, "met3", damper_x - 0.2, 0.0, damper_x + 3.0, cd2["bottom"][1] + 0.1)
 
     # ports on met3 at the top edge
     via_stack(cell, tap_node, "met1", "met3")
     rect(cell, "met3", tap_node[0], tap_node[1], tap_node[2], top_edge)
     via_stack(cell, (98.5, row_inner[3], 99.3, row_inner[3] + 0.6), "met1", "met3")
     rect(cell, "met3", 98.5, row_inner[3], 99.3, top_edge)
-    via_stack(cell, (101.0, 493.0, 101.5, 493.5), "met2", "met3")
-    rect(cell, "met3", 101.0, 493.0, 101.5, top_edge)
-    via_stack(cell, (103.0, 494.5, 103.5, 495.0), "met2", "met3")
-    rect(cell, "met3", 103.0, 494.5, 103.5, top_edge)
+    via_stack(cell, (101.0, row_y + 1.0, 101.5, row_y + 1.5), "met2", "met3")
+    rect(cell, "met3", 101.0, row_y + 1.0, 101.5, top_edge)
+    via_stack(cell, (103.0, row_y + 2.5, 103.5, row_y + 3.0), "met2", "met3")
+    rect(cell, "met3", 103.0, row_y + 2.5, 103.5, top_edge)
     for name, x in (("x", (x_port[0] + x_port[2]) / 2), ("tap", (tap_node[0] + tap_node[2]) / 2),
                     ("vss", 98.9), ("vp", 101.25), ("sb", 103.25)):
         label(cell, "met3", x, top_edge - 0.3, name)
@@ -654,6 +666,11 @@ def draw_mirror():
         via_stack(cell, (middle - 0.25, gate[1], middle + 0.25, gate[3] + 0.12), "met1", port_metal)
         rect(cell, port_metal, middle - 0.25, edge, middle + 0.25, gate[3] + 0.12)
         label(cell, port_metal, middle, edge + 0.2, f"off{k}")
+
+    # vc for the start-up's sink, down from the foot of its riser
+    via_stack(cell, (riser_x, hop_y, riser_x + 0.5, hop_y + 0.5), "met2", port_metal)
+    rect(cell, port_metal, riser_x, edge, riser_x + 0.5, hop_y + 0.5)
+    label(cell, port_metal, riser_x + 0.25, edge + 0.2, "vc")
     return cell
 
 
@@ -914,15 +931,16 @@ def draw_trim():
     ports.append(("tap", tap_port_x))
 
     # tc string: step tier under the tree, then rbot, rtop b and rtop a
+    # rbot's 15 units end under s0, and rtop's 58 split 30 in b and 28 in a, since each tier needs an even count
     tier_height = tc_l + 2 * 2.56 + 2 * 0.29
     step_y = lift(0.4 + 0.29) - 1.0 - 0.29 - 2.56 - tc_l
     step, step_ring = strip_array(tc_x, step_y, tc_w, tc_l, tc_pitch, 35)
     bottom_y = step_y - tier_height - 1.0
-    lower, lower_ring = strip_array(tc_x + 10 * tc_pitch, bottom_y, tc_w, tc_l, tc_pitch, 25)
+    lower, lower_ring = strip_array(tc_x + 16 * tc_pitch, bottom_y, tc_w, tc_l, tc_pitch, 19)
     upper_b_y = bottom_y - tier_height - 1.0
-    upper_b, upper_b_ring = strip_array(tc_x, upper_b_y, tc_w, tc_l, tc_pitch, 30)
+    upper_b, upper_b_ring = strip_array(tc_x, upper_b_y, tc_w, tc_l, tc_pitch, 34)
     upper_a_y = upper_b_y - tier_height - 1.0
-    upper_a, upper_a_ring = strip_array(tc_x, upper_a_y, tc_w, tc_l, tc_pitch, 30)
+    upper_a, upper_a_ring = strip_array(tc_x, upper_a_y, tc_w, tc_l, tc_pitch, 32)
 
     def head_via(x, y, bottom, top, half=0.25):
         return via_stack(cell, (x - half, y, x + half, y + 1.0), bottom, top)
@@ -946,7 +964,7 @@ def draw_trim():
         rect(cell, "met3", x - 0.2, high_y + 0.5, x + 0.2, lift(-2.015))
 
     # rbot: entered at the top of its right-hand unit, right under s0, and ends on vss
-    active = lower[2:23]
+    active = lower[2:-2]
     serpentine(active[::-1], "top")
     link_x = centre(active[-1]["top"])
     head_via(link_x, low_y, "met1", "met2", 0.16)
@@ -955,7 +973,7 @@ def draw_trim():
     rect(cell, "met1", lower[1]["bottom"][0], lower[1]["bottom"][1], active[0]["bottom"][2], lower[1]["bottom"][3])
 
     # rtop b: from rtop a at its right-hand unit, out at its left to s31
-    active = upper_b[2:28]
+    active = upper_b[2:-2]
     serpentine(active[::-1], "bottom")
     out = active[0]["bottom"]
     rect(cell, "met1", tap_x[31] - 0.25, out[1], out[2], out[3])
@@ -963,12 +981,16 @@ def draw_trim():
     rect(cell, "met3", tap_x[31] - 0.2, upper_b_y - 1.0, tap_x[31] + 0.2, high_y + 0.5)
 
     # rtop a: x at its left-hand unit
-    active = upper_a[2:28]
+    active = upper_a[2:-2]
     serpentine(active, "top")
     link_x = centre(active[-1]["top"])
+    entry_x = centre(upper_b[-3]["bottom"])
+    jog_y = upper_a_y + tc_l + 3.1
     head_via(link_x, upper_a_y + tc_l + 0.6, "met1", "met2", 0.16)
-    head_via(link_x, upper_b_y - 1.5, "met1", "met2", 0.16)
-    rect(cell, "met2", link_x - 0.16, upper_a_y + tc_l + 0.6, link_x + 0.16, upper_b_y - 0.5)
+    head_via(entry_x, upper_b_y - 1.5, "met1", "met2", 0.16)
+    rect(cell, "met2", link_x - 0.16, upper_a_y + tc_l + 0.6, link_x + 0.16, jog_y + 0.5)
+    rect(cell, "met2", link_x - 0.16, jog_y, entry_x + 0.16, jog_y + 0.5)
+    rect(cell, "met2", entry_x - 0.16, jog_y, entry_x + 0.16, upper_b_y - 0.5)
     start = active[0]["top"]
     rect(cell, "met1", tap_x[31] - 0.25, start[1], start[2], start[3])
     head_via(tap_x[31], upper_a_y + tc_l + 0.6, "met1", "met3")
@@ -1043,38 +1065,89 @@ def draw_startup():
         middle = centre(device["gate"])
         return via_stack(cell, (middle - 0.2, device["gate"][1], middle + 0.2, device["gate"][3]), "met1", "met2")
 
-    # n-well ring: the vp copy on top, the pull-up in eight rows of two below it,
-    # and the nand's pfets, the injector and the det mim in the right-hand bay
-    n_x0, copy_y = 0.5, 25.0
-    copy = mos(cell, "p", n_x0 + 0.34, copy_y, 4, 6.4, nf=6)
-    n_x1, n_y1 = copy["ring"][2], copy["ring"][3]
-    rows = [mos(cell, "p", n_x0 + 0.34, copy_y - 3.9 - 2.0 * r, 0.5, 15, nf=2) for r in range(8)]
+    # resistor array, all strips top-aligned: rkt 0..7, rht 8..15, rcs 16..18, rinj, rvs, rsk
+    pitch, strip_w, strip_x0, body_top = 0.83, 0.35, 0.77, 252.85
+    lengths = [250] * 19 + [150, 64, 32]
+    strips = [res_high_po(cell, strip_x0 + i * pitch, body_top - length, strip_w, length)
+              for i, length in enumerate(lengths)]
+    array_ring = ring(cell, "p", (strip_x0 - 0.48, body_top - 252.56,
+                                  strip_x0 + 21 * pitch + strip_w + 0.48, body_top + 2.56))
+    rect(cell, "psdm", *grow(array_ring, 0.125))
+    rect(cell, "rpm", strip_x0 - 0.46, body_top - 252.28, strip_x0 + 18 * pitch + strip_w + 0.46, body_top + 2.28)
+
+    def bridge(i, end):
+        a, b = strips[i][end], strips[i + 1][end]
+        rect(cell, "met1", a[0], a[1], b[2], b[3])
+
+    for first in (0, 8):
+        for k in (0, 2, 4, 6):
+            bridge(first + k, "bottom")
+        for k in (1, 3, 5):
+            bridge(first + k, "top")
+    bridge(16, "bottom")
+    bridge(17, "top")
+    end = strips[18]["bottom"]
+    rect(cell, "met1", end[0], array_ring[1] + 0.1, end[2], end[3])
+
+    def head_via(i, end):
+        head, middle = strips[i][end], snap(strip_x0 + i * pitch + strip_w / 2)
+        return via_stack(cell, (middle - 0.2, head[1] + 0.3, middle + 0.2, head[3] - 0.3), "met1", "met2")
+
+    # n-well ring: the vp copy and the vp sink's copy with its switch on top, the pull-up in
+    # six rows of two below them, and the nand's pfets, hold_p and the det mim in the right-hand bay
+    n_x0, n_x1, copy_y = 21.0, 62.3, 251.69
+    copy = mos(cell, "p", n_x0 + 0.34, copy_y, 2, 6.4, nf=3)
+    sink_copy = mos(cell, "p", copy["box"][2] + 1.0, copy_y - 2.0, 4, 3.2, nf=4)
+    sink_switch = mos(cell, "p", sink_copy["box"][2] + 1.0, copy_y - 1.0, 1, 0.5)
+    n_y1 = copy["ring"][3]
+    rows = [mos(cell, "p", n_x0 + 0.34, copy_y - 3.9 - 2.0 * r, 0.5, 15, nf=2) for r in range(6)]
     bottom_y = rows[-1]["box"][1]
     n_y0 = bottom_y - 0.34
-    inverter_p = mos(cell, "p", 32.4, bottom_y, 0.42, 1)
-    injector = mos(cell, "p", 34.7, bottom_y, 2, 1)
-    run_p = mos(cell, "p", 37.0, bottom_y + 2.5, 0.42, 1)
-    hold_p = mos(cell, "p", 38.9, bottom_y + 2.5, 0.42, 1)
-    rect(cell, "psdm", 37.0 - 0.125, bottom_y + 2.375, hold_p["box"][2] + 0.125, bottom_y + 3.045)
+    bay_x = rows[0]["box"][2] + 0.28
+    inverter_p = mos(cell, "p", bay_x, bottom_y, 0.42, 1)
+    run_p = mos(cell, "p", bay_x + 4.6, bottom_y + 2.5, 0.42, 1)
+    hold_p = mos(cell, "p", bay_x + 6.5, bottom_y + 2.5, 0.42, 1)
+    rect(cell, "psdm", run_p["box"][0] - 0.125, bottom_y + 2.375, hold_p["box"][2] + 0.125, bottom_y + 3.045)
+    rect(cell, "psdm", rows[-1]["box"][2], bottom_y - 0.125, bay_x, bottom_y + 0.545)
     n_ring = ring(cell, "n", (n_x0, n_y0, n_x1, n_y1))
 
-    # substrate ring below: the detector pair and the nand's nfets, inverter_n (det) with its top
+    # substrate ring below: the detector and the nand's nfets, inverter_n (det) with its top
     # level with the detector's and run_n beside it; their shared node nr joins them under the row
-    device_y = n_ring[1] - 0.18 - 0.6 - 0.29 - 1.07
-    detector = mos(cell, "n", 20.0, device_y, 0.42, 2, nf=4)
-    inverter_n = mos(cell, "n", 32.4, device_y - 0.42, 0.84, 1)
-    run_n = mos(cell, "n", 34.4, device_y - 0.42, 0.84, 1)
-    rect(cell, "nsdm", 32.4 - 0.125, device_y - 0.545, run_n["box"][2] + 0.125, device_y + 0.545)
-    p_ring = ring(cell, "p", (n_x0, device_y - 1.1, n_x1, device_y + 1.07))
+    device_y = n_ring[1] - 0.18 - 0.6 - 0.29 - 1.65
+    detector = mos(cell, "n", bay_x - 22.45, device_y, 1, 5, nf=4)
+    inverter_n = mos(cell, "n", bay_x, device_y + 0.16, 0.84, 1)
+    run_n = mos(cell, "n", bay_x + 2.0, device_y + 0.16, 0.84, 1)
+    rect(cell, "nsdm", bay_x - 0.125, device_y + 0.035, run_n["box"][2] + 0.125, device_y + 1.125)
+    p_ring = ring(cell, "p", (n_x0, device_y - 1.1, n_x1, device_y + 1.65))
+
+    # vss: the substrate ring to the array's ring
+    rect(cell, "met1", array_ring[2] - 0.29, device_y, p_ring[0] + 0.29, device_y + 0.42)
 
     # vdd_su: sources to the n ring
     for column in (copy["sd"][0], rows[0]["sd"][0]):
         rect(cell, "met1", n_ring[0], column[1], column[2], column[3])
-    for column in (inverter_p["sd"][0], injector["sd"][0], run_p["sd"][0], hold_p["sd"][1]):
+    for column in (inverter_p["sd"][0], run_p["sd"][0], hold_p["sd"][1]):
         drop(column, n_y0 - 0.1)
 
+    # vp copies: one gate line over both; the sink copy's sources up to the ring on met2,
+    # its drains along its foot to the switch
+    rect(cell, "met1", copy["gate"][2] - 0.1, copy["gate"][1], sink_copy["gate"][0] + 0.1, copy["gate"][3])
+    vdd_columns = [sink_copy["sd"][i] for i in (0, 2, 4)]
+    for column in vdd_columns:
+        via_stack(cell, (column[0], copy_y + 0.9, column[2], copy_y + 1.3), "met1", "met2")
+    rect(cell, "met2", vdd_columns[0][0], copy_y + 0.9, vdd_columns[-1][2], copy_y + 1.3)
+    middle = vdd_columns[1]
+    rect(cell, "met2", middle[0], copy_y + 0.9, middle[2], n_y1 + 0.29)
+    via_stack(cell, (middle[0] - 0.07, n_y1, middle[2] + 0.07, n_y1 + 0.29), "met1", "met2")
+    cs1_y = copy_y - 1.8
+    cs1 = sink_switch["sd"][0]
+    rect(cell, "met1", cs1[0], cs1_y, cs1[2], cs1[3])
+    for column in (sink_copy["sd"][1], sink_copy["sd"][3], cs1):
+        via_stack(cell, (column[0], cs1_y, column[2], cs1_y + 0.4), "met1", "met2")
+    rect(cell, "met2", sink_copy["sd"][1][0], cs1_y, cs1[2], cs1_y + 0.4)
+
     # pull-up chain: rows joined at alternate ends, gates on a vss spine down the middle
-    for r in range(7):
+    for r in range(len(rows) - 1):
         end = 0 if r % 2 else 2
         hop(rows[r + 1]["sd"][end], rows[r]["sd"][end])
     spine_x = centre(rows[0]["gate"])
@@ -1089,9 +1162,9 @@ def draw_startup():
     for column in (vss_c1, vss_c3, run_n["sd"][1]):
         drop(column, device_y - 1.2)
     nr_det, nr_run = inverter_n["sd"][0], run_n["sd"][0]
-    drop(nr_det, device_y - 0.9)
-    drop(nr_run, device_y - 0.9)
-    rect(cell, "met1", nr_det[0], device_y - 0.9, nr_run[2], device_y - 0.6)
+    drop(nr_det, device_y - 0.6)
+    drop(nr_run, device_y - 0.6)
+    rect(cell, "met1", nr_det[0], device_y - 0.6, nr_run[2], device_y - 0.3)
 
     # det: the chain's end, the detector drains, both inverter gates and the mim's capm
     det_line = (rows[-1]["sd"][0][0], detector["gate"][1], gate_via(inverter_n)[2], detector["gate"][3])
@@ -1101,25 +1174,34 @@ def draw_startup():
         rect(cell, "met2", column[0], min(column[1], det_line[1]), column[2], max(column[3], det_line[3]))
     det_p = gate_via(inverter_p)
     jog_y = bottom_y + 5.5
+    cap_x = bay_x + 1.0
     rect(cell, "met2", det_p[0], det_line[1], det_p[2], jog_y + 0.4)
-    rect(cell, "met2", det_p[0], jog_y, 34.9, jog_y + 0.4)
-    via_stack(cell, (34.5, jog_y, 34.9, jog_y + 0.4), "met2", "met4")
-    det_cap = cap_mim(cell, 33.4, bottom_y + 7.5, 5, 5)
-    rect(cell, "met4", 34.5, jog_y, 34.9, det_cap["top"][1] + 0.5)
+    rect(cell, "met2", det_p[0], jog_y, cap_x + 1.5, jog_y + 0.4)
+    via_stack(cell, (cap_x + 1.1, jog_y, cap_x + 1.5, jog_y + 0.4), "met2", "met4")
+    det_cap = cap_mim(cell, cap_x, bottom_y + 7.5, 5, 5)
+    rect(cell, "met4", cap_x + 1.1, jog_y, cap_x + 1.5, det_cap["top"][1] + 0.5)
 
-    # en: the nand's drains to the injector's gate
-    en_n, en_p = inverter_n["sd"][1], inverter_p["sd"][1]
-    en_gate = gate_via(injector)
+    # det held high in standby: hold_p's drain up to det's jog to the mim
+    held = hold_p["sd"][0]
+    via_stack(cell, held, "met1", "met2")
+    rect(cell, "met2", held[0], held[1], held[2], jog_y + 0.4)
+    rect(cell, "met2", det_p[0], jog_y, held[2], jog_y + 0.4)
+
+    # en: the nand's drains, then up the right-hand side of the bay past the sink switch's gate
+    en_x = n_x1 - 1.05
+    en_n, en_p, en_run = inverter_n["sd"][1], inverter_p["sd"][1], run_p["sd"][1]
     hop(en_n, en_p)
-    rect(cell, "met2", en_p[0], en_p[1], en_p[2], en_gate[3])
-    rect(cell, "met2", en_p[0], en_gate[1], en_gate[2], en_gate[3])
-    en_run = run_p["sd"][1]
+    en_y = bottom_y + 1.0
+    rect(cell, "met2", en_p[0], en_p[1], en_p[2], en_y + 0.4)
+    rect(cell, "met2", en_p[0], en_y, en_x + 0.3, en_y + 0.4)
     via_stack(cell, en_run, "met1", "met2")
-    rect(cell, "met2", en_gate[0], en_gate[1], en_run[2], en_gate[3])
-    rect(cell, "met2", en_run[0], en_gate[1], en_run[2], en_run[3])
+    rect(cell, "met2", en_run[0], en_y, en_run[2], en_run[3])
+    gate = sink_switch["gate"]
+    rect(cell, "met1", gate[0], gate[1], en_x + 0.3, gate[3])
+    via_stack(cell, (en_x - 0.1, gate[1], en_x + 0.3, gate[3]), "met1", "met2")
 
     # run: the nand's gates and hold_p's to a met3 riser right of the det mim, 1.34 um clear of its capm
-    run_x = 40.1
+    run_x = bay_x + 7.7
     gate = run_n["gate"]
     middle = centre(gate)
     run_via = via_stack(cell, (middle - 0.25, gate[1] - 0.14, middle + 0.25, gate[3]), "met1", "met3")
@@ -1128,62 +1210,278 @@ def draw_startup():
     rect(cell, "met1", gate[0], gate[1], run_x + 0.3, gate[3])
     via_stack(cell, (run_x - 0.3, gate[1], run_x + 0.3, gate[3] + 0.2), "met1", "met3")
 
-    # det held high in standby: hold_p's drain up to det's jog to the mim
-    held = hold_p["sd"][0]
-    via_stack(cell, held, "met1", "met2")
-    rect(cell, "met2", held[0], held[1], held[2], jog_y + 0.4)
-    rect(cell, "met2", det_p[0], jog_y, held[2], jog_y + 0.4)
-
-    # series resistor in its own guard ring, x at the top head and ni at the bottom
-    res_y = n_y1 - 2.56 - 24
-    resistor = res_high_po(cell, n_ring[2] + 0.18 + 0.5 + 0.29 + 0.48, res_y, 0.35, 24)
-    res_inner = resistor["ring"]
-    res_ring = ring(cell, "p", (res_inner[0], res_inner[1], res_inner[2] + 1.5, res_inner[3]))
-    rect(cell, "psdm", *grow(res_ring, 0.125))
-    res_x = centre(resistor["bottom"])
-    head = resistor["bottom"]
-    ni = injector["sd"][1]
-    via_stack(cell, ni, "met1", "met2")
-    rect(cell, "met2", ni[0], bottom_y + 0.2, res_x + 0.2, bottom_y + 0.6)
-    via_stack(cell, (res_x - 0.2, head[1] + 0.3, res_x + 0.2, head[3] - 0.3), "met1", "met2")
-    rect(cell, "met2", res_x - 0.2, head[1] + 0.3, res_x + 0.2, bottom_y + 0.6)
-
-    # vss: substrate ring to the resistor's ring
-    rect(cell, "met1", p_ring[2] - 0.29, device_y, res_ring[0] + 0.29, device_y + 0.42)
-
-    # nd on met4: the copy's drain down the bay and across to the diode, over run's met3
-    nd_x = centre(copy["sd"][-1])
-    via_stack(cell, (nd_x - 0.2, copy_y + 1.5, nd_x + 0.2, copy_y + 2.5), "met1", "met4")
+    # nd on met4: the copy's drain down past the pull-up and across to the diode
+    nd = copy["sd"][-1]
+    nd_x = centre(nd)
+    via_stack(cell, (nd_x - 0.2, copy_y + 0.3, nd_x + 0.2, copy_y + 1.3), "met1", "met4")
     diode_x = centre(nd_c4)
     via_stack(cell, (diode_x - 0.2, device_y, diode_x + 0.2, device_y + 0.42), "met1", "met4")
-    rect(cell, "met4", nd_x - 0.25, device_y - 0.05, nd_x + 0.25, copy_y + 2.5)
-    rect(cell, "met4", diode_x - 0.25, device_y - 0.05, nd_x + 0.25, device_y + 0.45)
+    rect(cell, "met4", nd_x - 0.25, device_y - 0.05, nd_x + 0.25, copy_y + 1.3)
+    rect(cell, "met4", nd_x - 0.25, device_y - 0.05, diode_x + 0.25, device_y + 0.45)
 
-    # ports on met3 at the top edge
-    top_edge = n_y1 + 1.5
-    ports = []
-    vp_x = copy["gate"][0] + 0.9
-    via_stack(cell, (vp_x - 0.3, copy["gate"][1], vp_x + 0.3, copy["gate"][3]), "met1", "met2")
-    rect(cell, "met2", vp_x - 0.3, copy["gate"][1], vp_x + 0.3, n_ring[3] + 0.8)
-    via_stack(cell, (vp_x - 0.3, n_ring[3] + 0.2, vp_x + 0.3, n_ring[3] + 0.8), "met2", "met3")
-    ports.append(("vp", vp_x, n_ring[3] + 0.2))
-
-    # vdd_su takes the mim's plate up through the copy row
-    su_x = 36.0
+    # vdd_su: the det mim's plate to the n ring
+    su_x = cap_x + 2.6
     via_stack(cell, (su_x - 0.3, n_y1, su_x + 0.3, n_y1 + 0.6), "met1", "met3")
     rect(cell, "met3", su_x - 0.5, det_cap["bottom"][3] - 0.5, su_x + 0.5, n_y1 + 0.6)
-    ports.append(("vdd_su", su_x, n_y1))
 
-    top = resistor["top"]
-    via_stack(cell, (res_x - 0.2, top[1] + 0.3, res_x + 0.2, top[3] - 0.3), "met1", "met3")
-    ports.append(("x", res_x, top[1] + 0.3))
-    vss_x = res_ring[2] - 0.6
-    via_stack(cell, (vss_x - 0.3, res_ring[3] - 0.29, vss_x + 0.3, res_ring[3] + 0.31), "met1", "met3")
-    ports.append(("vss", vss_x, res_ring[3] - 0.29))
-    ports.append(("run", run_x, run_via[1]))
-    for name, x, y in ports:
-        rect(cell, "met3", x - 0.3, y, x + 0.3, top_edge)
-        label(cell, "met3", x, top_edge - 0.3, name)
+    # logic row over the array's top: nfets over a substrate tap, pfets under an n-well tap, and
+    # between them nine met3 buses that run on left over the array to the strips' heads
+    logic_x0, logic_x1 = array_ring[2], n_x1 + 0.7
+    ptap = (logic_x0, array_ring[3] - 0.29, logic_x1, array_ring[3])
+    row_n = ptap[3] + 0.8
+    bus_names = ["kt", "ht", "inj", "en", "sk", "skb", "cs", "nsk", "nvs"]
+    bus_y = {name: row_n + 2.9 + i for i, name in enumerate(bus_names)}
+    row_p = row_n + 12.2
+    ntap = (logic_x0 + 0.6, row_p + 2.9, logic_x1, row_p + 3.4)
+    top_edge = ntap[3] + 1.5
+    tap_strip(cell, "p", ptap)
+    tap_strip(cell, "n", ntap)
+    rect(cell, "nwell", ntap[0] - 0.18, row_p - 0.5, ntap[2] + 0.18, ntap[3] + 0.18)
+
+    # columns left to right: nfet (w, l, nf) and pfet (w, l); a column's pair shares its gate poly
+    space = 1.4
+    standard = (0.42, 0.5, 1), (0.84, 0.5)
+    plan = [("inj2", None, (2, 1)), ("inj", None, (2, 1)), ("inj_inverter", *standard),
+            ("kt_reset", standard[0], None), ("sk_en", *standard), ("sk_cs", *standard),
+            ("skb_inverter", *standard), ("vp_sink", (2, 0.5, 2), None), ("vc_sink", (2, 0.5, 1), None),
+            ("hold_ht", *standard), ("hold_kt", *standard), ("ht_reset", standard[0], None)]
+    columns = {}
+    x = logic_x0 + 0.865
+    for name, n_size, p_size in plan:
+        nfet = mos(cell, "n", x, row_n, n_size[0], n_size[1], nf=n_size[2]) if n_size else None
+        pfet = mos(cell, "p", x, row_p, p_size[0], p_size[1]) if p_size else None
+        if nfet and pfet:
+            rect(cell, "poly", x + 0.29, row_n + n_size[0] + 0.3, x + 0.29 + n_size[1], row_p - 0.05)
+        columns[name] = (x, nfet, pfet)
+        x = (nfet or pfet)["box"][2] + space
+
+    stops = {name: [] for name in bus_names}
+
+    def bus_via(x, name, bottom="met2"):
+        stops[name] += [x - 0.2, x + 0.2]
+        return via_stack(cell, (x - 0.2, bus_y[name], x + 0.2, bus_y[name] + 0.5), bottom, "met3")
+
+    def gate_out(name, bus):
+        """The column's gate, at its nfet's bar, to a bus on met1 left of the column."""
+        x, nfet, _ = columns[name]
+        gate, x = nfet["gate"], x - space / 2
+        rect(cell, "met1", x - 0.15, gate[1], gate[2], gate[3])
+        rect(cell, "met1", x - 0.15, gate[1], x + 0.15, bus_y[bus] + 0.5)
+        bus_via(x, bus, "met1")
+
+    def gate_below(name, bus):
+        """A contact on a lone pfet's gate below its diffusion, down to a bus on met1."""
+        x, _, pfet = columns[name]
+        gx0, gx1, y = x + 0.29, pfet["box"][2] - 0.29, row_p
+        rect(cell, "poly", gx0, y - 0.485, gx1, y - 0.13)
+        xs, _ = cuts(cell, "licon", (gx0, y - 0.405, gx1, y - 0.235), 0.17, 0.17, 0.06, 0)
+        rect(cell, "npc", xs[0] - 0.1, y - 0.505, xs[-1] + 0.27, y - 0.135)
+        li = rect(cell, "li", xs[0] - 0.085, y - 0.405, xs[-1] + 0.255, y - 0.235)
+        mx, _ = cuts(cell, "mcon", li, 0.17, 0.19, 0, 0)
+        rect(cell, "met1", mx[0] - 0.06, y - 0.465, mx[-1] + 0.23, y - 0.175)
+        middle = snap((gx0 + gx1) / 2)
+        rect(cell, "met1", middle - 0.15, bus_y[bus], middle + 0.15, y - 0.175)
+        bus_via(middle, bus, "met1")
+
+    def riser(name, to=1):
+        """Met2 from the nfet's left column up to the pfet's column `to`, across the pfet's foot."""
+        _, nfet, pfet = columns[name]
+        low, high = nfet["sd"][0], pfet["sd"][to]
+        via_stack(cell, low, "met1", "met2")
+        via_stack(cell, high, "met1", "met2")
+        rect(cell, "met2", low[0], low[1], low[2], row_p + 0.74)
+        rect(cell, "met2", low[0], row_p + 0.3, high[2], row_p + 0.74)
+        return low
+
+    def up_to(column, name):
+        """A column's own met2 straight to a bus."""
+        via_stack(cell, column, "met1", "met2")
+        y0, y1 = sorted((column[1], bus_y[name] + 0.5))
+        rect(cell, "met2", column[0], y0, column[2], max(y1, column[3]))
+        bus_via(centre(column), name)
+
+    def to_ptap(column):
+        rect(cell, "met1", column[0], ptap[1], column[2], column[3])
+
+    def to_ntap(column, x):
+        rect(cell, "met1", min(column[0], x - 0.15), column[1] + 0.1, max(column[2], x + 0.15), column[3] - 0.1)
+        rect(cell, "met1", x - 0.15, column[1] + 0.1, x + 0.15, ntap[3])
+
+    def under_n(a, b):
+        """Two nfet columns joined under the row."""
+        for column in (a, b):
+            rect(cell, "met1", column[0], row_n - 0.5, column[2], column[3])
+        rect(cell, "met1", a[0], row_n - 0.5, b[2], row_n - 0.2)
+
+    def over_p(a, b):
+        rect(cell, "met1", a[0], row_p + 0.1, b[2], row_p + 0.74)
+
+    def left(name):
+        return columns[name][0] - space / 2
+
+    def right(name):
+        _, nfet, pfet = columns[name]
+        return (nfet or pfet)["box"][2] + space / 2
+
+    # injector: minj (en) and minj2 (skb) in series from vdd_su, ni2 down the corridor to rinj
+    inj2, inj = columns["inj2"][2], columns["inj"][2]
+    over_p(inj2["sd"][1], inj["sd"][0])
+    to_ntap(inj["sd"][1], right("inj"))
+    gate_below("inj", "en")
+    gate_below("inj2", "skb")
+
+    # inj = not en
+    _, nfet, pfet = columns["inj_inverter"]
+    bus_via(centre(riser("inj_inverter", 0)), "inj")
+    to_ptap(nfet["sd"][1])
+    to_ntap(pfet["sd"][1], right("inj_inverter"))
+    gate_out("inj_inverter", "en")
+
+    # kt reset
+    _, nfet, _ = columns["kt_reset"]
+    up_to(nfet["sd"][0], "kt")
+    to_ptap(nfet["sd"][1])
+    gate_out("kt_reset", "en")
+
+    # sk = nor(en, cs): pfets in series through skp, nfets joined under the row
+    _, na, pa = columns["sk_en"]
+    _, nb, pb = columns["sk_cs"]
+    to_ptap(na["sd"][0])
+    to_ptap(nb["sd"][1])
+    under_n(na["sd"][1], nb["sd"][0])
+    over_p(pa["sd"][1], pb["sd"][0])
+    to_ntap(pa["sd"][0], left("sk_en"))
+    sk = riser("sk_cs", 1)
+    bus_via(centre(sk), "sk")
+    gate_out("sk_en", "en")
+    gate_out("sk_cs", "cs")
+
+    # skb = not sk
+    _, nfet, pfet = columns["skb_inverter"]
+    skb = riser("skb_inverter", 0)
+    bus_via(centre(skb), "skb")
+    to_ptap(nfet["sd"][1])
+    to_ntap(pfet["sd"][1], right("skb_inverter"))
+    gate_out("skb_inverter", "sk")
+
+    # vp and vc sinks: drains on the ports' risers, sources up to their buses
+    _, sink, _ = columns["vp_sink"]
+    vp_column, nsk, vp_far = sink["sd"]
+    for column in (vp_column, vp_far):
+        via_stack(cell, (column[0], row_n + 0.2, column[2], row_n + 0.6), "met1", "met2")
+    rect(cell, "met2", vp_column[0], row_n + 0.2, vp_far[2], row_n + 0.6)
+    via_stack(cell, (nsk[0], row_n + 1.2, nsk[2], row_n + 2.0), "met1", "met2")
+    rect(cell, "met2", nsk[0], row_n + 1.2, nsk[2], bus_y["nsk"] + 0.5)
+    bus_via(centre(nsk), "nsk")
+    gate_out("vp_sink", "sk")
+    _, vc_sink, _ = columns["vc_sink"]
+    vc_column = vc_sink["sd"][0]
+    via_stack(cell, vc_column, "met1", "met2")
+    up_to(vc_sink["sd"][1], "nvs")
+    gate_out("vc_sink", "sk")
+
+    # hold = nor(ht, kt)
+    _, na, pa = columns["hold_ht"]
+    _, nb, pb = columns["hold_kt"]
+    to_ptap(na["sd"][0])
+    to_ptap(nb["sd"][1])
+    under_n(na["sd"][1], nb["sd"][0])
+    over_p(pa["sd"][1], pb["sd"][0])
+    to_ntap(pa["sd"][0], left("hold_ht"))
+    riser("hold_kt", 1)
+    hold = pb["sd"][1]
+    gate_out("hold_ht", "ht")
+    gate_out("hold_kt", "kt")
+
+    # ht reset
+    _, nfet, _ = columns["ht_reset"]
+    up_to(nfet["sd"][0], "ht")
+    to_ptap(nfet["sd"][1])
+    gate_out("ht_reset", "inj")
+
+    # array heads up to their buses
+    for i, name in ((0, "inj"), (7, "kt"), (8, "en"), (15, "ht"), (16, "cs"), (20, "nvs"), (21, "nsk")):
+        head = head_via(i, "top")
+        rect(cell, "met2", head[0], head[1], head[2], bus_y[name] + 0.5)
+        bus_via(centre(head), name)
+
+    # risers from the n ring: cs from the sink switch and en from the bay
+    cs = sink_switch["sd"][1]
+    via_stack(cell, cs, "met1", "met2")
+    rect(cell, "met2", cs[0], cs[1], cs[2], bus_y["cs"] + 0.5)
+    bus_via(centre(cs), "cs")
+    rect(cell, "met2", en_x, en_y, en_x + 0.3, bus_y["en"] + 0.5)
+    bus_via(en_x + 0.15, "en")
+
+    # buses, each from its leftmost to its rightmost stop
+    for name, y in bus_y.items():
+        rect(cell, "met3", min(stops[name]), y, max(stops[name]), y + 0.5)
+
+    # ni2: the injector's drain down the corridor to rinj's bottom head
+    ni2 = inj2["sd"][0]
+    head = head_via(19, "bottom")
+    via_stack(cell, ni2, "met1", "met2")
+    rect(cell, "met2", ni2[0], head[1], ni2[2], ni2[3])
+    rect(cell, "met2", head[0], head[1], ni2[2], head[1] + 0.4)
+
+    # vss_su: rvs's and rsk's bottom heads up the corridor
+    su_x0 = array_ring[2] + 0.2
+    for i in (20, 21):
+        head = head_via(i, "bottom")
+        rect(cell, "met2", head[0], head[1], su_x0 + 0.3, head[1] + 0.4)
+    su_y0 = strips[20]["bottom"][1] + 0.3
+
+    # timer mims below the substrate ring, plates on one met3 sheet tied to the array's ring;
+    # ht and kt come down from their buses on met4
+    mim_x, mim_size = n_x0 + 2.0, 32
+    mim_top = p_ring[1] - 2.0
+    mims = [cap_mim(cell, mim_x, mim_top - mim_size - k * (mim_size + 2.0), mim_size, mim_size) for k in range(4)]
+    sheet = rect(cell, "met3", mims[-1]["bottom"][0], mims[-1]["bottom"][1], mims[0]["bottom"][2],
+                 mims[0]["bottom"][3])
+    tie_y = snap((mims[2]["bottom"][1] + mims[2]["bottom"][3]) / 2)
+    via_stack(cell, (array_ring[2] - 0.29, tie_y - 0.5, array_ring[2] + 0.3, tie_y + 0.5), "met1", "met3")
+    rect(cell, "met3", array_ring[2] - 0.29, tie_y - 0.5, sheet[0] + 0.1, tie_y + 0.5)
+    for name, drop_x, targets in (("kt", array_ring[2] - 0.7, mims[1:]), ("ht", array_ring[2] + 0.3, mims[:1])):
+        via_stack(cell, (drop_x, bus_y[name], drop_x + 0.6, bus_y[name] + 0.5), "met3", "met4")
+        middles = [snap((mim["top"][1] + mim["top"][3]) / 2) for mim in targets]
+        rect(cell, "met4", drop_x, middles[-1] - 0.3, drop_x + 0.6, bus_y[name] + 0.5)
+        for middle, mim in zip(middles, targets):
+            rect(cell, "met4", drop_x, middle - 0.3, mim["top"][0] + 1.0, middle + 0.3)
+
+    # ports on met3 at the top edge; vp lands on the copies' gate line, vc and hold on their columns
+    ports = []
+    gate = copy["gate"]
+    vp_x = centre(vp_column)
+    via_stack(cell, (vp_x - 0.2, gate[1], vp_x + 0.2, gate[3]), "met1", "met2")
+    ports.append(("vp", vp_column[0], gate[1], vp_column[2]))
+    ports.append(("vc", vc_column[0], vc_column[1], vc_column[2]))
+    ports.append(("hold", hold[0], hold[1], hold[2]))
+    head = head_via(19, "top")
+    ports.append(("x", head[0], head[1], head[2]))
+    ports.append(("vss_su", su_x0, su_y0, su_x0 + 0.3))
+    vss = (array_ring[0] + 0.05, array_ring[3] - 0.29, array_ring[0] + 0.45, array_ring[3] + 0.1)
+    via_stack(cell, vss, "met1", "met2")
+    ports.append(("vss", vss[0], vss[1], vss[2]))
+    run_top = ptap[1] - 0.7
+    via_stack(cell, (run_x - 0.3, run_top - 0.5, run_x + 0.3, run_top), "met2", "met3")
+    rect(cell, "met3", run_x - 0.3, run_via[1], run_x + 0.3, run_top)
+    ports.append(("run", run_x - 0.15, run_top - 0.5, run_x + 0.15))
+    for name, x0, y0, x1 in ports:
+        rect(cell, "met2", x0, y0, x1, top_edge - 0.2)
+        middle = snap((x0 + x1) / 2)
+        via_stack(cell, (middle - 0.25, top_edge - 0.8, middle + 0.25, top_edge - 0.2), "met2", "met3")
+        rect(cell, "met3", middle - 0.25, top_edge - 0.8, middle + 0.25, top_edge)
+        label(cell, "met3", middle, top_edge - 0.3, name)
+
+    # vdd_su: the logic's n-well tap to the port and down to the n ring
+    vdd_x = logic_x1 - 0.5
+    via_stack(cell, (vdd_x - 0.25, ntap[1], vdd_x + 0.25, ntap[3]), "met1", "met2")
+    via_stack(cell, (n_x1, n_y1 - 1.0, n_x1 + 0.29, n_y1), "met1", "met2")
+    rect(cell, "met2", n_x1, n_y1 - 1.0, n_x1 + 0.29, ntap[3])
+    port_x = ntap[0] + 36.0
+    via_stack(cell, (port_x - 0.25, ntap[1], port_x + 0.25, ntap[3]), "met1", "met3")
+    rect(cell, "met3", port_x - 0.25, ntap[1], port_x + 0.25, top_edge)
+    label(cell, "met3", port_x, top_edge - 0.3, "vdd_su")
     return cell
 
 
@@ -1213,18 +1511,18 @@ def draw_enable():
         rect(cell, "met2", head[0], level, off_x[k] + 0.5, level + 0.5)
         via_stack(cell, (off_x[k], level, off_x[k] + 0.5, level + 0.5), "met2", "met3")
 
-    # logic: twelve columns, nfets on a row over a substrate tap, pfets on a row under an n-well tap.
+    # logic: fourteen columns, nfets on a row over a substrate tap, pfets on a row under an n-well tap.
     # A column's nfet and pfet share one poly gate, contacted at the nfet's bar, and the gate leaves
     # on met1 to the left of the column. Drains rise on met2 from the nfet's left column to the
     # pfet's, and the pfets' sources step aside on met1 to rise to the n-well tap between columns.
     x0, space = 11.5, 1.4
-    column_x = [x0 + c * (1.08 + space) for c in range(12)]
+    column_x = [x0 + c * (1.08 + space) for c in range(14)]
     track_y = [260.5 + 1.0 * (3 - i) for i in range(4)]
-    ptap = (res_ring[2] - 0.29, 264.6, column_x[11] + 2.0, 265.1)
+    ptap = (res_ring[2] - 0.29, 264.6, column_x[13] + 2.0, 265.1)
     row_n = ptap[3] + 0.8
-    stby_y, run_y, land_y = row_n + 2.0, row_n + 3.0, row_n + 4.0
-    row_p = row_n + 5.4
-    ntap = (x0 - 2.6, row_p + 2.0, column_x[11] + 3.0, row_p + 2.5)
+    stby_y, go_y, run_y, land_y = row_n + 2.0, row_n + 3.0, row_n + 4.0, row_n + 5.0
+    row_p = row_n + 6.4
+    ntap = (x0 - 2.6, row_p + 2.0, column_x[13] + 2.0, row_p + 2.5)
     top_edge = row_p + 3.5
     tap_strip(cell, "p", ptap)
     tap_strip(cell, "n", ntap)
@@ -1234,7 +1532,7 @@ def draw_enable():
     rect(cell, "met1", res_ring[2] - 0.29, res_ring[3] - 0.29, res_ring[2], ptap[3])
 
     # per column: nfet width and pfet width (0 for none)
-    sizes = [(0.42, 0.84), (0.42, 0.84)] + [(0.84, 0.84)] * 8 + [(0, 1.0), (1.0, 0)]
+    sizes = [(0.42, 0.84), (0.42, 0.84)] + [(0.84, 0.84)] * 8 + [(0, 1.0), (1.0, 0)] + [(0.42, 0.84)] * 2
     nfets, pfets = [], []
     for x, (wn, wp) in zip(column_x, sizes):
         nfets.append(mos(cell, "n", x, row_n, wn, 0.5) if wn else None)
@@ -1287,7 +1585,7 @@ def draw_enable():
     stby = gate_out(1, stby_y)
     ports.append(("stby", centre(stby), stby_y))
 
-    # nands: nb (run) under pa (run) in column a, na (en) under pb (en) in column b. The nfets'
+    # nands: nb (go) under pa (go) in column a, na (en) under pb (en) in column b. The nfets'
     # shared node o joins their right columns under the row; sw rises from na's left column
     sw_risers = []
     for i in range(4):
@@ -1302,7 +1600,7 @@ def draw_enable():
         to_ntap(a, 0)
         to_ntap(b, 1)
         sw_risers.append(riser(b, track_y[i], None))
-        gate_out(a, run_y)
+        gate_out(a, go_y)
         en = gate_out(b, land_y)
         ports.append((f"en{i}", centre(en), land_y))
 
@@ -1334,8 +1632,27 @@ def draw_enable():
     via_stack(cell, (x_x - 0.25, top_edge - 0.8, x_x + 0.25, top_edge - 0.2), "met2", "met3")
     ports.append(("x", x_x, top_edge - 0.8))
 
-    # run and stby buses on met3 between the rows; run rises to its port at run_x
-    rect(cell, "met3", stby_via[0], stby_y, run_x + 0.25, stby_y + 0.5)
+    # nor: go = nor(stby, hold), gp1 over gn1 (stby) in column 12, gp2 over gn2 (hold) in column 13.
+    # The pfets' shared node gp joins their inner columns; go is both nfets' right columns, joined on
+    # met2 along the row, and rises on met2 from gn2's right column to gp2's
+    gn1, gn2, gp1, gp2 = nfets[12], nfets[13], pfets[12], pfets[13]
+    to_ptap(gn1["sd"][0])
+    to_ptap(gn2["sd"][0])
+    to_ntap(12, 0)
+    rect(cell, "met1", gp1["sd"][1][0], row_p + 0.1, gp2["sd"][0][2], row_p + 0.74)
+    for device in (gn1, gn2, gp2):
+        via_stack(cell, device["sd"][1], "met1", "met2")
+    rect(cell, "met2", gn1["sd"][1][0], row_n, gn2["sd"][1][2], row_n + 0.42)
+    rect(cell, "met2", gn2["sd"][1][0], row_n, gn2["sd"][1][2], gp2["box"][3])
+    go_x = gn2["sd"][1][0]
+    go_via = via_stack(cell, (go_x - 0.065, go_y, go_x + 0.325, go_y + 0.5), "met2", "met3")
+    stby_gate = gate_out(12, stby_y)
+    hold = gate_out(13, land_y)
+    ports.append(("hold", centre(hold), land_y))
+
+    # stby, go and run buses on met3 between the rows; go stays under run, which rises to its port at run_x
+    rect(cell, "met3", stby_via[0], stby_y, stby_gate[2], stby_y + 0.5)
+    rect(cell, "met3", column_x[2] - space / 2 - 0.2, go_y, go_via[2], go_y + 0.5)
     rect(cell, "met3", run_via[0], run_y, run_x + 0.25, run_y + 0.5)
     ports.append(("run", run_x, run_y))
 
@@ -1408,11 +1725,13 @@ def draw_top(blocks):
             stubs.setdefault(name, []).append(snap((-px if flipped else px) + trans.disp.x / 1000))
         x += box.width() / 1000 + gap
 
-    # vp, the ripple-critical net, runs between two vdd tracks; the enable block's lines lie above
-    # them, run (at vdd, with its ripple) next to vdd and away from tap, sb and x
-    tracks = ["tap", "sb", "x", "vss", "vdd", "vp", "vdd", "run", "stby", "off0", "off1", "off2", "off3"]
+    # vp, the ripple-critical net, runs between two vdd tracks; vc, which hangs from vdd, and the
+    # enable block's lines lie above them, run (at vdd, with its ripple) away from tap, sb and x
+    tracks = ["tap", "sb", "x", "vss", "vdd", "vp", "vdd", "vc", "run", "stby", "hold",
+              "off0", "off1", "off2", "off3"]
     pins = ["vdd", "vdd_su", "vss", "iout0", "iout1", "iout2", "iout3",
-            "tc4", "tc3", "tc2", "tc1", "tc0", "r14", "r13", "r12", "r11", "r10", "ena", "en0", "en1", "en2", "en3"]
+            "tc4", "tc3", "tc2", "tc1", "tc0", "r14", "r13", "r12", "r11", "r10", "ena", "en0", "en1", "en2", "en3",
+            "vss_su"]
     pitch, width = 1.6, 0.6
     levels = {}
     for index, name in enumerate(tracks):

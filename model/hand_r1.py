@@ -14,10 +14,10 @@ class Core:
     a_a: float = 21 / 32
     a_b: float = 30 / 32
     string_unit: float = 38.5e3
-    string_bottom: int = 21
-    string_top: int = 52
+    string_bottom: int = 15
+    string_top: int = 58
     steps: int = 31
-    divider: float = 16e6       # each divider, x to tap
+    divider: float = 8e6        # each divider, x to tap
     feed: float = 8.0e6         # vdd to sb
     vdd: float = 1.8
 

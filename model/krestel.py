@@ -31,9 +31,9 @@ class Design:
     divider_units: int = 32
     a_units: int = 21               # ga to tap, of 32
     b_units: int = 30               # gb to tap, of 32
-    string_top: int = 52
+    string_top: int = 58
     string_steps: int = 31
-    string_bottom: int = 21
+    string_bottom: int = 15
     tree_levels: int = 5
     feed_units: int = 16
     r1_base_units: int = 10
@@ -44,7 +44,8 @@ class Design:
     # drawn units, w and l in um
     nmos_unit: tuple = (10, 4)
     pmos_unit: tuple = (64, 6.4)
-    divider_unit: tuple = (0.35, 500)
+    divider_unit: tuple = (0.35, 250)
+    feed_unit: tuple = (0.35, 500)      # twice the divider's strip
     string_unit: tuple = (0.35, 38.4)
     r1_unit: tuple = (1.41, 8.8)
     r1_switch: tuple = (40, 0.15)
@@ -287,7 +288,7 @@ def passives(design, process, temp, tc_code, r1_code, mismatch=None):
     divider_b, a_b = divider(design, process, temp, design.b_units, None if mismatch is None else mismatch.divider_b)
     return Passives(r1_base=base, r1_segments=segments, r1_bits=code_bits(r1_code), above=above, below=below,
                     divider_a=divider_a, a_a=a_a, divider_b=divider_b, a_b=a_b,
-                    feed=design.feed_units * resistance(process.divider, temp))
+                    feed=design.feed_units * resistance(process.divider, temp) * design.feed_unit[1] / design.divider_unit[1])
 
 
 def r1_resistance(network, process, temp, vdd, v_top):

@@ -68,3 +68,10 @@ def test_states_refuse_a_missing_row():
     enable = {corner: {"supply_running_ua": 60, "supply_off_ua": 61} for corner in datasheet.CORNERS}
     with pytest.raises(datasheet.DatasheetError):
         datasheet.states({}, enable)
+
+
+def test_transition_table_keeps_the_phase_order():
+    table = datasheet.transition({"kick_end_us": 1.25, "trip_us": 3.1, "release_us": 5.4, "wake_us": 6.7,
+                                  "overshoot_pct": 0.0073})
+    assert table.index("ends 1.25 us") < table.index("ends 3.1 us") < table.index("ends 5.4 us")
+    assert "ends 6.7 us after ena rises, 0.0073% over its final current at most" in table

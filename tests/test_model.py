@@ -88,16 +88,16 @@ def test_tap_at_both_ends():
     design = Design()
     process = ideal_process(string=1000.0)
     above, below = krestel.string_split(design, process, 0, 25.0)
-    assert (above, below) == (pytest.approx(83000.0), pytest.approx(21000.0))
+    assert (above, below) == (pytest.approx(89000.0), pytest.approx(15000.0))
     above, below = krestel.string_split(design, process, 31, 25.0)
-    assert (above, below) == (pytest.approx(52000.0), pytest.approx(52000.0))
+    assert (above, below) == (pytest.approx(58000.0), pytest.approx(46000.0))
 
 
 def test_tap_ratio_without_divider_load_or_tree():
     design = Design()
     process = ideal_process(string=1000.0)
     process = replace(process, tree_switch=replace(process.tree_switch, beta0=1e12))
-    for code, expected in ((0, 21 / 104), (31, 52 / 104)):
+    for code, expected in ((0, 15 / 104), (31, 46 / 104)):
         network = krestel.passives(design, process, 25.0, code, 16)
         ratio, bleed = krestel.tap_network(design, network, process, 25.0, 1.8, 0.8)
         assert ratio == pytest.approx(expected, rel=1e-6)

@@ -308,3 +308,120 @@ def test_pulse_ending_in_a_wrong_state_prints_the_window(folder, capsys, level):
     write(folder, "pulse", columns)
     post.pulse()
     assert figures(capsys)["recovery_us"] == pytest.approx(58, rel=1e-6)
+
+
+# overshoot after an event
+
+def peaked(time, start, peak, level=10e-6, width=2e-6):
+    """Zero until start, then level with a bump of peak (a fraction) that decays with time constant width."""
+    after = np.clip(time - start, 0, None)
+    return np.where(time > start, level * (1 + peak * (after / width) * np.exp(1 - after / width)), 0.0)
+
+
+def test_overshoot_of_a_known_bump():
+    time = np.linspace(0, 100e-6, 100001)
+    found = measure.overshoot_pct(time, [peaked(time, 40e-6, 0.08)], 40e-6, [10e-6])
+    assert found == pytest.approx(8.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overshoot_takes_the_worst_output(order):
+    time = np.linspace(0, 100e-6, 100001)
+    currents = [peaked(time, 40e-6, peak) for peak in (0.03, 0.12)[::order]]
+    assert measure.overshoot_pct(time, currents, 40e-6, [10e-6, 10e-6]) == pytest.approx(12.0, rel=1e-3)
+
+
+def test_overshoot_ignores_an_undershoot_and_what_came_before():
+    time = np.linspace(0, 100e-6, 100001)
+    current = peaked(time, 40e-6, -0.2)
+    current[time < 40e-6] = 50e-6
+    assert measure.overshoot_pct(time, [current], 40e-6, [10e-6]) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, finals", [(100e-6, [10e-6]), (40e-6, [10e-6, 10e-6]), (40e-6, [0.0]), (40e-6, [-1e-5])])
+def test_overshoot_bad(start, finals):
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct(time, [np.full(time.size, 10e-6)], start, finals)
+
+
+def test_overshoot_garbled_series():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct(time, [np.full(50, 10e-6)], 40e-6, [10e-6])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_standby_overshoot_takes_the_worse_case(folder, capsys, order):
+    time = np.linspace(0, 140e-6, 140001)
+    columns = standby_columns(time)
+    for name, peak in zip("ab", (0.04, 0.15)[::order]):
+        for k in range(4):
+            columns[f"{name}out{k}"] = np.where(time < post.WAKE, columns[f"{name}out{k}"],
+                                                peaked(time, post.WAKE, peak, width=1e-6))
+    write(folder, "standby", columns)
+    post.standby()
+    assert figures(capsys)["overshoot_pct"] == pytest.approx(15.0, rel=1e-3)
+
+
+def test_wake_that_never_settles_prints_a_failing_overshoot(folder, capsys):
+    time = np.linspace(0, 140e-6, 1401)
+    columns = standby_columns(time)
+    columns["bout2"] = np.zeros(time.size)
+    write(folder, "standby", columns)
+    post.standby()
+    assert figures(capsys)["overshoot_pct"] == pytest.approx(post.NOT_SETTLED_PCT)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pulse_overshoot_takes_the_worst_pulse(folder, capsys, order):
+    time = np.linspace(0, 100e-6, 200001)
+    columns = pulse_columns(time, [1e-6] * 4)
+    for k, (width, peak) in enumerate(zip(post.ENA_PULSES, [0.01, 0.02, 0.09, 0.03][::order])):
+        for j in range(4):
+            columns[f"p{k}out{j}"] = np.where(time < post.MODE_START, 10e-6,
+                                              peaked(time, post.MODE_START + width, peak, width=1e-6))
+    write(folder, "pulse", columns)
+    post.pulse()
+    assert figures(capsys)["overshoot_pct"] == pytest.approx(9.0, rel=1e-3)
+
+
+# phases of one wake
+
+def transition_columns(time, trip=3e-6, release=6e-6, kick=1.2e-6, tau=1e-6):
+    columns = {"time": time, "supply": np.full(time.size, 1.8)}
+    late = time - post.WAKE
+    columns["sk"] = np.where((late > 0) & (late < kick), 1.8, 0.0)
+    columns["en"] = np.where((late > 0) & (late < trip), 0.0, 1.8)
+    columns["hold"] = np.where((late > 0) & (late < release), 1.8, 0.0)
+    for k in range(4):
+        columns[f"out{k}"] = np.where(time < 40e-6, 10e-6,
+                                      np.where(late > release, 10e-6 * (1 - np.exp(-np.clip(late - release, 0, None) / tau)), 0.0))
+    return columns
+
+
+def test_transition_known_phases(folder, capsys):
+    time = np.linspace(0, 130e-6, 130001)
+    write(folder, "transition", transition_columns(time))
+    post.transition()
+    found = figures(capsys)
+    assert found["kick_end_us"] == pytest.approx(1.2, abs=0.002)
+    assert found["trip_us"] == pytest.approx(3.0, abs=0.002)
+    assert found["release_us"] == pytest.approx(6.0, abs=0.002)
+    assert found["wake_us"] == pytest.approx(6.0 + np.log(100), rel=1e-3)
+
+
+def test_transition_that_never_releases_fails(folder):
+    time = np.linspace(0, 130e-6, 13001)
+    write(folder, "transition", transition_columns(time, release=1.0))
+    with pytest.raises(measure.MeasureError):
+        post.transition()
+
+
+def test_transition_needs_the_nodes(folder):
+    time = np.linspace(0, 130e-6, 13001)
+    columns = transition_columns(time)
+    del columns["sk"]
+    write(folder, "transition", columns)
+    with pytest.raises(measure.MeasureError):
+        post.transition()

@@ -117,19 +117,42 @@ def test_startup_known_settling(folder, capsys):
     columns["sbranch"] = np.full(time.size, 0.3e-6)
     write(folder, "startup", columns)
 
-    write_core(folder)
     post.startup()
 
     found = figures(capsys)
     assert found["settle_10us_us"] == pytest.approx(tau * np.log(100) * 1e6, rel=0.01)
     assert found["settle_1ms_us"] == 0
     assert found["branch_ua"] == pytest.approx(0.3, rel=1e-6)
+    assert found["final_match_pct"] < 0.01
+    assert found["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_overshoot_takes_the_worse_ramp(folder, capsys, order):
+    time = np.linspace(0, 1.2e-3, 120001)
+    columns = {"time": time, "fsupply": np.clip(time / 10e-6, 0, 1) * 1.8,
+               "ssupply": np.clip(time / 1e-3, 0, 1) * 1.8,
+               "fbranch": np.full(time.size, 0.2e-6), "sbranch": np.full(time.size, 0.2e-6)}
+    for ramp, start, peak in zip("fs", (12e-6, 0.9e-3), (0.06, 0.25)[::order]):
+        after = np.clip(time - start, 0, None) / 2e-6
+        for k in range(4):
+            columns[f"{ramp}out{k}"] = np.where(time > start, 10e-6 * (1 + peak * after * np.exp(1 - after)), 0.0)
+    write(folder, "startup", columns)
+    post.startup()
+    found = figures(capsys)
+    assert found["overshoot_pct"] == pytest.approx(25.0, rel=1e-3)
+    assert found["overshoot_10us_pct"] == pytest.approx((6.0, 25.0)[::order][0], rel=1e-3)
+
+
+def test_trip_known_margins(folder, capsys):
+    write_core(folder)
+    post.trip()
+    found = figures(capsys)
     assert found["sustain_ua"] == pytest.approx(0.2, rel=1e-3)
     assert found["operating_ua"] == pytest.approx(0.2 * np.exp(3.7), rel=1e-3)
     assert found["trip_ua"] == pytest.approx(0.2 * np.exp(1.5), rel=1e-3)
     assert found["trip_above_sustain_pct"] == pytest.approx((np.exp(1.5) - 1) * 100, rel=1e-3)
     assert found["trip_below_operating_pct"] == pytest.approx((1 - np.exp(-2.2)) * 100, rel=1e-3)
-    assert found["final_match_pct"] < 0.01
 
 
 def write_ramps(folder, points, slow_final):
@@ -146,9 +169,10 @@ def write_ramps(folder, points, slow_final):
 
 def test_startup_flags_a_stuck_slow_ramp(folder, capsys):
     write_ramps(folder, 12001, 0.4e-6)
-    write_core(folder)
     post.startup()
-    assert figures(capsys)["final_match_pct"] == pytest.approx(96.0, rel=1e-6)
+    found = figures(capsys)
+    assert found["final_match_pct"] == pytest.approx(96.0, rel=1e-6)
+    assert found["overshoot_pct"] == pytest.approx(post.NOT_SETTLED_PCT)
 
 
 def test_zero_crossings_both_directions():
@@ -166,20 +190,23 @@ def test_value_at_refuses_points_outside_the_sweep():
         measure.value_at([1, 2, 3], [10, 20, 30], 3.5)
 
 
-def test_startup_trip_below_sustain_is_negative(folder, capsys):
-    write_ramps(folder, 1201, 10e-6)
+def test_trip_below_sustain_is_negative(folder, capsys):
     write_core(folder, trip=0.4)
-    post.startup()
+    post.trip()
     found = figures(capsys)
     assert found["trip_above_sustain_pct"] == pytest.approx((np.exp(-0.5) - 1) * 100, rel=1e-3)
     assert found["trip_below_operating_pct"] > 0
 
 
-def test_startup_needs_the_trip(folder):
-    write_ramps(folder, 1201, 10e-6)
+def test_trip_needs_the_crossing(folder):
     write_core(folder, trip=1.5)
     with pytest.raises(measure.MeasureError):
-        post.startup()
+        post.trip()
+
+
+def test_trip_needs_its_table(folder):
+    with pytest.raises(measure.MeasureError):
+        post.trip()
 
 
 def codes_columns(time):
@@ -270,3 +297,33 @@ def test_codes_settling_after_start_and_step(folder, capsys):
     found = figures(capsys)
     assert found["settle_us"] == pytest.approx(3 + np.log(100), rel=0.01)
     assert found["step_settle_us"] == pytest.approx(2 * np.log(100), rel=0.01)
+
+
+def write_net(folder, net):
+    x = np.linspace(0.02, 1.0, 491)
+    write(folder, "startup_core", {"v-sweep": x, "core_net": net(x),
+                                   "core_current": 0.2e-6 * np.exp((x - 0.45) / 0.1),
+                                   "enable": 1.8 / (1 + np.exp(-(x - 0.6) / 0.01)), "supply": np.full(x.size, 1.8)})
+
+
+def test_trip_skips_the_low_resting_state(folder, capsys):
+    # stable at 0.1 V, sustaining at 0.45 V, operating at 0.82 V
+    write_net(folder, lambda x: -(x - 0.1) * (x - 0.45) * (x - 0.82))
+    post.trip()
+    found = figures(capsys)
+    assert found["sustain_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert found["operating_ua"] == pytest.approx(0.2 * np.exp(3.7), rel=1e-3)
+
+
+def test_trip_without_a_sustaining_state_takes_the_sweep_start(folder, capsys):
+    write_net(folder, lambda x: 0.82 - x)
+    post.trip()
+    found = figures(capsys)
+    assert found["sustain_ua"] == pytest.approx(0.2 * np.exp(-4.3), rel=1e-3)
+    assert found["trip_below_operating_pct"] == pytest.approx((1 - np.exp(-2.2)) * 100, rel=1e-3)
+
+
+def test_trip_needs_an_operating_point(folder):
+    write_net(folder, lambda x: x - 0.45)
+    with pytest.raises(measure.MeasureError):
+        post.trip()

@@ -27,7 +27,8 @@ crossings of the specification's ranges (`doc/crossings.rst`).
            │     │          │  MIM vp-vdd  │ x        │  (two units each,  │    LNA, mixer,
            │     │          │              │          │   cascoded)        │    VCO, LO buffer
  vdd_su ─┐ │     │                         │          └────────────────────┘
-  krestel_startup: pmos copy on vp, current detector, weak pull-up, nand with run, pmos injector into x
+  krestel_startup: pmos copy on vp, current detector, weak pull-up, nand with run, pmos injector into x,
+ vss_su ─┘         vp and vc sinks stopped on current, release timers ─► hold
            │     │ vp                      │ x ── MIM x-vss
            │ krestel_core: MB (4 units) ◄─ divider b (x, tap)   divider a (x, tap) ─► MA
            │     │ sb                      │            MIM x-gb         MIM x-ga
@@ -35,7 +36,7 @@ crossings of the specification's ranges (`doc/crossings.rst`).
            │               TC string x..vss with a 32-way nmos tap tree
  vss ──────┴─────┴─────────────────────────┴─────────────────────────────────────
            tc4..tc0, r14..r10 (static CMOS levels)
-           krestel_enable: ena, en0..en3 ─► run, stby (vp pull-up, x pull-down, start-up gate,
+           krestel_enable: ena, en0..en3, hold ─► run, stby (vp pull-up, x pull-down, start-up gate,
                            feed-forward switch), off0..off3 (steering nfets at the outputs' unit drains)
 ```
 
@@ -43,6 +44,7 @@ crossings of the specification's ranges (`doc/crossings.rst`).
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vdd_su | supply | start-up supply, tied to vdd in the chip; every start-up current flows through it |
+| vss_su | supply | start-up return, tied to vss in the chip; the start-up's vp and vc sinks return through it |
 | iout0..iout3 | out | 10 uA sourced each, into the LNA, mixer, VCO and LO-buffer bias nodes |
 | tc4..tc0 | in | TC tap code, a higher code gives a higher TC |
 | r14..r10 | in | R1 code, a higher code gives more current |
@@ -67,55 +69,61 @@ the source column names the model, the trim register's RTL simulation or its rou
 printed by `doc/results.py` from that run's `build/signoff/krestel_bias/spec/values.csv`. A row over mismatch
 samples shows its worst sample. The rows from startup_final_match down are the project's own. In that run
 `signoff/krestel_layout.toml` ends SIGNOFF PASS and `signoff/krestel_bias.toml` ends SIGNOFF OPEN: every row
-is met but dip_restart, which stands in `signoff/pending` after three recorded attempts. The five planted faults
-are caught.
+is met but enable_neighbour_peak, which misses its own 1.5% at tt and slow_cold and stands in
+`signoff/pending` after three recorded attempts, and five of the six planted faults are caught; the sixth,
+fault_early_release, stands in the same list (Transitions, below).
 
 | row | limit | unit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 6 | % | 2.198 |  |  | extracted |
-| function_corners | ≤ 30 | % | 2.198 | 20.33 | 18.58 | extracted |
-| trimmed_accuracy | ≤ 6 | % | 0.624 | 0.5008 | 1.058 | extracted |
-| tc_trimmed | ≤ 250 | ppm/C | 15.19 | 38.7 | 42.21 | extracted |
-| line_sensitivity | ≤ 2 | %/V | 0.007644 | 0.2008 | 0.2625 | extracted |
-| supply_ripple_1mhz | ≤ 10 | %/V | 3.565 | 6.833 | 2.837 | extracted |
-| startup_10us | ≤ 20 | us | 10.49 | 10.74 | 11.85 | extracted |
+| function_tt | ≤ 6 | % | 2.661 |  |  | extracted |
+| function_corners | ≤ 30 | % | 2.661 | 19.54 | 18.89 | extracted |
+| trimmed_accuracy | ≤ 6 | % | 0.701 | 1.135 | 1.416 | extracted |
+| tc_trimmed | ≤ 250 | ppm/C | 19.4 | 36.19 | 36.33 | extracted |
+| line_sensitivity | ≤ 2 | %/V | 0.4247 | 0.39 | 0.506 | extracted |
+| supply_ripple_1mhz | ≤ 10 | %/V | 3.839 | 7.258 | 2.984 | extracted |
+| startup_10us | ≤ 20 | us | 5.385 | 4.358 | 7.839 | extracted |
 | startup_1ms | ≤ 20 | us | 0 | 0 | 0 | extracted |
-| startup_branch_current | ≤ 1 | uA | 0.116 | 0.1061 | 0.134 | extracted |
-| output_mismatch | ≤ 0.7 | % | 0.3666 |  |  | extracted |
-| quiescent_tt | ≤ 80 | uA | 20.74 |  |  | extracted |
-| model_agreement | ≤ 1 | % | 0.07604 | 0.2424 | 0.09597 | model against extracted |
-| core_loop_gain | ≤ 0.9 |  | 0.3472 | 0.3246 | 0.363 | extracted |
-| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 15.19 | 38.7 | 42.21 | extracted |
-| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 5.276 | 5.389 | 4.925 | extracted |
+| startup_branch_current | ≤ 1 | uA | 0.151 | 0.1358 | 0.1762 | extracted |
+| output_mismatch | ≤ 0.7 | % | 0.3887 |  |  | extracted |
+| quiescent_tt | ≤ 80 | uA | 20.79 |  |  | extracted |
+| model_agreement | ≤ 1 | % | 0.08537 | 0.2676 | 0.1087 | model against extracted |
+| core_loop_gain | ≤ 0.9 |  | 0.3523 | 0.331 | 0.3673 | extracted |
+| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 19.4 | 36.19 | 36.33 | extracted |
+| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 7.091 | 7.109 | 6.351 | extracted |
 | logic_bench | ≤ 0 |  | 0 |  |  | RTL, Icarus |
 | logic_reset | ≤ 0 |  | 0 |  |  | RTL, Icarus |
 | flow_routed | ≤ 0 |  | 0 |  |  | routed, OpenROAD |
 | flow_setup_slack | ≥ 0 | ns | 77.81 |  |  | routed, OpenROAD |
 | flow_hold_slack | ≥ 0 | ns | 0.2217 |  |  | routed, OpenROAD |
-| startup_final_match | ≤ 1 | % | 1.198e-05 | 5.339e-08 | 0.0003782 | extracted |
-| startup_trip_above_sustain | ≥ 50 | % | 525.2 | 113.2 | 1505 | extracted |
-| startup_trip_below_operating | ≥ 50 | % | 81.98 | 92.58 | 63.52 | extracted |
-| codes_branch | ≤ 1 | uA | 0.1642 | 0.1625 | 0.1737 | extracted |
-| codes_output_floor | ≥ 3 | uA | 5.582 | 6.751 | 4.755 | extracted |
+| startup_final_match | ≤ 1 | % | 5.794e-06 | 3.345e-07 | 1.85e-05 | extracted |
+| startup_trip_above_sustain | ≥ 50 | % | 441.4 | 70.27 | 1324 | extracted |
+| startup_trip_below_operating | ≥ 50 | % | 81.01 | 92.82 | 60.25 | extracted |
+| startup_trip_mismatch | ≥ 50 | % |  |  | 59.18 | extracted |
+| startup_overshoot | ≤ 10 | % | 0.4877 | 0.7089 | 0.3884 | extracted |
+| codes_branch | ≤ 1 | uA | 0.2119 | 0.2043 | 0.2296 | extracted |
+| codes_output_floor | ≥ 3 | uA | 5.562 | 6.714 | 4.733 | extracted |
 | compliance_low | ≤ 0.3 | V | 0 | 0 | 0 | extracted |
 | compliance_headroom | ≤ 0.35 | V | 0.2025 | 0.1823 | 0.2228 | extracted |
 | trim_in_range | ≤ 0 |  | 0 | 0 | 0 | extracted |
 | trim_codes_typed | ≤ 0 |  | 0 | 0 | 0 | extracted |
-| model_slope_agreement | ≤ 0.15 | % | 0.01623 | 0.003127 | 0.01578 | model against extracted |
+| model_slope_agreement | ≤ 0.15 | % | 0.01539 | 0.00286 | 0.01982 | model against extracted |
 | trimmed_yield (stretch) | ≥ 99 | % | 100 | 100 | 100 | model |
-| trimmed_accuracy_mismatch | ≤ 6 | % | 1.611 |  |  | extracted |
-| tc_trimmed_mismatch | ≤ 250 | ppm/C | 40.06 |  |  | extracted |
-| standby_supply | ≤ 100 | nA | 0.8957 | 0.8476 | 1.266 | extracted |
-| standby_output | ≤ 1 | nA | 0.05095 | 0.04182 | 0.05931 | extracted |
-| wake_time | ≤ 20 | us | 12.61 | 13.52 | 11.93 | extracted |
-| wake_branch | ≤ 1 | uA | 0.1177 | 0.09491 | 0.1444 | extracted |
-| ena_pulse_recovery | ≤ 20 | us | 10.67 | 11.56 | 11.64 | extracted |
-| dip_restart | ≤ 20 | us | 25.9 | 18.84 | 30.77 | extracted |
-| enable_off | ≤ 1 | nA | 0.1979 | 0.1647 | 0.2268 | extracted |
-| enable_neighbour_peak | ≤ 2 | % | 1.54 | 1.883 | 1.379 | extracted |
-| enable_neighbour_settle | ≤ 5 | us | 3.295 | 2.658 | 4.303 | extracted |
-| enable_neighbour_steady | ≤ 0.1 | % | 0.005566 | 0.002014 | 0.02375 | extracted |
-| enable_on_time | ≤ 5 | us | 0.8999 | 0.7509 | 1.348 | extracted |
+| trimmed_accuracy_mismatch | ≤ 6 | % | 1.575 |  |  | extracted |
+| tc_trimmed_mismatch | ≤ 250 | ppm/C | 25.67 |  |  | extracted |
+| standby_supply | ≤ 100 | nA | 1.02 | 0.8403 | 1.465 | extracted |
+| standby_output | ≤ 1 | nA | 0.05115 | 0.04197 | 0.05955 | extracted |
+| wake_time | ≤ 20 | us | 7.331 | 6.985 | 9.177 | extracted |
+| wake_branch | ≤ 1 | uA | 0.1542 | 0.1226 | 0.1943 | extracted |
+| ena_pulse_recovery | ≤ 20 | us | 11.02 | 7.885 | 11.64 | extracted |
+| dip_restart | ≤ 20 | us | 11.11 | 6.786 | 15.6 | extracted |
+| wake_overshoot | ≤ 10 | % | 0.115 | 0.0005578 | 0.4235 | extracted |
+| pulse_overshoot | ≤ 10 | % | 1.018 | 1.06 | 0.6674 | extracted |
+| dip_overshoot | ≤ 10 | % | 1.947 | 1.321 | 1.778 | extracted |
+| enable_off | ≤ 1 | nA | 0.1991 | 0.1656 | 0.2284 | extracted |
+| enable_neighbour_peak | ≤ 1.5 | % | 1.533 | 1.862 | 1.378 | extracted |
+| enable_neighbour_settle | ≤ 5 | us | 3.417 | 2.694 | 4.262 | extracted |
+| enable_neighbour_steady | ≤ 0.1 | % | 0.005347 | 0.002811 | 0.003 | extracted |
+| enable_on_time | ≤ 5 | us | 0.916 | 0.7804 | 1.34 | extracted |
 
 The model's trim at each corner gives these codes, which `bench/codes.csv` holds for every bench that applies
 trimmed codes. The trim bench applies them to the extracted top from -40 to 85 C at the corner's supply. The
@@ -123,9 +131,9 @@ ten mismatch samples at tt are each trimmed on their own transistors, as a produ
 
 | corner | tc code | r1 code | worst output error, -40 to 85 C | box TC | model against transistors |
 |---|---|---|---|---|---|
-| tt | 17 | 18 | 0.62% | 15 ppm/C | 0.08% |
-| slow_cold | 15 | 6 | 0.50% | 39 ppm/C | 0.24% |
-| fast_hot | 19 | 26 | 1.06% | 42 ppm/C | 0.10% |
+| tt | 18 | 19 | 0.70% | 19 ppm/C | 0.09% |
+| slow_cold | 16 | 7 | 1.14% | 36 ppm/C | 0.27% |
+| fast_hot | 19 | 26 | 1.42% | 36 ppm/C | 0.11% |
 
 ![trimmed outputs](doc/trimmed_current.png)
 
@@ -151,15 +159,43 @@ otherwise move the other outputs by several percent. Switching an output off sav
 | 0 | any | standby | 0.85 to 1.27 nA | each at most 0.06 nA |
 
 The rows standby_supply to enable_on_time in the results table hold the modes at the three corners on the
-extracted top, and the table above is from the same run. The wake takes 11.9 to 13.5 us from ena rising, and a
-pulse on ena of 20 ns to 20 us ends in a running reference within 11.6 us. The planted fault
-`fault_standby_leak` (`tests/faults/standby_leak.patch`) leaves a met2 strap across the feed-forward switch, in
-the drawn trim network and its netlist alike, and standby_supply catches it at 204 to 253 nA. dip_restart is not
-met. After a dip to 0 V for 20 us the outputs take 25.9 us at tt and 30.8 us at fast_hot to settle, because x
-and both gate nodes keep charge that decays only through the dividers while the supply is down, and a dip to
-0.8 V takes 20.1 us at tt (`doc/failures.rst`). The row stands in `signoff/pending` with those figures.
+extracted top, and the table above is from the same run. The wake takes 7.0 to 9.2 us from ena rising, a pulse
+on ena of 20 ns to 20 us ends in a running reference within 11.6 us, and a dip to 0.8 V or to 0 V for 20 us
+restarts within 15.6 us of the supply's return through 1.62 V. The planted fault `fault_standby_leak`
+(`tests/faults/standby_leak.patch`) leaves a met2 strap across the feed-forward switch, in the drawn trim
+network and its netlist alike, and standby_supply catches it at 205 to 253 nA. enable_neighbour_peak is not met
+against its 1.5%: the other outputs move by up to 1.86% at slow_cold while one is switched, inside the 2% that
+the output switch must keep at colder cases, and the row stands in `signoff/pending` after three recorded
+attempts (`doc/failures.rst`).
 
 ![standby, wake and one output switched](doc/modes.png)
+
+## Transitions
+
+A power-up, a wake, the end of an ena pulse and the return from a dip all restart the core, and each runs
+through the same four phases. In the kick the injector drives x from vdd_su through two 2/1 switches and
+about 140 kohm, and two bounded sinks pull vp and vc towards vss_su, until a 16/3.2 copy on vp sees about half
+the running current and stops all three. At the trip the detector turns the injector's enable off, and the loop
+takes x, vp and the gates the rest of the way. Through the hold the steering switches keep every unit's drain
+at vss, until a timer runs out about 2 us after the trip, or a second one 8 us after the kick if the detector
+never trips. At the release the outputs rise once, through the steering gates' 230 kohm and 2 pF edge.
+
+In the wake after running at tt (`make transition`, extracted top) the kick ends at 1.3 us, the trip comes at
+3.5 us, the outputs are released at 5.9 us and stay within 1% of their running current from 7.2 us. Each
+gate's step ratio matches its DC transfer from x (14 pF from x to gb, 1.15 pF to ga), and the dividers'
+0.25 Mohm units let what is left decay within the hold, so no slow tail follows the release. The overshoot rows
+of the results table hold the largest output over its final current after each start-up, wake, pulse and dip at
+the three corners: 0.71% at most after a start-up, 0.42% after a wake, 1.06% after a pulse and 1.95% after a
+dip, against 10%.
+
+![one wake's inner nodes](doc/transition.png)
+
+![supply dips](doc/dip.png)
+
+The planted fault `fault_early_release` (`tests/faults/early_release.patch`) lets the outputs go at the trip
+instead of after the hold. The sinks have brought vp and vc to their running levels by then, so the wake
+overshoots by 1.9% at most (fast_hot) and wake_overshoot does not catch it; the fault stands in `signoff/pending`
+(`doc/failures.rst`).
 
 ## Set-up
 
@@ -173,12 +209,13 @@ make signoff    # draws the layout, runs signoff on krestel_bias.toml and kreste
 ```
 
 `bash .ci/run` runs both; a whole CI run from a fresh clone took 626 s on 8 cores. `make func CORNER=slow_cold` runs one bench at one corner (the power modes' benches are standby, pulse, dip and
-enable), `make mismatch` runs the
+enable, the detector's trip is trip, and `make transition` records one wake's inner nodes and phases, outside
+CI), `make mismatch` runs the
 30-sample mismatch bench, `make logic` and `make flow` run the trim register's two benches, and `make crossings`
 runs `signoff/krestel_crossings.toml` (outside CI). `make codes` runs the model bench at every corner and
 crossing and writes the code table `bench/codes.csv` from the model's trims, then `bench/codes.sp` and the
 crossings' corners from it. After `make signoff`, `make datasheet` writes the datasheet's tables and plots from
-that run.
+that run, with the transition bench's wake at tt.
 
 ## Trim register
 
@@ -212,12 +249,12 @@ floorplan, the pins and each cell's own row in `signoff/krestel_layout.toml`.
 
 | cell | size (um) | area (um²) |
 |---|---|---|
-| krestel_core | 110.1 x 510.1 | 56,178 |
+| krestel_core | 128.8 x 260.1 | 33,511 |
 | krestel_trim | 85.8 x 510.1 | 43,746 |
-| krestel_mirror | 250.0 x 154.6 | 38,654 |
-| krestel_startup | 46.1 x 31.0 | 1,430 |
-| krestel_enable | 42.0 x 274.5 | 11,530 |
-| krestel_bias (top) | 565.9 x 533.9 | 302,172 |
+| krestel_mirror | 250.6 x 155.8 | 39,048 |
+| krestel_startup | 63.3 x 273.7 | 17,328 |
+| krestel_enable | 45.7 x 275.5 | 12,603 |
+| krestel_bias (top) | 606.2 x 537.1 | 325,619 |
 
 Areas are CELL.area_um2 from `signoff run signoff/krestel_layout.toml`. Area is reported, not bound.
 
@@ -231,7 +268,7 @@ x (model/hand_r1.py):
     I_B·R1 = (1 + δ)(VT + Vov_A) - VT - ΔVT_body - Vov_B,   1 + δ = g_B / g_A
     g_A = a_A + (1 - a_A)·t,   g_B = a_B + (1 - a_B)·t,   I_A = I_B - x/R_net
 
-a_A = 21/32 and a_B = 30/32 are the divider ratios, t is the tap ratio (0.422 at code 16 with the dividers
+a_A = 21/32 and a_B = 30/32 are the divider ratios, t is the tap ratio (0.420 at code 16 with the dividers
 loading the tap), VT = 0.501 V and β = 391 uA/V² come from a square-law fit of the nmos unit at 1.25 and
 4.75 uA (tt, 25 C), and ΔVT_body = 43 mV at 0.185 V of source voltage. The feed-forward adds
 (vdd - sb)/8 Mohm to R1's current. With δ = 0 and I_A = I_B this is the specification's
@@ -244,14 +281,14 @@ start-up):
 |---|---|---|
 | R1 for I_B = 5 uA | 31.9 kohm | |
 | R1 at code 16, sb over R1's current | | 32.8 kohm |
-| I_B at that R1 | 4.78 uA | 4.89 uA |
-| x | 0.815 V | 0.816 V |
-| sb | 0.164 V | 0.167 V |
-| tap ratio | 0.422 | 0.425 |
-| bleed from x | 0.24 uA | |
+| I_B at that R1 | 4.77 uA | 4.87 uA |
+| x | 0.815 V | 0.815 V |
+| sb | 0.163 V | 0.166 V |
+| tap ratio | 0.420 | 0.425 |
+| bleed from x | 0.29 uA | |
 
-The hand equation gives 2.3% less current than ngspice at code 16. The bleed is 4.8% of MP_A's current,
-inside the 5% of the budget.
+The hand equation gives 2.0% less current than ngspice at code 16. The bleed is 5.8% of MP_A's current, over
+the 5% of the budget since the divider units were halved for the transitions (doc/design_review.rst).
 
 ## Design notes
 
@@ -265,19 +302,21 @@ voltage even at long channel lengths. 8 Mohm from vdd to sb cancels this, which 
 the charge that their gates couple from the trim pins lands on a low impedance. The ripple bench drives every
 high trim pin from the rippling supply with each corner's trimmed codes.
 
-The start-up senses the mirror's current. Six 4/6.4 pfets in series on vp copy about 1/70 of a mirror unit's
-current into a 1:3 nmos mirror, which pulls the detector node against sixteen 0.5/15 pull-up units in series;
-a nand of det and run then turns off a 2/1 pmos injector that feeds x from vdd_su through about 23 kohm. The trip lies at
-0.40 to 1.49 uA of MB current over the corners and crossings at centred codes, at least 2.13 times the current
-at which the core holds itself up and at most 1/2.74 of the operating current (startup bench, make signoff and
-make crossings), and its off-condition depends on no code. The `codes` bench starts the reference at codes 0/0, 0/31, 31/0, 31/31 and 16/16 and steps the pins
-between them while running. The trim register resets to 16/16, so every power-up starts at centred codes, which
-settle in 8.2 to 17.8 us at every corner and crossing. With the tap code held at 0 or 31 through a power-up,
-which neither the reset nor any trim gives, the outputs settle in 12.5 to 29.6 us after a 10 us ramp, the slow
-tail of the core's gate dividers.
+The start-up senses the mirror's current. Three 2/6.4 pfets in series on vp copy about 1/70 of a mirror unit's
+current into a 1:3 mirror of 1/5 nmos fingers, which pulls the detector node against twelve 0.5/15 pull-up
+units in series; a nand of det and run then turns off two 2/1 pmos switches that feed x from vdd_su through
+about 140 kohm. A 16/3.2 copy on vp stops the injector and the vp and vc sinks once the mirror carries about half
+its running current, and two timers hold the outputs off until about 2 us after the trip, or 8 us after the
+kick, whichever comes first (datasheet, Transitions). The trip's margins are rows of their own
+(startup_trip_above_sustain, startup_trip_below_operating and, over ten mismatch samples at fast_hot,
+startup_trip_mismatch), and its off-condition depends on no code. The `codes` bench starts the reference at
+codes 0/0, 0/31, 31/0, 31/31 and 16/16 and steps the pins between them while running. The trim register resets
+to 16/16, so every power-up starts at centred codes, which settle in 4.2 to 7.7 us at every corner and crossing.
+With the tap code held at 0 or 31 through a power-up, which neither the reset nor any trim gives, the outputs
+settle in 4.0 to 11.9 us after a 10 us ramp.
 
-Every deck instances the reference through one fixture, `bench/dut.sp`: the supply through 1 ohm, vdd_su through
-its own ammeter, the trim pins through 2 kohm with 1 ns edges from levels that follow vdd, and each output into
+Every deck instances the reference through one fixture, `bench/dut.sp`: the supply through 1 ohm, vdd_su and
+vss_su through their own ammeters, the trim pins through 2 kohm with 1 ns edges from levels that follow vdd, and each output into
 its radio bias-node model (`bench/loads.sp`) behind a sense source. The trimmed codes of every corner, crossings
 included, are in one table, `bench/codes.csv`, written from the model's trims. Decks take them as the corner's
 params, and the trim bench compares the model's trim with the entry of its corner (trim_codes_typed).
