@@ -162,7 +162,7 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
      - The sink stops on current: a 16/3.2 copy on vp with 0.75 Mohm turns it off at about half the running
        current, through nor(cs, en), which also holds it off in standby. A second sink on the same gate takes vc
        to its running level with vp, and both return through vss_su. The two draw 32 to 38 uA for about 1.3 us
-       at tt.
+       at tt (schematic).
      - wake_overshoot, pulse_overshoot (20 ns to 20 us pulses) and wake_time at the three corners (make signoff,
        extracted top); crossing_wake_overshoot and crossing_wake_time at the fourteen crossings
    * - Outputs released at the trip open into the loop's recovery: the mirror current is still 49% high
@@ -188,7 +188,7 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
      - Every sink returns through vss_su, a pin after en3 tied to vss in the chip, with its own ammeter in the
        fixture; the start-up branch rows add vdd_su's and vss_su's currents.
      - startup_branch_current, wake_branch and codes_branch at the three corners; fault_injector_on, whose
-       stuck enable leaves the sink's copy drawing 1.7 to 2.9 uA, caught by codes_branch
+       stuck enable leaves the sink's copy drawing 2.4 to 2.7 uA on the extracted top, caught by codes_branch
    * - A detector that never trips would hold every output off, and the 0.42/2 detector mirror spread its 1:3
        ratio by about 20% per sigma.
      - Breaks every output in about one part in two hundred
