@@ -1343,15 +1343,20 @@ def draw_startup():
     to_ptap(nfet["sd"][1])
     gate_out("kt_reset", "en")
 
-    # sk = nor(en, cs): pfets in series through skp, nfets joined under the row
-    _, na, pa = columns["sk_en"]
-    _, nb, pb = columns["sk_cs"]
-    to_ptap(na["sd"][0])
-    to_ptap(nb["sd"][1])
-    under_n(na["sd"][1], nb["sd"][0])
-    over_p(pa["sd"][1], pb["sd"][0])
-    to_ntap(pa["sd"][0], left("sk_en"))
-    sk = riser("sk_cs", 1)
+    def nor(first, second):
+        """Two columns as a nor: pfets in series, nfets joined under the row; the output riser and the
+        second pfet."""
+        _, na, pa = columns[first]
+        _, nb, pb = columns[second]
+        to_ptap(na["sd"][0])
+        to_ptap(nb["sd"][1])
+        under_n(na["sd"][1], nb["sd"][0])
+        over_p(pa["sd"][1], pb["sd"][0])
+        to_ntap(pa["sd"][0], left(first))
+        return riser(second, 1), pb
+
+    # sk = nor(en, cs)
+    sk, _ = nor("sk_en", "sk_cs")
     bus_via(centre(sk), "sk")
     gate_out("sk_en", "en")
     gate_out("sk_cs", "cs")
@@ -1381,14 +1386,7 @@ def draw_startup():
     gate_out("vc_sink", "sk")
 
     # hold = nor(ht, kt)
-    _, na, pa = columns["hold_ht"]
-    _, nb, pb = columns["hold_kt"]
-    to_ptap(na["sd"][0])
-    to_ptap(nb["sd"][1])
-    under_n(na["sd"][1], nb["sd"][0])
-    over_p(pa["sd"][1], pb["sd"][0])
-    to_ntap(pa["sd"][0], left("hold_ht"))
-    riser("hold_kt", 1)
+    _, pb = nor("hold_ht", "hold_kt")
     hold = pb["sd"][1]
     gate_out("hold_ht", "ht")
     gate_out("hold_kt", "kt")
