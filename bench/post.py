@@ -150,10 +150,10 @@ def trip():
     # sustaining one the rise through zero just below it; the core may also rest at a few nA below that
     falling, rising = [], []
     for point in measure.zero_crossings(x, net):
-        after = x[x > point]
-        if after.size == 0:
+        later = net[x > point]
+        if later.size == 0:
             raise measure.MeasureError(f"equilibrium at the sweep's end, x = {point:.4g} V")
-        (falling if net[x > point][0] < 0 else rising).append(point)
+        (falling if later[0] < 0 else rising).append(point)
     if not falling:
         raise measure.MeasureError("core with x forced has no operating point")
     operating_x = falling[-1]
