@@ -82,17 +82,18 @@ def printed(path):
     return figures
 
 
+def required(path, names):
+    """The figures of one log, each of the listed names among them."""
+    figures = printed(path)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
 def bench_figures(bench, names, log="command.log"):
     """{corner: {name: value}} for the listed figures, each of which must be there."""
-    found = {}
-    for corner in CORNERS:
-        path = os.path.join(RUN, bench, corner, log)
-        figures = printed(path)
-        missing = [name for name in names if name not in figures]
-        if missing:
-            raise DatasheetError(f"{path}: no {', '.join(missing)}")
-        found[corner] = figures
-    return found
+    return {corner: required(os.path.join(RUN, bench, corner, log), names) for corner in CORNERS}
 
 
 def number(value, digits=3):
@@ -255,10 +256,7 @@ def main(path):
                                     "spread_err_worst_pct", "spread_tc_worst_ppm", "untrimmed_sigma_pct",
                                     "pair_sigma_pct"])
     enable = bench_figures("enable", ["supply_running_ua", "supply_off_ua"], "post.log")
-    wake = printed(os.path.join(TRANSITION, "post.log"))
-    missing = [name for name in [phase[-1] for phase in PHASES] + ["overshoot_pct"] if name not in wake]
-    if missing:
-        raise DatasheetError(f"{TRANSITION}/post.log: no {', '.join(missing)}")
+    wake = required(os.path.join(TRANSITION, "post.log"), [phase[-1] for phase in PHASES] + ["overshoot_pct"])
     tables = {"electrical": electrical(values), "errors": errors(trim, model), "spread": spread(model),
               "register": register(values), "areas": areas(), "modes": electrical(values, MODES),
               "states": states(values, enable), "transition": transition(wake)}

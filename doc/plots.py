@@ -14,21 +14,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import measure  # noqa: E402
-from datasheet import DatasheetError, printed  # noqa: E402
+from datasheet import TRANSITION, required  # noqa: E402
 
 RUN = os.path.join(ROOT, "build", "signoff", "krestel_bias", "spec")
-TRANSITION = os.path.join(ROOT, "build", "signoff", "krestel_bias.sim.transition", "spec", "transition", "tt")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 def figures(bench, corner, names, folder=None):
     """The named figures that a bench's post printed, each of which must be there."""
-    path = os.path.join(folder or os.path.join(RUN, bench, corner), "post.log")
-    found = printed(path)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise DatasheetError(f"{path}: no {', '.join(missing)}")
-    return found
+    return required(os.path.join(folder or os.path.join(RUN, bench, corner), "post.log"), names)
 
 
 def sweep(corner, name="trim_sweep"):

@@ -113,7 +113,9 @@ def test_standby_wake_that_never_comes_fails_the_row(folder, capsys):
     columns["bout2"] = np.zeros(time.size)
     write(folder, "standby", columns)
     post.standby()
-    assert figures(capsys)["wake_us"] == pytest.approx(40, rel=1e-6)
+    found = figures(capsys)
+    assert found["wake_us"] == pytest.approx(40, rel=1e-6)
+    assert found["overshoot_pct"] == pytest.approx(post.NOT_SETTLED_PCT)
 
 
 @pytest.mark.parametrize("missing", ["bsupply", "aout3", "abranch"])
@@ -362,15 +364,6 @@ def test_standby_overshoot_takes_the_worse_case(folder, capsys, order):
     write(folder, "standby", columns)
     post.standby()
     assert figures(capsys)["overshoot_pct"] == pytest.approx(15.0, rel=1e-3)
-
-
-def test_wake_that_never_settles_prints_a_failing_overshoot(folder, capsys):
-    time = np.linspace(0, 140e-6, 1401)
-    columns = standby_columns(time)
-    columns["bout2"] = np.zeros(time.size)
-    write(folder, "standby", columns)
-    post.standby()
-    assert figures(capsys)["overshoot_pct"] == pytest.approx(post.NOT_SETTLED_PCT)
 
 
 @pytest.mark.parametrize("order", [1, -1])
