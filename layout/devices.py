@@ -11,17 +11,18 @@ LAYERS = {
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via4": (71, 44), "met5": (72, 20), "cap2m": (97, 44),
     "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 LABEL_PURPOSE = 5
-METALS = ["li", "met1", "met2", "met3", "met4"]
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 
 # cut between METALS[i] and METALS[i + 1]: layer, size, space, and the enclosure
 # that both metals need on every side and on the two ends of a stack's long axis
 CUTS = [("mcon", 0.17, 0.19, 0.03, 0.06), ("via", 0.15, 0.17, 0.055, 0.085),
-        ("via2", 0.2, 0.2, 0.065, 0.085), ("via3", 0.2, 0.2, 0.065, 0.09)]
-MIN_WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
-MIN_AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
+        ("via2", 0.2, 0.2, 0.065, 0.085), ("via3", 0.2, 0.2, 0.065, 0.09), ("via4", 0.8, 0.8, 0.31, 0.31)]
+MIN_WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
+MIN_AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24, "met5": 4.0}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -103,7 +104,7 @@ def pad(cell, name, box):
 
 
 def via_stack(cell, box, bottom, top):
-    """Cuts and pads from metal `bottom` up to metal `top` (li, met1 .. met4) over box."""
+    """Cuts and pads from metal `bottom` up to metal `top` (li, met1 .. met5) over box."""
     low, high = METALS.index(bottom), METALS.index(top)
     for level in range(low, high + 1):
         pad(cell, METALS[level], box)
@@ -238,6 +239,22 @@ def cap_mim(cell, x, y, w, l):
     plate = rect(cell, "met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
     top = rect(cell, "met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
     cuts(cell, "via3", (x, y, x + w, y + l), 0.2, 0.6, 0.3)
+    return {"top": top, "bottom": plate}
+
+
+def cap_mim2(cell, x, y, w, l):
+    """cap_mim_m3_2 of w by l; (x, y) is the cap2m's lower left corner.
+
+    The second MIM, between met4 and met5: its bottom plate is the met4 that
+    surrounds the cap2m by 0.4 um, its top plate (first terminal) the met5 over
+    it. Unlike capm, the kit's rules allow any layer under it, so it may cover
+    devices and resistor arrays; the plate that faces them is the met4 one.
+    Reach the top plate on met5 and drop to met4 at least 1 um off the cap2m.
+    """
+    rect(cell, "cap2m", x, y, x + w, y + l)
+    plate = rect(cell, "met4", x - 0.4, y - 0.4, x + w + 0.4, y + l + 0.4)
+    top = rect(cell, "met5", x + 0.08, y + 0.08, x + w - 0.08, y + l - 0.08)
+    cuts(cell, "via4", (x, y, x + w, y + l), 0.8, 0.8, 0.4)
     return {"top": top, "bottom": plate}
 
 
