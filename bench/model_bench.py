@@ -9,6 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "views"))
 
 import blocks  # noqa: E402
 import measure  # noqa: E402
@@ -17,6 +18,7 @@ from krestel import ModelError  # noqa: E402
 from spread import trimmed_spread  # noqa: E402
 from trim import TrimError, trim  # noqa: E402
 from trim_bench import NOMINAL, TARGET_SLOPE, Model, report_trim  # noqa: E402
+import gen_table  # noqa: E402
 
 TEMPERATURES = np.array(blocks.TEMPERATURES)
 SAMPLES = 10000
@@ -56,10 +58,20 @@ def main():
     print(f"untrimmed_sigma_pct = {spread.untrimmed_pct.std():.4g}")
     print(f"pair_sigma_pct = {spread.pair_pct.std():.4g}")
 
+    # the verilog model's table is typed at the typical corner alone
+    if os.environ["SIGNOFF_CORNER"] == "tt":
+        fresh = gen_table.currents(design, process)
+        with open(os.path.join(folder, gen_table.NAME), "w") as handle:
+            handle.write(gen_table.table_text(fresh))
+        with open(gen_table.TABLE) as handle:
+            committed = gen_table.read_table(handle.read())
+        print(f"verilog_table_differing = {gen_table.differing(committed, fresh)}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (TrimError, CodeError, ModelError, measure.MeasureError, blocks.BlockError) as error:
+    except (TrimError, CodeError, ModelError, measure.MeasureError, blocks.BlockError, gen_table.TableError,
+            OSError) as error:
         print(f"error: {error}")
         sys.exit(1)

@@ -1,6 +1,7 @@
 """Layout of the top cell krestel_bias: draws every block from its own script and places and wires them.
 
-python3 layout/krestel_bias.py build/gds writes build/gds/CELL.gds for each block and the top.
+python3 layout/krestel_bias.py build/gds writes build/gds/CELL.gds for each block and the top, and the top's
+abstract build/lef/krestel_bias.lef.
 """
 
 import os
@@ -14,6 +15,7 @@ from krestel_enable import draw_enable
 from krestel_mirror import draw_mirror
 from krestel_startup import draw_startup
 from krestel_trim import draw_trim
+from lef import write_lef
 
 
 def draw_top(blocks):
@@ -56,6 +58,8 @@ def draw_top(blocks):
         levels.setdefault(name, []).append(edge + 2.0 + index * pitch)
     top_edge = edge + 2.0 + len(tracks) * pitch + 1.0
 
+    pin_boxes = {}
+
     # a pin with a track leaves the channel only at its labelled stub, so that the
     # start-up's vss does not cross the vp track on its way to the edge
     for name, xs in stubs.items():
@@ -72,6 +76,7 @@ def draw_top(blocks):
                     via_stack(cell, (px - 0.25, y - width / 2, px + 0.25, y + width / 2), "met2", "met3")
         if name in pins:
             label(cell, "met3", xs[0], top_edge - 0.3, name)
+            pin_boxes[name] = ("met3", (xs[0] - 0.25, top_edge - 1.0, xs[0] + 0.25, top_edge))
 
     # a met1 vdd plate under the vp track and its two vdd neighbours, so that vp's
     # wiring faces vdd and not the substrate
@@ -79,16 +84,27 @@ def draw_top(blocks):
     shield = rect(cell, "met1", min(stubs["vp"]) - 0.3, low, max(stubs["vp"]) + 0.3, high)
     for y in levels["vdd"]:
         via_stack(cell, (shield[0], y - width / 2, shield[2], y + width / 2), "met1", "met2")
-    return cell
+
+    # the abstract's frame: bounding box from the origin
+    box = cell.bbox()
+    cell.transform(db.Trans(-box.left, -box.bottom))
+    shift_x, shift_y = box.left / 1000, box.bottom / 1000
+    pin_boxes = {name: (metal, (x0 - shift_x, y0 - shift_y, x1 - shift_x, y1 - shift_y))
+                 for name, (metal, (x0, y0, x1, y1)) in pin_boxes.items()}
+    return cell, pin_boxes
 
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    lef_folder = os.path.join(os.path.dirname(os.path.abspath(folder)), "lef")
     os.makedirs(folder, exist_ok=True)
+    os.makedirs(lef_folder, exist_ok=True)
     blocks = [draw() for draw in BLOCKS]
     for block in blocks:
         write(block, folder)
-    write(draw_top(blocks), folder)
+    top, pins = draw_top(blocks)
+    write(top, folder)
+    write_lef(top, pins, os.path.join(lef_folder, top.name + ".lef"))
 
 
 # left to right in the top cell: the trim network beside the core, the start-up and the enable block
