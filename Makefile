@@ -4,7 +4,7 @@ CONFIGS := signoff/krestel_bias.toml signoff/krestel_layout.toml
 CORNER ?= tt
 BENCHES := func trim model compliance line psrr startup trip iq stab noise standby pulse dip enable wake_codes transition
 
-.PHONY: deps test signoff cells codes layout crossings mismatch logic flow datasheet $(BENCHES)
+.PHONY: deps test signoff cells codes table layout crossings mismatch logic flow verilog_model symbol datasheet $(BENCHES)
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -22,6 +22,10 @@ cells:
 # outside CI: the code table from the model's trim at every corner, crossings included
 codes: layout
 	$(PYTHON) bench/gen_codes.py model
+
+# outside CI: the Verilog model's table from the model bench at tt
+table: layout
+	$(PYTHON) views/gen_table.py
 
 # outside CI: each block's shortest bench where the ranges cross
 crossings: layout
@@ -43,6 +47,6 @@ $(BENCHES):
 mismatch:
 	signoff sim $(CONFIG) mismatch --corner tt --samples 30
 
-# the trim register's benches have no corner of their own
-logic flow:
+# the trim register's benches and the views' checks have no corner of their own
+logic flow verilog_model symbol:
 	signoff sim $(CONFIG) $@ --corner tt
