@@ -15,8 +15,11 @@ TC_TOP_UNITS = 58
 TAPS = 32
 
 # supply feed-forward into sb, in divider units
-FEED_UNIT = "w=0.35 l=500"
-FEED_UNITS = 16
+FEED_UNIT = "w=0.35 l=250"
+FEED_UNITS = 32
+
+# dampers on x, each the core's former 40 x 50 um in area
+DAMPER = "w=28.8 l=69.4"
 
 RES = "sky130_fd_pr__res_high_po"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -66,6 +69,10 @@ def main(out):
     lines.append("* supply feed-forward into sb, opened by stby at the supply end, where a pfet passes it")
     lines.append(mos("mfeed", "feed", "stby", "vdd", "vdd", PFET, 1, 0.5))
     lines += chain("rfeed", "feed", "sb", FEED_UNITS, FEED_UNIT)
+    lines.append("")
+
+    lines.append("* damping on x, never on a gate: about 8 pF over the feed string, 28.8 um wide to fit its ring")
+    lines += [f"xcd{i} x vss sky130_fd_pr__cap_mim_m3_2 {DAMPER}" for i in (1, 2)]
     lines.append("")
 
     lines.append("* tc string, x to vss, taps s0 (lowest) to s31")

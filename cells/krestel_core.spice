@@ -89,12 +89,11 @@ xrb32 rb31 tap vss sky130_fd_pr__res_high_po w=0.35 l=250
 * running point, so that a wake leaves no slow tail: about 14 pF on gb in two halves, since sb bootstraps
 * mb's gates, and 1.2 pF on ga, set by the wake at the three corners (1.6 pF left ga 3 mV high and the
 * wake at 14 us at tt)
-xcga ga x sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xcgb1 gb x sky130_fd_pr__cap_mim_m3_1 w=63 l=56
-xcgb2 gb x sky130_fd_pr__cap_mim_m3_1 w=63 l=56
-
-* damping on x, never on a gate: about 8 pF
-xcd1 x vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-xcd2 x vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+* cap_mim_m3_2 over the divider array with x on the met4 plate that faces it, each shaped to the
+* array with the area of the 24 x 24 or 63 x 56 um capm it replaces (cgb 4 um narrower to leave
+* room for ga's line beside it)
+xcga ga x sky130_fd_pr__cap_mim_m3_2 w=52 l=11.03
+xcgb1 gb x sky130_fd_pr__cap_mim_m3_2 w=48 l=73.49
+xcgb2 gb x sky130_fd_pr__cap_mim_m3_2 w=48 l=73.49
 
 .ends krestel_core

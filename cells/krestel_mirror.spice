@@ -43,19 +43,22 @@ xmns vc vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
 * vc to vdd: an output that turns off or on moves its cascode's channel charge, about 80 fC, into vc,
 * whose 3 pF of gates alone would take 25 mV and pull every other output's drain with it
-xcvc1 vc vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcvc2 vc vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcvc3 vc vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcvc4 vc vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* cap2m over the array, met5 on vc and the met4 sheet on vdd; 33.515 x 60.4 holds the value of a 45 um square
+* in the column beside the vp capacitors
+xcvc1 vc vdd sky130_fd_pr__cap_mim_m3_2 w=33.515 l=60.4
+xcvc2 vc vdd sky130_fd_pr__cap_mim_m3_2 w=33.515 l=60.4
+xcvc3 vc vdd sky130_fd_pr__cap_mim_m3_2 w=33.515 l=60.4
+xcvc4 vc vdd sky130_fd_pr__cap_mim_m3_2 w=33.515 l=60.4
 
 * sink bias: one unit into an nmos diode
 xmob vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=6.4 ad=18.6 as=18.6 pd=128.6 ps=128.6
 xmnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
-* vp to vdd, capm on vp and met3 on vdd: 4 x 5 pF
-xcv1 vp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcv2 vp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcv3 vp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcv4 vp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* vp to vdd, cap2m on vp over the array and the met4 sheet on vdd: 4 x 5 pF
+* 41.385 x 60.4 holds the value of a 50 um square, and four of them span the array's height
+xcv1 vp vdd sky130_fd_pr__cap_mim_m3_2 w=41.385 l=60.4
+xcv2 vp vdd sky130_fd_pr__cap_mim_m3_2 w=41.385 l=60.4
+xcv3 vp vdd sky130_fd_pr__cap_mim_m3_2 w=41.385 l=60.4
+xcv4 vp vdd sky130_fd_pr__cap_mim_m3_2 w=41.385 l=60.4
 
 .ends krestel_mirror

@@ -5,8 +5,9 @@ import re
 import sys
 from collections import defaultdict
 
-# cap_mim_m3_1 area capacitance, about 2 fF/um2 in the kit's models
+# area capacitance of both MIMs, about 2 fF/um2 in the kit's models
 MIM_F_PER_UM2 = 2e-15
+MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 
 
 class NetlistError(ValueError):
@@ -36,7 +37,7 @@ def capacitance_of(text, net):
         if fields[0][0] in "cC" and len(fields) >= 4 and net in fields[1:3]:
             other = fields[2] if fields[1] == net else fields[1]
             wiring[other] += number(fields[3])
-        elif len(fields) >= 4 and fields[3] == "sky130_fd_pr__cap_mim_m3_1" and net in fields[1:3]:
+        elif len(fields) >= 4 and fields[3] in MIM_MODELS and net in fields[1:3]:
             size = dict(item.split("=") for item in fields[4:] if "=" in item)
             if "w" not in size or "l" not in size:
                 raise NetlistError(f"MIM without w and l: {line}")

@@ -1,6 +1,25 @@
-"""Layout of krestel_core (cells/krestel_core.spice): the divider array, MA and MB, and the gate and damping capacitors."""
+"""Layout of krestel_core (cells/krestel_core.spice): the divider array, MA and MB, and the gate capacitors."""
 
-from devices import layout, rect, label, grow, via_stack, mos, ring, res_high_po, cap_mim
+import klayout.db as db
+
+from devices import layout, nm, rect, label, grow, via_stack, mos, ring, res_high_po, cap_mim2
+
+
+def draw_pair_row(row):
+    """MA and MB as one row (dummy b b a b b dummy) mirrored about MA, which the core turns into a column."""
+    unit_pitch = 5.18
+    units = [mos(row, "n", d * unit_pitch, 0.0, 10, 4) for d in range(7)]
+    dummy_l, dummy_r = units[0], units[-1]
+    rect(row, "nsdm", -0.125, -0.125, units[-1]["box"][2] + 0.125, 10.125)
+    inner = (units[0]["ring"][0], units[0]["ring"][1], units[-1]["ring"][2], units[0]["ring"][3])
+    outer = ring(row, "p", inner)
+
+    rect(row, "met1", inner[0], 8.0, dummy_l["sd"][1][2], 8.5)
+    rect(row, "met1", dummy_r["sd"][0][0], 8.0, inner[2], 8.5)
+    for dummy in (dummy_l, dummy_r):
+        middle = (dummy["gate"][0] + dummy["gate"][2]) / 2
+        rect(row, "met1", middle - 0.25, dummy["gate"][1], middle + 0.25, inner[3])
+    return units, outer
 
 
 def draw_core():
@@ -53,121 +72,110 @@ def draw_core():
     def strip_x(i):
         return first_x + i * pitch
 
-    # mim field right of the ga channel: cgb's halves under the row, cga below them on their x plate,
-    # the dampers beside cga on a vss plate of their own. Keep every capm off the array: the kit's
-    # capm.10 allows no poly, li or met1 edge under a capm, and the deck that signoff runs does not check it
     top_edge = array_ring[3] + 4.3
-    row_y = top_edge - 18.0
-    column_x, cga_side = 62.5, 24
-    cgb_w, cgb_l = 63, 56
-    cgb_high = cap_mim(cell, column_x, row_y - 3.0 - cgb_l, cgb_w, cgb_l)
-    cgb_low = cap_mim(cell, column_x, row_y - 4.0 - 2 * cgb_l, cgb_w, cgb_l)
-    cga = cap_mim(cell, column_x, row_y - 5.0 - 2 * cgb_l - cga_side, cga_side, cga_side)
-    damper_x = column_x + cga_side + 2.0
-    cd2 = cap_mim(cell, damper_x, 1.5, 40, 50)
-    cd1 = cap_mim(cell, damper_x, 52.5, 40, 50)
-    right_edge = cd1["bottom"][2]
+    head_y0, head_y1 = x_node[1], x_node[3]
 
-    # shared plates: met3 across the gaps between capms on one net
-    for below, above in ((cga, cgb_low), (cgb_low, cgb_high), (cd2, cd1)):
-        rect(cell, "met3", min(below["bottom"][0], above["bottom"][0]), below["bottom"][3] - 0.2,
-             max(below["bottom"][2], above["bottom"][2]), above["bottom"][1] + 0.2)
-    rect(cell, "met4", cgb_low["top"][0], cgb_low["top"][3] - 0.5, cgb_low["top"][0] + 2.0, cgb_high["top"][1] + 0.5)
-
-    # ma and mb: d b b a b b d, each its own diffusion
-    row_x, unit_pitch = 64.0, 5.18
-    units = [mos(cell, "n", row_x + d * unit_pitch, row_y, 10, 4) for d in range(7)]
+    # ma and mb turned into a column right of the array, gates towards it and top level with it,
+    # so that the tie tracks rise straight to the ports with vp's nearest the right-hand edge
+    row = layout.create_cell("krestel_core_pairs")
+    units, row_outer = draw_pair_row(row)
     dummy_l, b1, b2, ma, b3, b4, dummy_r = units
-    rect(cell, "nsdm", row_x - 0.125, row_y - 0.125, units[-1]["box"][2] + 0.125, row_y + 10.125)
-    row_inner = (units[0]["ring"][0], units[0]["ring"][1], units[-1]["ring"][2], units[0]["ring"][3])
-    ring(cell, "p", row_inner)
+    column_x = array_ring[2] + 0.4 + row_outer[3]
+    column_y = array_ring[3] - row_outer[2]
+    cell.insert(db.CellInstArray(row.cell_index(), db.Trans(db.Trans.R90, db.Vector(nm(column_x), nm(column_y)))))
 
-    rect(cell, "met1", row_inner[0], row_y + 8.0, dummy_l["sd"][1][2], row_y + 8.5)
-    rect(cell, "met1", dummy_r["sd"][0][0], row_y + 8.0, row_inner[2], row_y + 8.5)
-    for dummy in (dummy_l, dummy_r):
-        middle = (dummy["gate"][0] + dummy["gate"][2]) / 2
-        rect(cell, "met1", middle - 0.25, dummy["gate"][1], middle + 0.25, row_inner[3])
+    def turned(box):
+        return (column_x - box[3], column_y + box[0], column_x - box[1], column_y + box[2])
+
+    def across(row_y):
+        return column_x - row_y
+
+    # implant across the gap between the rings, and met1 ties joining them
+    column = turned(row_outer)
+    rect(cell, "psdm", array_ring[2], column[1] - 0.125, column[0] + 0.125, column[3] + 0.125)
+    for y in (column[1] + 1.2, column[3] - 1.2):
+        rect(cell, "met1", array_ring[2] - 0.1, y - 0.25, column[0] + 0.1, y + 0.25)
 
     def tie(columns, y0, y1, x0, x1):
-        for column in columns:
-            via_stack(cell, (column[0], y0, column[2], y1), "met1", "met2")
-        return rect(cell, "met2", x0, y0, x1, y1)
+        for sd in columns:
+            via_stack(row, (sd[0], y0, sd[2], y1), "met1", "met2")
+        return rect(row, "met2", x0, y0, x1, y1)
 
     # source and drain tracks, mirrored about ma; each pair of b units shares
     # its facing drains so that vp's met1 borders only vp and gb, because
     # every femtofarad from vp to ground costs supply rejection
+    riser = row_outer[2] + 1.0
     vp_cols = [b1["sd"][1], b2["sd"][0], b3["sd"][1], b4["sd"][0]]
     sb_cols = [b1["sd"][0], b2["sd"][1], b3["sd"][0], b4["sd"][1]]
-    tie(vp_cols, row_y + 1.0, row_y + 1.32, vp_cols[0][0], 101.5)
-    tie(sb_cols, row_y + 2.5, row_y + 2.82, sb_cols[0][0], 103.5)
-    tie([dummy_l["sd"][0], dummy_l["sd"][1], ma["sd"][0]], row_y + 4.0, row_y + 4.5, array_ring[2] - 0.29,
-        ma["sd"][0][2])
-    via_stack(cell, (array_ring[2] - 0.29, row_y + 4.0, array_ring[2], row_y + 4.5), "met1", "met2")
-    tie([ma["sd"][1]], row_y + 5.5, row_y + 6.0, ma["sd"][1][0], right_edge)
+    tie(vp_cols, 1.0, 1.32, vp_cols[0][0], riser)
+    tie(sb_cols, 2.5, 2.82, sb_cols[0][0], riser)
+    tie([dummy_l["sd"][0], dummy_l["sd"][1], ma["sd"][0]], 4.0, 4.5, dummy_l["sd"][0][0], ma["sd"][0][2])
+    x_drain = turned(tie([ma["sd"][1]], 5.5, 6.0, row_outer[0] - 2.0, ma["sd"][1][2]))
 
-    # gate stubs: gb on met4 above the row, ga on met3
-    def stub(device, height, top):
+    # gate stubs out over the ring: gb to a met4 bus beside the column, ga to met3
+    gb_bus_x, ga_stub_x = array_ring[2] - 2.1, array_ring[2] - 1.0
+
+    def stub(device, reach, top):
         middle = (device["gate"][0] + device["gate"][2]) / 2
         box = (middle - 0.3, device["gate"][1], middle + 0.3, device["gate"][3])
-        via_stack(cell, box, "met1", "met2")
-        rect(cell, "met2", box[0], box[1], box[2], height)
-        return via_stack(cell, (box[0], height - 0.5, box[2], height), "met2", top)
+        via_stack(row, box, "met1", "met2")
+        rect(row, "met2", box[0], box[1], box[2], across(reach))
+        return turned(via_stack(row, (box[0], across(reach) - 0.6, box[2], across(reach)), "met2", top))
 
-    gb_stubs = [stub(device, top_edge - 3.3, "met4") for device in (b1, b2, b3, b4)]
-    ga_stub = stub(ma, top_edge - 5.5, "met3")
+    gb_stubs = [stub(device, gb_bus_x, "met4") for device in (b1, b2, b3, b4)]
+    ga_stub = stub(ma, ga_stub_x, "met3")
 
-    # x: array top to the right-hand met4 drop, ma's drain, the gate caps' met3 and the dampers' capm
+    # x plate on met4 over the array and the clear strip under the column, the bottom plate of every
+    # gate capacitor. Only x may face the dividers, because a plate over a strip sets which node its
+    # gate feels. It stops short of the heads, where ga and gb drop to met2
+    foot_y0, foot_y1 = strips[0]["bottom"][1], strips[0]["bottom"][3]
+    plate = rect(cell, "met4", array_ring[0], foot_y1 + 0.4, gb_bus_x - 0.9, head_y0 - 0.45)
     via_stack(cell, x_node, "met1", "met4")
-    rect(cell, "met4", x_node[0], x_node[1], x_node[2], top_edge)
-    rect(cell, "met4", x_node[0], top_edge - 2.4, right_edge, top_edge - 1.9)
-    rect(cell, "met4", right_edge - 1.0, cd2["top"][1], right_edge, top_edge - 1.9)
-    via_stack(cell, (right_edge - 1.0, row_y + 5.5, right_edge, row_y + 6.0), "met2", "met4")
-    for cap in (cgb_low, cgb_high):
-        middle = (cap["bottom"][1] + cap["bottom"][3]) / 2
-        rect(cell, "met3", cap["bottom"][2] - 0.1, middle - 0.5, right_edge, middle + 0.5)
-        via_stack(cell, (right_edge - 1.0, middle - 0.5, right_edge, middle + 0.5), "met3", "met4")
-    x_port = via_stack(cell, (x_node[0], top_edge - 1.1, x_node[2], top_edge), "met3", "met4")
+    rect(cell, "met4", x_node[0], plate[3] - 0.5, x_node[2], x_node[3])
+    rect(cell, "met3", x_node[0], x_node[1], x_node[2], top_edge)
+    via_stack(cell, (x_drain[0], x_drain[1], x_drain[2], x_drain[1] + 1.0), "met2", "met4")
+    rect(cell, "met4", plate[2] - 0.5, plate[1], column[2] - 0.1, x_drain[1] + 1.0)
 
-    # gb: array top to the mb stubs, down beside the row to cgb's capm
-    gb_via = (strip_x(5), top_edge - 6.8, strip_x(6) + strip_w, top_edge - 5.5)
-    via_stack(cell, gb_via, "met2", "met4")
-    rect(cell, "met4", gb_via[0], gb_via[1], gb_via[2], top_edge - 3.3)
-    rect(cell, "met4", gb_via[0], top_edge - 3.8, gb_stubs[-1][2], top_edge - 3.3)
-    gb_y = (cgb_high["top"][1] + cgb_high["top"][3]) / 2
-    rect(cell, "met4", 60.5, gb_y - 0.5, 61.5, top_edge - 3.3)
-    rect(cell, "met4", 60.5, gb_y - 0.5, cgb_high["top"][0] + 0.3, gb_y + 0.5)
+    # gate capacitors on cap_mim_m3_2 over the array, their met5 plates on the gates: cgb's halves
+    # at the top under gb's line, cga at the foot, and ga's line up the right-hand side of the plate.
+    # Each cap2m keeps 1.4 um from the drops' met4, since Magic asks 1.34 um to unrelated met4
+    cap_x, cgb_w, cgb_l, cga_w, cga_l = 1.0, 48, 73.49, 52, 11.03
+    cgb_high = cap_mim2(cell, cap_x, head_y0 - 1.4 - cgb_l, cgb_w, cgb_l)
+    cgb_low = cap_mim2(cell, cap_x, cgb_high["top"][1] - 2.08 - cgb_l, cgb_w, cgb_l)
+    cga = cap_mim2(cell, cap_x, foot_y1 + 1.4, cga_w, cga_l)
 
-    # ga: array bottom, up the channel to cga's capm and ma's stub
-    ga_via = (strip_x(23), 1.3, strip_x(24) + strip_w, 2.3)
-    via_stack(cell, ga_via, "met2", "met3")
-    rect(cell, "met3", ga_via[0], 1.3, 59.8, 1.9)
-    rect(cell, "met3", 59.2, 1.3, 59.8, top_edge - 5.5)
-    rect(cell, "met3", 59.2, top_edge - 6.0, ga_stub[2], top_edge - 5.5)
-    ga_y = (cga["top"][1] + cga["top"][3]) / 2
-    via_stack(cell, (59.2, ga_y - 0.5, 59.8, ga_y + 0.5), "met3", "met4")
-    rect(cell, "met4", 59.2, ga_y - 0.5, cga["top"][0] + 0.3, ga_y + 0.5)
+    # gb: a met5 line over the top heads from b's second jump to the bus, the cgb plates hanging from it
+    gb_drop = (strip_x(5) - 0.5, head_y0, strip_x(6) + strip_w + 0.5, head_y1)
+    via_stack(cell, gb_drop, "met2", "met5")
+    bus_drop = via_stack(cell, (gb_bus_x - 0.4, head_y0, gb_bus_x + 2.0, head_y1), "met4", "met5")
+    rect(cell, "met5", gb_drop[0], head_y0, bus_drop[2], head_y1)
+    rect(cell, "met5", cgb_high["top"][0], cgb_high["top"][3] - 0.5, cgb_high["top"][2], head_y0 + 0.1)
+    rect(cell, "met5", cgb_low["top"][0], cgb_low["top"][3] - 0.5, cgb_low["top"][2], cgb_high["top"][1] + 0.5)
+    rect(cell, "met4", gb_bus_x, gb_stubs[0][1], gb_bus_x + 0.6, head_y1)
 
-    # a met1 plate on x under the ga channel and the gb drop, tied to x's met4 at the top.
+    # ga: a's 11th link up to cga's plate, then a met5 line over the x plate to ma's stub.
     # 57 fF from ga to the substrate left a 1.8% tail in the outputs that took 20 us to settle
-    # at ss 85 C 1.62 V high R; the same capacitance to x does no harm
-    rect(cell, "met1", 58.4, 2.0, 61.6, top_edge - 1.9)
-    via_stack(cell, (58.4, top_edge - 2.4, 59.2, top_edge - 1.9), "met1", "met4")
+    # at ss 85 C 1.62 V high R, so ga runs over x wherever it can; capacitance to x does no harm
+    ga_via = (strip_x(23) - 0.5, foot_y0, strip_x(24) + strip_w + 0.5, foot_y1)
+    via_stack(cell, ga_via, "met2", "met5")
+    rect(cell, "met5", ga_via[0], ga_via[1], ga_via[2], cga["top"][1] + 0.5)
+    ga_y = (ga_stub[1] + ga_stub[3]) / 2
+    ga_drop = via_stack(cell, (ga_stub[0] - 0.1, ga_y - 1.2, ga_stub[0] + 2.3, ga_y + 1.2), "met3", "met5")
+    ga_line = rect(cell, "met5", cga["top"][2] - 1.8, cga["top"][3] - 0.5, cga["top"][2], ga_drop[3])
+    rect(cell, "met5", ga_line[0], ga_drop[1], ga_drop[2], ga_drop[3])
 
-    # damper plate to the array ring along the bottom edge, clear of the ga channel
-    rect(cell, "met1", array_ring[2] - 0.29, 0.0, damper_x + 3.0, 0.6)
-    via_stack(cell, (damper_x - 0.2, 0.0, damper_x + 3.0, 0.6), "met1", "met3")
-    rect(cell, "met3", damper_x - 0.2, 0.0, damper_x + 3.0, cd2["bottom"][1] + 0.1)
-
-    # ports on met3 at the top edge
+    # ports on met3 at the top edge, vp at the right-hand end facing the start-up
     via_stack(cell, tap_node, "met1", "met3")
     rect(cell, "met3", tap_node[0], tap_node[1], tap_node[2], top_edge)
-    via_stack(cell, (98.5, row_inner[3], 99.3, row_inner[3] + 0.6), "met1", "met3")
-    rect(cell, "met3", 98.5, row_inner[3], 99.3, top_edge)
-    via_stack(cell, (101.0, row_y + 1.0, 101.5, row_y + 1.5), "met2", "met3")
-    rect(cell, "met3", 101.0, row_y + 1.0, 101.5, top_edge)
-    via_stack(cell, (103.0, row_y + 2.5, 103.5, row_y + 3.0), "met2", "met3")
-    rect(cell, "met3", 103.0, row_y + 2.5, 103.5, top_edge)
-    for name, x in (("x", (x_port[0] + x_port[2]) / 2), ("tap", (tap_node[0] + tap_node[2]) / 2),
-                    ("vss", 98.9), ("vp", 101.25), ("sb", 103.25)):
-        label(cell, "met3", x, top_edge - 0.3, name)
+    vss_port = via_stack(cell, (column[0] + 0.7, column[3] - 0.29, column[0] + 1.5, column[3] + 0.31), "met1", "met3")
+    rect(cell, "met3", vss_port[0], vss_port[1], vss_port[2], top_edge)
+    risers = {}
+    for name, track in (("vp", 1.0), ("sb", 2.5)):
+        box = turned(via_stack(row, (riser - 0.5, track, riser, track + 0.5), "met2", "met3"))
+        risers[name] = rect(cell, "met3", box[0], box[1], box[2], top_edge)
+    for name, box in (("x", x_node), ("tap", tap_node), ("vss", vss_port), ("vp", risers["vp"]),
+                      ("sb", risers["sb"])):
+        label(cell, "met3", (box[0] + box[2]) / 2, top_edge - 0.3, name)
+
+    cell.flatten(True)
     return cell

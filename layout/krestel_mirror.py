@@ -1,11 +1,14 @@
 """Layout of krestel_mirror (cells/krestel_mirror.spice): the common-centroid PMOS array, cascodes, output switches and the vp and vc capacitors."""
 
-from devices import layout, snap, rect, label, via_stack, mos, tap_strip, ring, cap_mim, strap
+import klayout.db as db
+
+from devices import layout, layer, nm, snap, rect, label, via_stack, mos, tap_strip, ring, cap_mim2, strap
 
 
-def draw_mirror():
-    cell = layout.create_cell("krestel_mirror")
-    port_metal = "met3"
+def draw_array(cell):
+    """The transistors, drawn along x with their port pads on the bottom side; returns the boxes that the
+    block's own wiring reaches, in this cell's frame."""
+    pads = {}
 
     def tie(column, gate):
         rect(cell, "met1", column[0], column[3] - 0.1, column[2], gate[3])
@@ -103,7 +106,8 @@ def draw_mirror():
     n_inner_x1 = bias["box"][2] + 0.8
 
     # channel 1 tap strip reaches the n ring on the right, clear of the bus
-    tap_strip(cell, "n", (bus_x[-1] + track_w + 0.4, tap1_y, n_inner_x1, tap1_y + 0.6))
+    tap1 = (bus_x[-1] + track_w + 0.4, tap1_y, n_inner_x1, tap1_y + 0.6)
+    tap_strip(cell, "n", tap1)
     frame_n = ring(cell, "n", (n_inner_x0, n_inner_y0, n_inner_x1, n_inner_y1))
 
     # sink bias: mnd and mns share their source
@@ -167,56 +171,21 @@ def draw_mirror():
     rect(cell, "met2", vc_col[0], hop_y, riser_x + 0.5, hop_y + 0.5)
     p_inner_x1 = riser_x + 1.0
 
-    # vp spine: cascode diode drain, both rows' gates, the mim
-    spine_top = n_inner_y1 + 1.2
-    rect(cell, "met3", spine_x0, strap_y, spine_x1, spine_top)
+    # the n-well runs on 8 um past row 1's gate line, so that the line's fringe lands on vdd, not on the substrate
+    well_y1 = n_inner_y1 + 8.0
+    rect(cell, "nwell", frame_n[0] - 0.18, n_inner_y1, frame_n[2] + 0.18, well_y1)
+    p_inner_y1 = well_y1 + 0.5
+
+    # vp spine: cascode diode drain and both rows' gates
+    middles = [(box[1] + box[3]) / 2 for box in vp_straps]
+    spine = rect(cell, "met3", spine_x0, strap_y, spine_x1, max(middles) + 0.25)
     diode = cascodes["mpcb"]["sd"]
     rect(cell, "met2", spine_x0, strap_y, diode[1][2], strap_y + 0.5)
     via_stack(cell, (spine_x0, strap_y, spine_x1, strap_y + 0.5), "met2", "met3")
-    for strap_box in vp_straps:
-        middle = (strap_box[1] + strap_box[3]) / 2
+    for strap_box, middle in zip(vp_straps, middles):
         via_stack(cell, (strap_box[2] - 0.6, strap_box[1], strap_box[2], strap_box[3]), "met1", "met2")
         rect(cell, "met2", strap_box[2] - 0.6, middle - 0.25, spine_x1, middle + 0.25)
         via_stack(cell, (spine_x0, middle - 0.25, spine_x1, middle + 0.25), "met2", "met3")
-
-    # vp mim: capm on vp through met4, met3 plate on vdd
-    # capm.10 allows no diff, poly, li or met1 edge under a capm, so the mim sits above the array.
-    # The n-well runs on under the mim so that the fringe of the row 1 gate line lands on vdd,
-    # not on the substrate.
-    cap_size, cap_space, shield = 50, 1.0, 1.0
-    cap_y = n_inner_y1 + 2.6
-    cap_x0 = n_inner_x0 + shield
-    plates = [cap_mim(cell, cap_x0 + i * (cap_size + cap_space), cap_y, cap_size, cap_size) for i in range(4)]
-    bottom = (cap_x0 - shield, n_inner_y1 + 1.6, plates[-1]["top"][2] + shield, cap_y + cap_size + shield)
-    rect(cell, "met3", *bottom)
-    flanges = [(bottom[0], spine_x0 - 1.0)]
-    if bottom[2] > spine_x1 + 1.0:
-        flanges.append((spine_x1 + 1.0, bottom[2]))
-    for x0, x1 in flanges:
-        rect(cell, "met3", x0, n_inner_y1 - 0.2, x1, bottom[1])
-        via_stack(cell, (max(x0, n_inner_x0) + 0.5, n_inner_y1 - 0.055, x1 - 0.5, n_inner_y1 + 0.345), "met1", "met3")
-    tops = [plate["top"] for plate in plates]
-    rect(cell, "met4", tops[0][0], tops[0][1], tops[-1][2], tops[0][1] + 2.0)
-    rect(cell, "met4", spine_x0, spine_top - 1.0, spine_x1, tops[0][1] + 2.0)
-    via_stack(cell, (spine_x0, spine_top - 1.0, spine_x1, spine_top), "met3", "met4")
-    well = rect(cell, "nwell", frame_n[0] - 0.18, n_inner_y1, bottom[2] + 1.0, bottom[3] + 1.0)
-
-    # vc mims (4 x 45 x 45 um): capm on vc through met4, met3 plate on vdd, in a row above the
-    # vp mims at the right, their plates on the vp mims' sheet and their n-well on its well.
-    # vc reaches them on met4 from the top of its riser, up the right-hand side
-    vc_size = 45
-    vc_y = cap_y + cap_size + 2.0
-    vc_x = riser_x - 1.5 - vc_size
-    vc_caps = [cap_mim(cell, vc_x - i * (vc_size + 2.0), vc_y, vc_size, vc_size) for i in (3, 2, 1, 0)]
-    vc_sheet = rect(cell, "met3", vc_caps[0]["bottom"][0], bottom[3] - 0.1, vc_caps[-1]["bottom"][2],
-                    vc_caps[-1]["bottom"][3])
-    vc_well = rect(cell, "nwell", vc_sheet[0] - 1.0, bottom[3], vc_sheet[2] + 1.0, vc_sheet[3] + 1.0)
-    vc_tops = [cap["top"] for cap in vc_caps]
-    middle = snap(vc_y + vc_size / 2)
-    rect(cell, "met4", vc_tops[0][0], middle - 1.0, riser_x + 0.5, middle + 1.0)
-    rect(cell, "met4", riser_x, vc[1] - 0.05, riser_x + 0.5, middle + 1.0)
-    via_stack(cell, (riser_x, vc[1] - 0.3, riser_x + 0.5, vc[3] + 0.05), "met2", "met4")
-    p_inner_y1 = max(well[3], vc_well[3]) + 0.5
 
     frame_p = ring(cell, "p", (p_inner_x0, p_inner_y0, p_inner_x1, p_inner_y1))
     rect(cell, "met1", vss_col[0], frame_p[1], vss_col[2], vss_col[1])
@@ -224,33 +193,147 @@ def draw_mirror():
         source = device["sd"][0]
         rect(cell, "met1", source[0], frame_p[1], source[2], source[1])
 
-    # ports on met3 at the bottom edge; vp is the spine's own foot
-    edge = frame_p[1] - 0.125
-    rect(cell, port_metal, spine_x0, edge, spine_x1, strap_y)
-    label(cell, port_metal, (spine_x0 + spine_x1) / 2, edge + 0.2, "vp")
-    ports = [("x", cascodes["mpca"])] + [(f"iout{k}", cascodes[f"mc{k}"]) for k in range(4)]
-    for name, device in ports:
+    # port pads: the met2 drain straps of mpca and the output cascodes, met3 over the switch gates
+    for name, device in [("x", cascodes["mpca"])] + [(f"iout{k}", cascodes[f"mc{k}"]) for k in range(4)]:
         middle = snap((device["box"][0] + device["box"][2]) / 2)
-        via_stack(cell, (middle - 0.3, strap_y, middle + 0.3, strap_y + 0.5), "met2", port_metal)
-        rect(cell, port_metal, middle - 0.3, edge, middle + 0.3, strap_y + 0.5)
-        label(cell, port_metal, middle, edge + 0.2, name)
-    vdd_x = array_x0 + 3.0
-    via_stack(cell, (vdd_x, n_inner_y0 - 0.29, vdd_x + 1.0, n_inner_y0 + 0.05), "met1", port_metal)
-    rect(cell, port_metal, vdd_x, edge, vdd_x + 1.0, n_inner_y0 + 0.05)
-    label(cell, port_metal, vdd_x + 0.5, edge + 0.2, "vdd")
-    vss_x = array_x0 + 6.0
-    via_stack(cell, (vss_x, frame_p[1] - 0.05, vss_x + 1.0, frame_p[1] + 0.29), "met1", port_metal)
-    rect(cell, port_metal, vss_x, edge, vss_x + 1.0, frame_p[1] + 0.29)
-    label(cell, port_metal, vss_x + 0.5, edge + 0.2, "vss")
+        pads[name] = (middle - 0.3, strap_y, middle + 0.3, strap_y + 0.5)
     for k, device in enumerate(steers):
         gate = device["gate"]
         middle = snap((gate[0] + gate[2]) / 2)
-        via_stack(cell, (middle - 0.25, gate[1], middle + 0.25, gate[3] + 0.12), "met1", port_metal)
-        rect(cell, port_metal, middle - 0.25, edge, middle + 0.25, gate[3] + 0.12)
-        label(cell, port_metal, middle, edge + 0.2, f"off{k}")
+        pads[f"off{k}"] = via_stack(cell, (middle - 0.25, gate[1], middle + 0.25, gate[3] + 0.12), "met1", "met3")
+    pads["vc"] = via_stack(cell, (riser_x, hop_y, riser_x + 0.5, hop_y + 0.5), "met2", "met3")
+    pads["riser"] = (riser_x, hop_y, riser_x + 0.5, vc[3] + 0.05)
+    pads["spine"] = spine
+    pads["tap"] = tap1
+    pads["n_ring"] = frame_n
+    pads["p_ring"] = frame_p
+    pads["edge"] = frame_p[2] + 0.125
+    return pads
 
-    # vc for the start-up's sink, down from the foot of its riser
-    via_stack(cell, (riser_x, hop_y, riser_x + 0.5, hop_y + 0.5), "met2", port_metal)
-    rect(cell, port_metal, riser_x, edge, riser_x + 0.5, hop_y + 0.5)
-    label(cell, port_metal, riser_x + 0.25, edge + 0.2, "vc")
+
+def draw_mirror():
+    """The array turned upright under one met4 sheet on vdd that carries the vp and vc capacitors;
+    ports on met3 along the bottom edge."""
+    cell = layout.create_cell("krestel_mirror")
+    array = layout.create_cell("krestel_mirror_array")
+    pads = draw_array(array)
+    height = pads["edge"]
+    cell.insert(db.CellInstArray(array.cell_index(), db.Trans(db.Trans.R270, db.Vector(0, nm(height)))))
+
+    def turn(box):
+        return (box[1], height - box[2], box[3], height - box[0])
+
+    spine, tap1 = turn(pads["spine"]), turn(pads["tap"])
+    n_ring, p_ring = turn(pads["n_ring"]), turn(pads["p_ring"])
+    n_bottom = (n_ring[1], n_ring[1] + 0.29)
+    p_bottom = (p_ring[1], p_ring[1] + 0.29)
+
+    # port columns left of the p ring, the highest pad outermost so that no two cross
+    # The outputs and x run on met2 under a met3 plate on vss, with a vss line between each two. Under
+    # the vdd sheet alone an output had 10 fF to vdd, which adds supply ripple, and two neighbours shared 7 fF.
+    names = sorted(["vc", "x"] + [f"iout{k}" for k in range(4)] + [f"off{k}" for k in range(4)],
+                   key=lambda name: turn(pads[name])[1])
+    column_w, column_pitch, shield_w = 0.4, 0.8, 0.35
+    shielded = [f"iout{k}" for k in range(4)] + ["x"]
+    middle, shields = -0.6, []
+    for index, name in enumerate(names):
+        pad = turn(pads[name])
+        if name not in shielded:
+            if index:
+                middle -= column_pitch
+            rect(cell, "met3", middle - column_w / 2, pad[1], pad[2], pad[3])
+            rect(cell, "met3", middle - column_w / 2, 0, middle + column_w / 2, pad[3])
+        else:
+            # 0.4 um from the switch gates' columns, as m3.3cd wants beside the plate
+            shield_x = middle - column_w / 2 - (0.3 if shields else 0.4) - shield_w
+            shields.append(rect(cell, "met2", shield_x, 0.8, shield_x + shield_w, pad[1] - 0.4))
+            middle = shield_x - 0.3 - column_w / 2
+            rect(cell, "met2", middle - column_w / 2, pad[1], pad[2], pad[3])
+            rect(cell, "met2", middle - column_w / 2, 0.3, middle + column_w / 2, pad[3])
+            via_stack(cell, (middle - column_w / 2, 0.3, middle + column_w / 2, 1.2), "met2", "met3")
+            rect(cell, "met3", middle - column_w / 2, 0, middle + column_w / 2, 1.2)
+        label(cell, "met3", middle, 0.2, name)
+    left = middle - column_w / 2 - 0.5
+    rect(cell, "met1", shields[-1][0], 0.8, p_ring[0] + 0.29, 1.6)
+    cover = rect(cell, "met3", left + 0.2, 2.0, shields[0][2], turn(pads["x"])[3] + 0.5)
+    rect(cell, "met3", cover[0], max(turn(pads[name])[3] for name in names if name not in shielded) + 0.4,
+         1.5, cover[3])
+    for shield in shields:
+        via_stack(cell, (shield[0], 0.8, shield[2], 1.6), "met1", "met2")
+        via_stack(cell, (shield[0], cover[1], shield[2], shield[3]), "met2", "met3")
+
+    # vss from the p ring
+    vss_x = 35.0
+    via_stack(cell, (vss_x, p_bottom[0] - 0.05, vss_x + 1.0, p_bottom[1]), "met1", "met3")
+    rect(cell, "met3", vss_x, 0, vss_x + 1.0, p_bottom[1])
+    label(cell, "met3", vss_x + 0.5, 0.2, "vss")
+
+    # vp runs down from the spine to the edge over a met2 plate on vdd, which covers the p ring and
+    # the substrate between the rings, so that vp's track faces vdd below as well as above
+    vdd_x, vp_x = 40.0, 45.5
+    floor = rect(cell, "met2", vdd_x, 0, vp_x + 4.0, n_bottom[1])
+    via_stack(cell, (floor[0], n_bottom[0], floor[2], n_bottom[1]), "met1", "met2")
+    rect(cell, "met3", vdd_x, 0, vdd_x + 1.0, 3.0)
+    via_stack(cell, (vdd_x, 0.6, vdd_x + 1.0, 3.0), "met2", "met4")
+    label(cell, "met3", vdd_x + 0.5, 0.2, "vdd")
+    rect(cell, "met3", vp_x, 0, vp_x + 1.0, spine[3])
+    label(cell, "met3", vp_x + 0.5, 0.2, "vp")
+
+    # drops to met5 under the capacitors: vc from the riser, vp from its track 4.5 um off the edge,
+    # away from the top cell's channel
+    drop = 2.2
+    vp_drop = via_stack(cell, (vp_x + 0.5 - drop / 2, 4.5, vp_x + 0.5 + drop / 2, 4.5 + drop), "met3", "met5")
+    riser = turn(pads["riser"])
+    middle_x, middle_y = snap((riser[0] + riser[2]) / 2), snap((riser[1] + riser[3]) / 2)
+    vc_drop = via_stack(cell, (middle_x - drop / 2, middle_y - drop / 2, middle_x + drop / 2, middle_y + drop / 2),
+                        "met2", "met5")
+
+    # capacitors: vc on the left, vp on the right, a met5 line on vdd between them over the tap strip
+    # Magic wants 1.34 um from a cap2m to unrelated met4, so the drops' islands keep 1.5 um.
+    cap_l, cap_gap = 60.4, 1.0
+    vc_w, vp_w = 33.515, 41.385
+    guard_x = snap((tap1[0] + tap1[2]) / 2)
+    columns = []
+    for x0, w, drop_box in ((guard_x - 2.4 - vc_w, vc_w, vc_drop), (guard_x + 2.4, vp_w, vp_drop)):
+        y0 = snap(drop_box[3] + 1.5)
+        caps = [cap_mim2(cell, x0, y0 + i * (cap_l + cap_gap), w, cap_l) for i in range(4)]
+        # the top plates merge into one met5 plate per net, since m5.2 wants 1.6 um between two
+        for lower, upper in zip(caps, caps[1:]):
+            rect(cell, "met5", lower["top"][0], lower["top"][3] - 1.0, lower["top"][2], upper["top"][1] + 1.0)
+        rect(cell, "met5", drop_box[0], drop_box[1], drop_box[2], caps[0]["top"][1] + 1.0)
+        columns.append(caps)
+    guard = rect(cell, "met5", guard_x - 0.8, columns[0][0]["top"][1], guard_x + 0.8, columns[1][-1]["top"][3])
+    for y in range(int(guard[1]) + 2, int(guard[3]) - 3, 8):
+        via_stack(cell, (guard[0], y, guard[2], y + 2.6), "met4", "met5")
+
+    # a met5 ring on vdd round vp's plate, open only where its drop comes in
+    # Magic puts the fringe of a plate edge near the sheet's edge on the substrate, about 8 fF of
+    # vp to vss without the ring.
+    vp_plate = (columns[1][0]["top"][0], columns[1][0]["top"][1], columns[1][-1]["top"][2],
+                columns[1][-1]["top"][3])
+    outer = (guard[0], vp_plate[1] - 3.2, vp_plate[2] + 3.2, vp_plate[3] + 3.2)
+    sides = [(vp_plate[2] + 1.6, outer[1], outer[2], outer[3]),
+             (outer[0], vp_plate[3] + 1.6, outer[2], outer[3]),
+             (outer[0], outer[1], vp_drop[0] - 1.6, vp_plate[1] - 1.6),
+             (vp_drop[2] + 1.6, outer[1], outer[2], vp_plate[1] - 1.6)]
+    for side in sides:
+        rect(cell, "met5", *side)
+    for y in range(int(outer[1]) + 2, int(outer[3]) - 3, 8):
+        via_stack(cell, (sides[0][0], y, sides[0][2], y + 2.6), "met4", "met5")
+    for x in range(int(outer[0]) + 2, int(outer[2]) - 3, 8):
+        via_stack(cell, (x, sides[1][1], x + 2.6, sides[1][3]), "met4", "met5")
+
+    # the sheet: met4 on vdd over the whole block, with a hole round each drop
+    right = outer[2] + 0.5
+    top = max(height, outer[3] + 0.5)
+    sheet = db.Region(db.Box(nm(left), 0, nm(right), nm(top)))
+    for drop_box in (vp_drop, vc_drop):
+        x0, y0, x1, y1 = drop_box
+        sheet -= db.Region(db.Box(nm(x0 - 0.5), nm(y0 - 0.5), nm(x1 + 0.5), nm(y1 + 0.5)))
+    cell.shapes(layer("met4")).insert(sheet)
+
+    # the sheet reaches vdd through the tap strip between the rows, clear of the cap2m and of vp's hops
+    for y in range(int(tap1[1]) + 2, int(tap1[3]) - 2, 20):
+        if abs(y + 1 - (spine[1] + spine[3]) / 2) > 6:
+            via_stack(cell, (tap1[0], y, tap1[2], y + 2.0), "met1", "met4")
     return cell

@@ -1,13 +1,13 @@
-"""Layout of krestel_trim (cells/krestel_trim.spice): the feed-forward string, R1 with its switches, and the TC string with its tap tree."""
+"""Layout of krestel_trim (cells/krestel_trim.spice): the feed-forward string under the dampers, R1 with its switches, and the TC string with its tap tree."""
 
 import klayout.db as db
 
-from devices import layout, nm, snap, rect, label, grow, via_stack, mos, tap_strip, ring, res_high_po, strap
+from devices import layout, nm, snap, rect, label, grow, via_stack, mos, tap_strip, ring, res_high_po, cap_mim2, strap
 
 
 def draw_trim():
     cell = layout.create_cell("krestel_trim")
-    top_edge = 510.0
+    top_edge = 260.0
 
     def centre(box):
         return snap((box[0] + box[2]) / 2)
@@ -37,14 +37,14 @@ def draw_trim():
             rect(cell, "met1", right[0], right[1], inner[2], right[3])
         return strips, outer
 
-    # feed-forward: 2 dummies, 16 strips from vdd to sb, 2 dummies
-    feed, feed_ring = strip_array(0.29 + 0.48, 0.29 + 0.48 + 2.08, 0.35, 500, 0.83, 20)
-    serpentine(feed[2:18], "top")
+    # feed-forward: 2 dummies, 32 strips from vdd to sb, 2 dummies
+    feed, feed_ring = strip_array(0.29 + 0.48, 0.29 + 0.48 + 2.08, 0.35, 250, 0.83, 36)
+    serpentine(feed[2:34], "top")
 
-    # every ring of the right-hand column starts at column_x, on a vss spine
-    column_x = feed_ring[2] + 1.0
+    # every ring of the right-hand column starts at column_x, on a vss spine; x runs down over the gap
+    column_x = feed_ring[2] + 0.3
     inner_x = column_x + 0.29
-    channel_x = snap((feed_ring[2] + column_x) / 2)
+    channel_x = inner_x - 0.95
 
     # r1 switches sw4 .. sw0, nf 8 of 5 um. Even columns strap on the lower band
     # and odd ones on the upper, so that neighbours share a strap and the
@@ -52,7 +52,7 @@ def draw_trim():
     r1_pitch, r1_w, r1_l = 1.89, 1.41, 8.8
     r1_x = inner_x + 0.48
     r1_centre = r1_x + 14 * r1_pitch + snap(r1_w / 2)
-    switch_y, switch_w = 496.5, 5.0
+    switch_y, switch_w = 246.5, 5.0
     switch_size = 8 * 0.15 + 9 * (0.12 + 0.53)
     # the row sits 4.1 um right of the array's centre to clear sb's met3 at unit 4
     switch_x = r1_centre + 4.1 - 2.5 * switch_size - 2.0
@@ -158,13 +158,13 @@ def draw_trim():
         rect(cell, "met3", x - 0.5, track[1], x + 0.5, band[1])
         via_stack(cell, (x - 0.5, band[0], x + 0.5, band[1]), "met2", "met3")
 
-    # sb: r1's top to the port, the feed's end across on met4
+    # sb: r1's top to the port, the feed's end across on met2, under x
     sb_x = centre(sb_stack)
     rect(cell, "met3", sb_x - 0.5, sb_stack[1], sb_x + 0.5, top_edge)
-    feed_sb_x = centre(feed[17]["top"])
-    via_stack(cell, (feed_sb_x - 0.2, 503.5, feed_sb_x + 0.2, 504.5), "met1", "met4")
-    rect(cell, "met4", feed_sb_x - 0.2, 503.5, sb_x + 0.5, 504.5)
-    via_stack(cell, (sb_x - 0.5, 503.5, sb_x + 0.5, 504.5), "met3", "met4")
+    feed_sb_x = centre(feed[33]["top"])
+    via_stack(cell, (feed_sb_x - 0.2, 253.5, feed_sb_x + 0.2, 254.5), "met1", "met2")
+    rect(cell, "met2", feed_sb_x - 0.2, 253.5, sb_x + 0.5, 254.5)
+    via_stack(cell, (sb_x - 0.5, 253.5, sb_x + 0.5, 254.5), "met2", "met3")
     ports.append(("sb", sb_x))
 
     # tap tree, drawn growing down and mirrored onto the step tier below r1
@@ -180,11 +180,20 @@ def draw_trim():
         below = positions[-1]
         positions.append([snap((below[2 * j] + below[2 * j + 1]) / 2 + 0.79) for j in range(len(below) // 2)])
     row_pitch = 3.765
-    inverter_x = max(tap_x) + 0.935 + 1.0
-    pfet_x = inverter_x + 2.4
-    ntap_x = pfet_x + 1.48
-    tap_port_x = ntap_x + 1.5
-    bus_x = [tap_port_x + 0.9 * (5 - level) for level in range(5)]
+    last_row = -4 * row_pitch
+
+    # the code inverters stand in a band between r1 and the tree at the left, and each level's
+    # tc and tcb come down on met3 beside them, the lowest level furthest left
+    tree_top = r1_ring[1] - 4.6
+    dy = tree_top - (3.265 + 0.4 + 0.29 - last_row)
+
+    def lift(y):
+        return dy - y
+
+    inverter_x = [inner_x + 0.75 + 2.05 * bit for bit in range(5)]
+    code_x = [(x - 0.35, x + 0.935) for x in inverter_x]
+    landings = []
+    tap_port_x = vss_x + 1.0
 
     part = layout.create_cell("krestel_trim_tree")
     for level in range(5):
@@ -222,44 +231,64 @@ def draw_trim():
                 tap_via = via_stack(part, (tap_port_x - 0.2, join_band[0], tap_port_x + 0.2, join_band[1]),
                                     "met2", "met3")
 
-        # complement inverter at the row's end: nfet inside the ring, pfet in the n-well beyond it
-        nfet = mos(part, "n", inverter_x, diff_bottom, 0.5, 0.5)
-        pfet = mos(part, "p", pfet_x, diff_top - 1.0, 1.0, 0.5)
-        rect(part, "met1", nfet["sd"][1][0], diff_bottom, inverter_x + 1.08 + 0.34 + 0.1, diff_top)
-        rect(part, "met1", pfet["sd"][1][0], diff_top - 1.0, ntap_x + 0.1, diff_top)
-        out_n, out_p = nfet["sd"][0], pfet["sd"][0]
-        via_stack(part, (out_n[0], diff_bottom, out_n[2], diff_top), "met1", "met2")
-        via_stack(part, (out_p[0], diff_bottom, out_p[2], diff_top), "met1", "met2")
-        rect(part, "met2", out_n[0], diff_bottom, out_p[2], diff_top)
-        rect(part, "met2", out_n[0], diff_bottom, out_n[2], tcb_line[1])
-        for device in (nfet, pfet):
-            gate = device["gate"]
-            rect(part, "met1", gate[0], gate[1], gate[2], tc_line[1] + 0.05)
-            via_stack(part, (gate[0], tc_line[0], gate[2], tc_line[1]), "met1", "met2")
-        rect(part, "met2", min(d["gate"][0] for d in devices[0::2]), tcb_line[0], out_n[2], tcb_line[1])
-        rect(part, "met2", min(d["gate"][0] for d in devices[1::2]), tc_line[0], bus_x[level] + 0.2, tc_line[1])
-        via_stack(part, (bus_x[level] - 0.2, tc_line[0], bus_x[level] + 0.2, tc_line[1]), "met2", "met3")
+        # tc and tcb lines from their drops; each drop's met3 ends on its line
+        tc_drop, tcb_drop = code_x[level]
+        rect(part, "met2", tcb_drop - 0.3, tcb_line[0], max(d["gate"][2] for d in devices[0::2]), tcb_line[1])
+        rect(part, "met2", tc_drop - 0.3, tc_line[0], max(d["gate"][2] for d in devices[1::2]), tc_line[1])
+        for x, line in ((tc_drop, tc_line), (tcb_drop, tcb_line)):
+            rect(part, "via2", x - 0.1, line[0] + 0.075, x + 0.1, line[1] - 0.075)
+        landings.append((lift(tc_line[1]), lift(tcb_line[1])))
 
-    last_row = -4 * row_pitch
-    tree_inner = (inner_x, last_row - 3.265 - 0.4, inverter_x + 1.08 + 0.34, 0.4)
+    tree_inner = (inner_x, last_row - 3.265 - 0.4, tc_x + 34 * tc_pitch + tc_w + 0.48, 0.4)
     ring(part, "p", tree_inner)
-    ntap = (ntap_x, last_row - 1.765 - 1.3, ntap_x + 0.5, -1.465)
-    tap_strip(part, "n", ntap)
-    rect(part, "nwell", pfet_x - 0.18, ntap[1] - 0.18, ntap[2] + 0.18, ntap[3] + 0.18)
-    vdd_via = via_stack(part, (ntap[0], ntap[3] - 0.6, ntap[2], ntap[3]), "met1", "met3")
-
-    dy = r1_ring[1] - 1.0 - (3.265 + 0.4 + 0.29 - last_row)
-
-    def lift(y):
-        return dy - y
 
     cell.insert(db.CellInstArray(part.cell_index(), db.Trans(db.Trans.M0, db.Vector(0, nm(dy)))))
-    for level in range(5):
-        y = lift(-level * row_pitch - 0.175)
-        rect(cell, "met3", bus_x[level] - 0.2, y, bus_x[level] + 0.2, top_edge)
-        ports.append((f"tc{level}", bus_x[level]))
     rect(cell, "met3", tap_port_x - 0.2, lift(tap_via[3]), tap_port_x + 0.2, top_edge)
     ports.append(("tap", tap_port_x))
+
+    # code inverters: nfets over the tree's ring, which is their substrate tap, and pfets under an
+    # n-well tap. Each pfet's source steps left to rise to the tap, past its gate's contact
+    row_n = tree_top + 0.34
+    row_p = row_n + 1.3
+    code_tap = (inverter_x[0] - 0.5, row_p + 1.7, inverter_x[-1] + 1.28, row_p + 2.2)
+    tap_strip(cell, "n", code_tap)
+    rect(cell, "nwell", code_tap[0] - 0.18, row_p - 0.18, code_tap[2] + 0.18, code_tap[3] + 0.18)
+    code_vdd_x = inverter_x[1] + 1.55
+    via_stack(cell, (code_vdd_x - 0.25, code_tap[1], code_vdd_x + 0.25, code_tap[3]), "met1", "met4")
+    for bit, x in enumerate(inverter_x):
+        nfet = mos(cell, "n", x, row_n, 0.5, 0.5)
+        pfet = mos(cell, "p", x, row_p, 1.0, 0.5)
+        rect(cell, "poly", x + 0.29, row_n + 0.8, x + 0.79, row_p - 0.05)
+        source = nfet["sd"][0]
+        rect(cell, "met1", source[0], tree_top - 0.29, source[2], source[3])
+        source = pfet["sd"][0]
+        rect(cell, "met1", x - 0.5, source[1] + 0.1, source[2], source[3] - 0.1)
+        rect(cell, "met1", x - 0.5, source[1] + 0.1, x - 0.2, code_tap[3])
+        for device in (nfet, pfet):
+            via_stack(cell, device["sd"][1], "met1", "met2")
+        drain = nfet["sd"][1]
+        rect(cell, "met2", drain[0], row_n, drain[2], row_p + 1.0)
+
+        # tc from the gate and tcb from the drain, down to their level of the tree
+        tc_drop, tcb_drop = code_x[bit]
+        gate = nfet["gate"]
+        rect(cell, "met1", tc_drop - 0.2, gate[1], gate[2], gate[3])
+        tc_stack = via_stack(cell, (tc_drop - 0.2, gate[1] - 0.1, tc_drop + 0.2, gate[3] + 0.2), "met1", "met3")
+        tcb_stack = via_stack(cell, (tcb_drop - 0.2, row_n, tcb_drop + 0.2, row_n + 0.5), "met2", "met3")
+        tc_bottom, tcb_bottom = landings[bit]
+        rect(cell, "met3", tc_drop - 0.2, tc_bottom, tc_drop + 0.2, tc_stack[3])
+        rect(cell, "met3", tcb_drop - 0.2, tcb_bottom, tcb_drop + 0.2, tcb_stack[3])
+
+    # tc4 .. tc0 come down beside tap and cross the tree's top on met4 to their inverters
+    for bit in range(5):
+        x = tap_port_x + 0.9 * (5 - bit)
+        y = tree_top - 4.5 + 1.0 * bit
+        tc_drop = code_x[bit][0]
+        rect(cell, "met3", x - 0.2, y, x + 0.2, top_edge)
+        via_stack(cell, (x - 0.2, y, x + 0.2, y + 0.6), "met3", "met4")
+        rect(cell, "met4", tc_drop - 0.2, y, x + 0.2, y + 0.6)
+        via_stack(cell, (tc_drop - 0.2, y, tc_drop + 0.2, y + 0.6), "met3", "met4")
+        ports.append((f"tc{bit}", x))
 
     # tc string: step tier under the tree, then rbot, rtop b and rtop a
     # rbot's 15 units end under s0, and rtop's 58 split 30 in b and 28 in a, since each tier needs an even count
@@ -329,8 +358,9 @@ def draw_trim():
     rect(cell, "met3", channel_x - 0.25, upper_a_y + tc_l + 0.6, channel_x + 0.25, top_edge)
     ports.append(("x", channel_x))
 
-    # vss spine, and bridges to the right-aligned rbot ring
+    # vss spine, one implant over the gap, and bridges to the right-aligned rbot ring
     rect(cell, "met1", feed_ring[2] - 0.1, upper_a_ring[1], column_x + 0.1, switch_ring[3])
+    rect(cell, "psdm", feed_ring[2], upper_a_ring[1] - 0.125, column_x, switch_ring[3] + 0.125)
     rect(cell, "met1", step_ring[2] - 0.29, lower_ring[3] - 0.1, step_ring[2], step_ring[1] + 0.1)
     rect(cell, "met1", lower_ring[0], upper_b_ring[3] - 0.1, lower_ring[0] + 0.29, lower_ring[1] + 0.1)
     ports.append(("vss", vss_x))
@@ -338,32 +368,43 @@ def draw_trim():
     # feed switch above the feed's top: drain on the feed's first head, gate on stby,
     # source on an n-well tap beside it
     feed_x = centre(feed[2]["top"])
-    switch = mos(cell, "p", 4.0, 506.4, 1.0, 0.5)
-    feed_tap = (5.6, 506.4, 6.1, 508.4)
+    switch = mos(cell, "p", 4.0, 256.4, 1.0, 0.5)
+    feed_tap = (5.6, 256.4, 6.1, 258.4)
     tap_strip(cell, "n", feed_tap)
-    rect(cell, "nwell", switch["box"][0] - 0.18, 506.22, feed_tap[2] + 0.18, feed_tap[3] + 0.18)
-    via_stack(cell, (feed_x - 0.16, 503.5, feed_x + 0.16, 504.5), "met1", "met2")
+    rect(cell, "nwell", switch["box"][0] - 0.18, 256.22, feed_tap[2] + 0.18, feed_tap[3] + 0.18)
+    via_stack(cell, (feed_x - 0.16, 253.5, feed_x + 0.16, 254.5), "met1", "met2")
     drain = switch["sd"][0]
     via_stack(cell, drain, "met1", "met2")
-    rect(cell, "met2", feed_x - 0.16, 503.5, feed_x + 0.16, 507.2)
-    rect(cell, "met2", feed_x - 0.16, 506.6, drain[2], 507.2)
+    rect(cell, "met2", feed_x - 0.16, 253.5, feed_x + 0.16, 257.2)
+    rect(cell, "met2", feed_x - 0.16, 256.6, drain[2], 257.2)
     source = switch["sd"][1]
     rect(cell, "met1", source[0], source[1] + 0.1, feed_tap[0], source[3] - 0.1)
     gate = switch["gate"]
     middle = centre(gate)
-    rect(cell, "met1", middle - 0.145, gate[1], middle + 0.145, 508.5)
-    stby = via_stack(cell, (middle - 0.25, 508.0, middle + 0.25, 508.5), "met1", "met3")
+    rect(cell, "met1", middle - 0.145, gate[1], middle + 0.145, 258.5)
+    stby = via_stack(cell, (middle - 0.25, 258.0, middle + 0.25, 258.5), "met1", "met3")
     rect(cell, "met3", stby[0], stby[1], stby[2], top_edge)
     ports.append(("stby", middle))
 
-    # vdd: the feed switch's tap, and across on met4 to the inverters' n-tap
+    # vdd: the feed switch's tap, and across on met4 to the code inverters' n-tap
     vdd_x = centre(feed_tap)
-    via_stack(cell, (feed_tap[0], 507.6, feed_tap[2], 508.4), "met1", "met4")
-    rect(cell, "met3", feed_tap[0], 507.6, feed_tap[2], top_edge)
-    rect(cell, "met4", feed_tap[0], 507.6, ntap[2], 508.4)
-    rect(cell, "met3", ntap[0], lift(vdd_via[3]), ntap[2], 508.4)
-    via_stack(cell, (ntap[0], 507.6, ntap[2], 508.4), "met3", "met4")
+    via_stack(cell, (feed_tap[0], 257.6, feed_tap[2], 258.4), "met1", "met4")
+    rect(cell, "met3", feed_tap[0], 257.6, feed_tap[2], top_edge)
+    rect(cell, "met4", feed_tap[0], 257.6, code_vdd_x + 0.25, 258.4)
+    rect(cell, "met4", code_vdd_x - 0.25, code_tap[1], code_vdd_x + 0.25, 258.4)
     ports.append(("vdd", vdd_x))
+
+    # dampers over the feed string: x on met5, dropping onto its channel over the gap, and
+    # vss on the met4 plate, which drops to the ring's left side
+    for bottom in (1.0, 72.5):
+        damper = cap_mim2(cell, 0.5, bottom, 28.8, 69.4)
+        plate = damper["bottom"]
+        for y in range(int(plate[1]) + 4, int(plate[3]) - 1, 10):
+            via_stack(cell, (0.0, y, 0.45, y + 1.0), "met1", "met4")
+        middle = snap(bottom + 34.7)
+        drop = via_stack(cell, (plate[2] + 1.0, middle - 1.0, plate[2] + 3.1, middle + 1.0), "met3", "met5")
+        rect(cell, "met5", damper["top"][2] - 2.0, drop[1], drop[2], drop[3])
+        rect(cell, "met3", channel_x - 0.25, drop[1], channel_x + 0.25, upper_a_y + tc_l + 0.6)
 
     cell.flatten(True)
     if layout.has_cell("krestel_trim_tree"):

@@ -35,7 +35,7 @@ class Design:
     string_steps: int = 31
     string_bottom: int = 15
     tree_levels: int = 5
-    feed_units: int = 16
+    feed_units: int = 32
     r1_base_units: int = 10
     r1_half_units: int = 2          # in parallel below the base
     r1_bits: tuple = (("par", 4), ("par", 2), ("ser", 1), ("ser", 2), ("ser", 4))
@@ -45,7 +45,7 @@ class Design:
     nmos_unit: tuple = (10, 4)
     pmos_unit: tuple = (64, 6.4)
     divider_unit: tuple = (0.35, 250)
-    feed_unit: tuple = (0.35, 500)      # twice the divider's strip
+    feed_unit: tuple = (0.35, 250)      # the divider's strip
     string_unit: tuple = (0.35, 38.4)
     r1_unit: tuple = (1.41, 8.8)
     r1_switch: tuple = (40, 0.15)
