@@ -96,7 +96,9 @@ xrht5 ht4 ht5 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrht6 ht5 ht6 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrht7 ht6 ht7 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrht8 ht7 ht vss sky130_fd_pr__res_high_po w=0.35 l=250
-xcht ht vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* cht and ckt1 .. ckt3 are cap_mim_m3_2 over the strips, 18.2 x 56.18 so that they fit the array's
+* width with the area of the former 32 x 32
+xcht ht vss sky130_fd_pr__cap_mim_m3_2 w=18.2 l=56.18
 xmhtr ht inj vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * kt rises about 8 us after the injector starts, if it has not stopped, so that a detector
 * that never trips cannot hold the outputs off
@@ -108,9 +110,9 @@ xrkt5 kt4 kt5 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrkt6 kt5 kt6 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrkt7 kt6 kt7 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrkt8 kt7 kt vss sky130_fd_pr__res_high_po w=0.35 l=250
-xckt1 kt vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xckt2 kt vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xckt3 kt vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xckt1 kt vss sky130_fd_pr__cap_mim_m3_2 w=18.2 l=56.18
+xckt2 kt vss sky130_fd_pr__cap_mim_m3_2 w=18.2 l=56.18
+xckt3 kt vss sky130_fd_pr__cap_mim_m3_2 w=18.2 l=56.18
 xmktr kt en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold = nor(ht, kt): high from the kick until either timer runs out

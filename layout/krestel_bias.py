@@ -27,7 +27,7 @@ def draw_top(blocks):
     top cell's edge and is labelled there.
     """
     cell = layout.create_cell("krestel_bias")
-    gap = 8.0
+    gap = 4.0
     edge = 0.0
 
     stubs = {}

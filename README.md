@@ -260,6 +260,34 @@ Areas are CELL.area_um2 from `signoff run signoff/krestel_layout.toml`. Area is 
 
 ![layout of the top cell](doc/layout.png)
 
+## Views
+
+| view | file | made by | checked by |
+|---|---|---|---|
+| GDS | build/gds/krestel_bias.gds | `make layout` (layout/krestel_bias.py and one script per block) | drc and lvs in signoff/krestel_layout.toml |
+| LEF abstract | build/lef/krestel_bias.lef | `make layout` (layout/lef.py) | signoff's lef check (lef key in signoff/krestel_layout.toml) |
+| Verilog model | views/krestel_bias.sv, views/krestel_bias_table.svh | the table by `make table` (views/gen_table.py) from the numpy model fitted at tt | verilog_model (Icarus, tb/krestel_bias_model_tb.sv), verilog_table, fault_verilog_wake |
+| xschem symbol | views/krestel_bias.sym | pins in the order of cells/krestel_bias.spice | symbol_ports (xschem in batch mode on bench/symbol_ports.sch) |
+
+The GDS and the LEF are build products and are not committed. The LEF is a CLASS BLOCK of the top cell's size
+with every pin as a met3 rectangle on the top edge and obstructions over all other metal of li1 to met5.
+
+The Verilog model has every pin of the subcircuit in its order: the supplies as real voltages, the outputs as
+real currents in amperes and the codes and enables as logic. Each output carries the numpy model's current for
+the pin codes at 25 C and 1.8 V (one table of the 1,024 code pairs) and is zero while ena or its en_i is low,
+while either supply is below 1.62 V, or while a code bit is unknown. After ena rises or the supply crosses
+1.62 V the outputs stay at zero for 20 us, and an output stays at zero for 5 us after its en_i rises. These are
+the rows' limits (startup_10us, wake_time, dip_restart, ena_pulse_recovery and enable_on_time), never their
+aims, so that a chip simulation cannot use the bias before the transistors guarantee it. A code change takes the
+new code's current at once; on the transistors every code pair runs at 4.6 uA or more (codes_output_floor).
+
+The model bench at tt writes the table from the model fitted in the same run, and verilog_table counts the code
+pairs where the committed table differs from it by more than 0.01%. The verilog_model bench probes every mode
+change 50 ns inside and 50 ns past its window and reads the outputs at codes 0, 16 and 31 in both fields
+against the committed table. The planted fault `fault_verilog_wake` (`tests/faults/verilog_wake.patch`) shortens
+the wake window to 10 us, which verilog_model catches. The symbol's pins follow cells/krestel_bias.spice, and
+symbol_ports compares the instance line that xschem writes with the subcircuit's ports.
+
 ## Sizing R1 by hand
 
 R1 follows from the loop with the divider ratios, the threshold term, the body effect of MB and the bleed from
