@@ -32,11 +32,12 @@ crossings: layout
 	@status=0; signoff run signoff/krestel_crossings.toml || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# after make signoff: the datasheet's tables and plots from that run, and one wake's inner nodes at tt
+# after make signoff: the datasheet's tables and plots from that run, one wake's inner nodes at tt, and the layout plot
 datasheet:
 	signoff sim $(CONFIG) transition --corner tt
 	$(PYTHON) doc/datasheet.py
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/layout_png.py
 
 layout: deps
 	$(PYTHON) layout/krestel_bias.py build/gds

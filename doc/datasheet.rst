@@ -180,12 +180,12 @@ move the other outputs by several percent. Every output is steered away in stand
      - 0
      - output i off
      - 60.7 to 61.6 uA
-     - output i at most 0.228 nA, the others within 0.00535% of their current
+     - output i at most 0.319 nA, the others within 0.00426% of their current
    * - 0
      - any
      - standby
-     - 0.84 to 1.47 nA
-     - each at most 0.0595 nA
+     - 0.834 to 1.48 nA
+     - each at most 0.0729 nA
 
 .. end states
 
@@ -207,30 +207,30 @@ min to max over the three corners.
      - Source
    * - Standby supply current
      - ena low, vdd and vdd_su together
-     - 0.84
-     - 1.02
-     - 1.47
+     - 0.834
+     - 1.03
+     - 1.48
      - nA
      - extracted
    * - Output current in standby
      - ena low, largest output
-     - 0.042
-     - 0.0512
-     - 0.0595
+     - 0.0506
+     - 0.0622
+     - 0.0729
      - nA
      - extracted
    * - Wake time
      - ena rising, to 1% of the running current
-     - 6.99
-     - 7.33
-     - 9.18
+     - 7.5
+     - 8
+     - 9.81
      - us
      - extracted
    * - Wake overshoot
      - largest output over its final current
-     - 0.000558
-     - 0.115
-     - 0.423
+     - 0.000464
+     - 0.00222
+     - 0.0803
      - %
      - extracted
    * - Start-up branch current after a wake
@@ -242,72 +242,72 @@ min to max over the three corners.
      - extracted
    * - Recovery from an ena pulse
      - 20 ns to 20 us low, to 1%
-     - 7.88
-     - 11
-     - 11.6
+     - 7.2
+     - 8.54
+     - 11.9
      - us
      - extracted
    * - Overshoot after an ena pulse
      - the same pulses
-     - 0.667
-     - 1.02
-     - 1.06
+     - 0.496
+     - 0.67
+     - 0.67
      - %
      - extracted
    * - Restart after a supply dip
      - to 0.8 V and to 0 V for 20 us, from 1.62 V to 1%
-     - 6.79
-     - 11.1
-     - 15.6
+     - 4.39
+     - 10.4
+     - 14.9
      - us
      - extracted
    * - Overshoot after a supply dip
      - the same dips
-     - 1.32
-     - 1.95
-     - 1.95
+     - 0.722
+     - 1.3
+     - 1.35
      - %
      - extracted
    * - Start-up overshoot
      - 10 us and 1 ms ramps, centred codes
-     - 0.388
-     - 0.488
-     - 0.709
+     - 0.091
+     - 0.091
+     - 0.159
      - %
      - extracted
    * - Switched-off output
      - en_i low
-     - 0.166
-     - 0.199
-     - 0.228
+     - 0.224
+     - 0.274
+     - 0.319
      - nA
      - extracted
    * - Output switch-on time
      - en_i rising, to 1%
-     - 0.78
-     - 0.916
-     - 1.34
+     - 0.786
+     - 0.924
+     - 1.35
      - us
      - extracted
    * - Other outputs while switching, peak
      - en_i falling and rising
-     - 1.38
-     - 1.53
-     - 1.86
+     - 1.36
+     - 1.5
+     - 1.85
      - %
      - extracted
    * - Other outputs, settling to 0.1%
      - after each edge of en_i
      - 2.69
-     - 3.42
-     - 4.26
+     - 3.41
+     - 4.25
      - us
      - extracted
    * - Other outputs, steady change
      - en_i low
-     - 0.00281
-     - 0.00535
-     - 0.00535
+     - 0.00248
+     - 0.00426
+     - 0.00426
      - %
      - extracted
 
@@ -338,13 +338,13 @@ runs through four phases, shown here for a wake after running at tt (``make tran
      - ends 1.3 us after ena rises
    * - trip
      - The detector's copy of the mirror current passes its trip and the nand turns the injector's enable off. The loop takes x, vp and the gates the rest of the way to their running levels.
-     - ends 3.5 us after ena rises
+     - ends 3.57 us after ena rises
    * - hold
      - The steering switches hold every unit's drain at vss from the kick until a timer of about 2 us after the trip runs out, so that no charge from the kick reaches an output. A second timer of about 8 us from the kick releases the outputs whatever the detector does.
-     - ends 5.94 us after ena rises
+     - ends 5.98 us after ena rises
    * - release
      - The outputs rise once, through the steering gates' 230 kohm and 2 pF edge, to within 1% of their running current.
-     - ends 7.24 us after ena rises, 0.158% over its final current at most
+     - ends 7.91 us after ena rises, 0.00871% over its final current at most
 
 .. end transition
 
@@ -379,16 +379,16 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - Source
    * - Output error before trim
      - centred codes, corner temperature and supply
-     - 2.66
-     - 2.66
-     - 19.5
+     - 2.65
+     - 2.65
+     - 19.6
      - %
      - extracted
    * - Output error after trim
      - -40 to 85 C, corner supply, every output
-     - 0.701
-     - 0.701
-     - 1.42
+     - 0.711
+     - 0.711
+     - 1.41
      - %
      - extracted
    * - Temperature coefficient after trim
@@ -400,23 +400,23 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - extracted
    * - Line sensitivity
      - 1.62 to 1.98 V
-     - 0.39
-     - 0.425
-     - 0.506
+     - 0.398
+     - 0.431
+     - 0.511
      - %/V
      - extracted
    * - Supply ripple to output
      - 1 MHz, vdd and vdd_su together
-     - 2.98
-     - 3.84
-     - 7.26
+     - 2.83
+     - 3.64
+     - 7.02
      - %/V
      - extracted
    * - Start-up time
      - 10 us ramp, after vdd crosses 1.62 V
-     - 4.36
-     - 5.38
-     - 7.84
+     - 4.68
+     - 6.09
+     - 8.71
      - us
      - extracted
    * - Start-up time
@@ -435,9 +435,9 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - extracted
    * - Output mismatch (sigma)
      - iout0 against iout1, 30 samples, before trim
-     - 0.389
-     - 0.389
-     - 0.389
+     - 0.367
+     - 0.367
+     - 0.367
      - %
      - extracted
    * - Quiescent current
@@ -449,16 +449,16 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - extracted
    * - Core loop gain, peak
      - 10 Hz to 1 GHz
-     - 0.331
-     - 0.352
-     - 0.367
+     - 0.329
+     - 0.35
+     - 0.366
      - 
      - extracted
    * - Output noise density
      - 100 kHz, worst output
-     - 6.35
-     - 7.09
-     - 7.11
+     - 6.22
+     - 6.94
+     - 6.97
      - pA/rtHz
      - extracted
    * - Output compliance, low end
@@ -477,9 +477,9 @@ time of 0 means that the outputs had settled before the supply crossed 1.62 V.
      - extracted
    * - Model against transistors
      - trimmed outputs, -40 to 85 C
-     - 0.0854
-     - 0.0854
-     - 0.268
+     - 0.0754
+     - 0.0754
+     - 0.257
      - %
      - model, extracted
    * - Trimmed yield over mismatch
@@ -530,34 +530,34 @@ corner.
      - Model against transistors (%)
    * - tt
      - 18 / 19
-     - 2.66
-     - 3
+     - 2.65
+     - 2.99
      - 35.4
-     - 0.701
+     - 0.711
      - 19.4
      - 2.6
      - 0.769
-     - 0.0854
+     - 0.0754
    * - slow_cold
      - 16 / 7
      - 20
      - 20.1
-     - 33.7
-     - 1.14
+     - 33.5
+     - 1.12
      - 36.2
      - 20.2
      - 0.981
-     - 0.268
+     - 0.257
    * - fast_hot
      - 19 / 26
-     - 18.5
+     - 18.4
      - 18.9
-     - 71.9
-     - 1.42
+     - 72
+     - 1.41
      - 36.3
      - 18.4
      - 1.33
-     - 0.109
+     - 0.0999
 
 .. end errors
 
@@ -695,11 +695,44 @@ reset. When we and lock are high at the same edge, the write lands and the lock 
 
 .. end register
 
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - View
+     - File
+     - Made and checked by
+   * - GDS
+     - build/gds/krestel_bias.gds
+     - ``make layout``; DRC and LVS in signoff/krestel_layout.toml
+   * - LEF abstract
+     - build/lef/krestel_bias.lef
+     - ``make layout``; signoff's lef check. CLASS BLOCK, the top's size, each pin a 0.5 x 1 um met3 rectangle
+       at the top edge, obstructions over all other metal from li1 to met5
+   * - Verilog model
+     - views/krestel_bias.sv, views/krestel_bias_table.svh
+     - table by ``make table`` from the numpy model fitted at tt; rows verilog_model and verilog_table,
+       fault_verilog_wake
+   * - xschem symbol
+     - views/krestel_bias.sym
+     - row symbol_ports, which netlists a schematic with the symbol in xschem's batch mode
+
+The Verilog model takes the supplies as real voltages and gives each output as a real current in amperes: the
+numpy model's current for the pin codes at 25 C and 1.8 V, or zero. An output is zero while ena or its en_i is
+low, while vdd or vdd_su is below 1.62 V, while a code bit is unknown, for 20 us after ena rises or the supply
+crosses 1.62 V, and for 5 us after its en_i rises. These windows are the rows' limits, not their aims, so that a
+chip simulation cannot rely on the bias earlier than the transistors guarantee it. A code change takes the new
+code's current at once.
+
 Area
 ----
 
 Areas from ``signoff run signoff/krestel_layout.toml`` in the same run, where every cell is DRC and LVS clean.
-Area is reported, not bound.
+The blocks stand in one row of at most 266 um under a channel of met2 tracks, with every capacitor stacked over
+its block's devices as a cap_mim_m3_2, and a goal bounds the top at 100,000 um² (0.10 mm²).
 
 .. begin areas (written by doc/datasheet.py, do not edit)
 
@@ -709,17 +742,17 @@ Area is reported, not bound.
    * - Cell
      - Area (um²)
    * - krestel_core
-     - 33,511
+     - 18,136
    * - krestel_trim
-     - 43,746
+     - 23,364
    * - krestel_mirror
-     - 39,048
+     - 22,302
    * - krestel_startup
-     - 17,328
+     - 11,082
    * - krestel_enable
-     - 12,603
+     - 5,692
    * - krestel_bias
-     - 325,619
+     - 95,389
 
 .. end areas
 

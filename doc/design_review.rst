@@ -70,7 +70,7 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
    * - The assembled top cell would get no DRC, LVS or extraction, so a wiring error between blocks could ship,
        and the top-level vp and x wires would be missing from the extracted rows.
      - A wrong chip passes
-     - Every block and the top cell are drawn by layout/krestel_bias.py. signoff/krestel_layout.toml holds all
+     - Every block and the top cell are drawn by the scripts under layout/. signoff/krestel_layout.toml holds all
        five cells to DRC and LVS, and every locked row runs on the flat extraction of the top.
      - drc, lvs and top_function in signoff/krestel_layout.toml; every locked row; fault_layout
    * - A 1 ms ramp could leave the core held at a small current at the detector's trip point. Settling is
@@ -143,11 +143,15 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
    * - Capacitor plates or enable lines over the resistor arrays load the gates: a vss plate over divider A
        gives ga about 50 fF to ground, a vdd plate over ga, gb or sb couples supply ripple.
      - Erodes startup_10us and supply_ripple_1mhz
-     - No plate moved. The enable block stands between the start-up and the mirror, its lines run as met2
-       tracks in the channel above the blocks, over no array, and the run track, which carries vdd's ripple,
-       has the upper vdd track and stby beside it, away from sb, x and tap.
-     - startup_10us and supply_ripple_1mhz at the three corners, and the crossings' start-up and ripple rows
-       (extracted top); the stacking of plates is left to the floorplan's compaction
+     - Every capacitor is a cap_mim_m3_2 stacked by one rule (doc/layout.rst): only the x plate of the gate
+       capacitors faces the divider array, the dampers' vss plate covers the feed-forward string and not R1,
+       the vp and vc capacitors stand on a vdd sheet over the mirror, and the enable block's and start-up's
+       capacitors cover their own strips, never the vp copy or the detector. The enable block's lines run as
+       met2 tracks in the channel above the blocks, over no array. On the extracted top ga has 12.0 fF of
+       wiring to vss and vp 14.9 fF, against 24.3 fF (the core extracted alone) and 22.0 fF before the
+       capacitors were stacked.
+     - startup_10us, supply_ripple_1mhz and core_loop_gain at the three corners (make signoff), the crossings'
+       start-up and wake rows (make crossings), extracted top; the area goal in signoff/krestel_layout.toml
    * - A wake starts with no head start, unlike a power-up timed from the 1.62 V crossing, so a 10 us aim
        fails at a row's own corner.
      - Breaks wake_time at fast_hot
@@ -155,6 +159,14 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
        acts the moment ena rises, also after an ena pulse of 200 ns.
      - wake_time and ena_pulse_recovery at the three corners (make signoff), crossing_wake_time at the
        fourteen crossings (make crossings), extracted top
+   * - The Verilog model's modes were checked against a model without modes, so a Verilog model that gives
+       the bias at the aim (10 us) lets a chip simulation use it before the transistors guarantee it.
+     - A chip simulation passes on bias that the silicon does not yet give
+     - views/krestel_bias.sv holds every output at zero for 20 us after ena rises or the supply crosses
+       1.62 V, and for 5 us after its en_i rises, the rows' limits. Its testbench probes each window 50 ns
+       inside and past its end, and the table against the numpy model is a row of the model bench at tt.
+     - verilog_model and verilog_table (make signoff); fault_verilog_wake, which shortens the wake window to
+       10 us
    * - A vp sink stopped by the detector runs past the running point: about 30 uA, needed to move 45 pF by
        1.15 V in 1.5 us, drives vp about 0.3 V below it, and after a 20 ns ena pulse it would drag a running
        mirror for about 1 us.

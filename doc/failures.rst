@@ -375,8 +375,8 @@ The project's own limit is a trip at least 50% above the core's self-holding cur
 enable_neighbour_peak
 ---------------------
 The project's own limit is 1.5% at the three corners, so that the 2% of the output switch's row also holds at
-colder cases with a higher supply. On the extracted top the other outputs move by 1.38 to 1.86% (slow_cold),
-all three together, +1.7% as en_i falls and -1.6% as it rises, against 0.68 to 1.10% on the schematic. A
+colder cases with a higher supply. On the extracted top the other outputs move by 1.37 to 1.85% (slow_cold),
+1.86% before the floorplan was compacted, all three together, +1.7% as en_i falls and -1.6% as it rises, against 0.68 to 1.10% on the schematic. A
 common move points at vp: the switched unit's drain falls about 1.3 V, and the extraction adds 11.7 to 14.9 fF
 from vp to each unit's drain node to the devices' overlap (doc/vp_capacitance.py), which at slow_cold's gm/I
 moves every mirror unit by about a percent.
@@ -424,3 +424,29 @@ crossings grew in the same change, to 17.8 us at ss_hot_1v62_rhigh against 13.0 
 the wake: with the four vc MIMs taken out of that crossing's extracted netlist, its wake still takes 25.0 us.
 The cause is not found yet, no repair has been tried, and the row stands in signoff/pending.
 
+
+Gate line over the substrate in the compacted core
+--------------------------------------------------
+With the gate capacitors moved over the divider array, ga first kept its met3 channel over a met1 plate on x
+beside the array. Its extracted capacitance to vss came out above the earlier core's 24 fF. ga now runs on met5
+over the met4 x plate from its tap to cga and on to MA's gate, which leaves 12 fF to vss (extracted core
+alone), most of it the fringe of ga's met5 edges.
+
+Code lines beside sb
+--------------------
+In the compacted trim network the code inverters first stood above R1, and a code line then passed 0.35 um
+from sb's riser with 2.2 fF to it, which would couple the trim pins' edges and ripple into sb. The inverters
+now stand in a band between R1 and the tap tree, and tc4 to tc0 cross the tree's top on met4, clear of sb.
+
+vp plate edge on the substrate
+------------------------------
+Over the mirror's vdd sheet the vp capacitors' met5 plate first gave about 8 fF of vp to vss in Magic's
+extraction, the fringe of the plate's edge near the sheet's edge. A met5 ring on vdd round the plate takes it,
+and vp's capacitance to vss on the extracted top fell from 22.0 to 14.9 fF.
+
+Outputs under the vdd sheet
+---------------------------
+The mirror's output and x lines first ran on met2 under the met4 vdd sheet alone. Each output then had about
+10 fF to vdd, which adds supply ripple to the output, and two neighbouring outputs shared about 7 fF, against
+0.6 to 1.4 fF between two outputs in the earlier mirror. They now run under a met3 plate on vss with a
+vss line between each two.

@@ -21,7 +21,8 @@ def rows_of(paths):
 
 
 # benches whose figures come from no netlist of the reference
-BENCH_SOURCES = {"logic": "RTL, Icarus", "flow": "routed, OpenROAD", "model": "model"}
+BENCH_SOURCES = {"logic": "RTL, Icarus", "flow": "routed, OpenROAD", "model": "model",
+                 "verilog_model": "Verilog model, Icarus", "symbol": "xschem netlist"}
 FIGURE_SOURCES = {"trim.model_err_pct": "model against extracted",
                   "trim.model_slope_err_pct": "model against extracted"}
 

@@ -69,61 +69,64 @@ the source column names the model, the trim register's RTL simulation or its rou
 printed by `doc/results.py` from that run's `build/signoff/krestel_bias/spec/values.csv`. A row over mismatch
 samples shows its worst sample. The rows from startup_final_match down are the project's own. In that run
 `signoff/krestel_layout.toml` ends SIGNOFF PASS and `signoff/krestel_bias.toml` ends SIGNOFF OPEN: every row
-is met but enable_neighbour_peak, which misses its own 1.5% at tt and slow_cold and stands in
-`signoff/pending` after three recorded attempts, and five of the six planted faults are caught; the sixth,
+is met but enable_neighbour_peak, which misses its own 1.5% at slow_cold and stands in
+`signoff/pending` after three recorded attempts, and six of the seven planted faults are caught; the seventh,
 fault_early_release, stands in the same list (Transitions, below).
 
 | row | limit | unit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 6 | % | 2.661 |  |  | extracted |
-| function_corners | ≤ 30 | % | 2.661 | 19.54 | 18.89 | extracted |
-| trimmed_accuracy | ≤ 6 | % | 0.701 | 1.135 | 1.416 | extracted |
-| tc_trimmed | ≤ 250 | ppm/C | 19.4 | 36.19 | 36.33 | extracted |
-| line_sensitivity | ≤ 2 | %/V | 0.4247 | 0.39 | 0.506 | extracted |
-| supply_ripple_1mhz | ≤ 10 | %/V | 3.839 | 7.258 | 2.984 | extracted |
-| startup_10us | ≤ 20 | us | 5.385 | 4.358 | 7.839 | extracted |
+| function_tt | ≤ 6 | % | 2.652 |  |  | extracted |
+| function_corners | ≤ 30 | % | 2.652 | 19.55 | 18.88 | extracted |
+| trimmed_accuracy | ≤ 6 | % | 0.711 | 1.125 | 1.407 | extracted |
+| tc_trimmed | ≤ 250 | ppm/C | 19.39 | 36.25 | 36.29 | extracted |
+| line_sensitivity | ≤ 2 | %/V | 0.4308 | 0.3977 | 0.511 | extracted |
+| supply_ripple_1mhz | ≤ 10 | %/V | 3.642 | 7.022 | 2.829 | extracted |
+| startup_10us | ≤ 20 | us | 6.093 | 4.68 | 8.713 | extracted |
 | startup_1ms | ≤ 20 | us | 0 | 0 | 0 | extracted |
 | startup_branch_current | ≤ 1 | uA | 0.151 | 0.1358 | 0.1762 | extracted |
-| output_mismatch | ≤ 0.7 | % | 0.3887 |  |  | extracted |
+| output_mismatch | ≤ 0.7 | % | 0.3673 |  |  | extracted |
 | quiescent_tt | ≤ 80 | uA | 20.79 |  |  | extracted |
-| model_agreement | ≤ 1 | % | 0.08537 | 0.2676 | 0.1087 | model against extracted |
-| core_loop_gain | ≤ 0.9 |  | 0.3523 | 0.331 | 0.3673 | extracted |
-| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 19.4 | 36.19 | 36.33 | extracted |
-| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 7.091 | 7.109 | 6.351 | extracted |
+| model_agreement | ≤ 1 | % | 0.0754 | 0.2565 | 0.09991 | model against extracted |
+| core_loop_gain | ≤ 0.9 |  | 0.3504 | 0.3286 | 0.3658 | extracted |
+| tc_trimmed_stretch (stretch) | ≤ 100 | ppm/C | 19.39 | 36.25 | 36.29 | extracted |
+| output_noise_stretch (stretch) | ≤ 10 | pA/rtHz | 6.936 | 6.966 | 6.223 | extracted |
 | logic_bench | ≤ 0 |  | 0 |  |  | RTL, Icarus |
 | logic_reset | ≤ 0 |  | 0 |  |  | RTL, Icarus |
 | flow_routed | ≤ 0 |  | 0 |  |  | routed, OpenROAD |
 | flow_setup_slack | ≥ 0 | ns | 77.81 |  |  | routed, OpenROAD |
 | flow_hold_slack | ≥ 0 | ns | 0.2217 |  |  | routed, OpenROAD |
-| startup_final_match | ≤ 1 | % | 5.794e-06 | 3.345e-07 | 1.85e-05 | extracted |
-| startup_trip_above_sustain | ≥ 50 | % | 441.4 | 70.27 | 1324 | extracted |
-| startup_trip_below_operating | ≥ 50 | % | 81.01 | 92.82 | 60.25 | extracted |
-| startup_trip_mismatch | ≥ 50 | % |  |  | 59.18 | extracted |
-| startup_overshoot | ≤ 10 | % | 0.4877 | 0.7089 | 0.3884 | extracted |
-| codes_branch | ≤ 1 | uA | 0.2119 | 0.2043 | 0.2296 | extracted |
-| codes_output_floor | ≥ 3 | uA | 5.562 | 6.714 | 4.733 | extracted |
+| startup_final_match | ≤ 1 | % | 3.853e-06 | 3.011e-07 | 1.602e-05 | extracted |
+| startup_trip_above_sustain | ≥ 50 | % | 441.5 | 70.34 | 1325 | extracted |
+| startup_trip_below_operating | ≥ 50 | % | 81.01 | 92.81 | 60.25 | extracted |
+| startup_trip_mismatch | ≥ 50 | % |  |  | 56.38 | extracted |
+| startup_overshoot | ≤ 10 | % | 0.09099 | 0.1586 | 0.1379 | extracted |
+| codes_branch | ≤ 1 | uA | 0.2119 | 0.2043 | 0.2295 | extracted |
+| codes_output_floor | ≥ 3 | uA | 5.564 | 6.715 | 4.734 | extracted |
 | compliance_low | ≤ 0.3 | V | 0 | 0 | 0 | extracted |
 | compliance_headroom | ≤ 0.35 | V | 0.2025 | 0.1823 | 0.2228 | extracted |
 | trim_in_range | ≤ 0 |  | 0 | 0 | 0 | extracted |
 | trim_codes_typed | ≤ 0 |  | 0 | 0 | 0 | extracted |
-| model_slope_agreement | ≤ 0.15 | % | 0.01539 | 0.00286 | 0.01982 | model against extracted |
+| model_slope_agreement | ≤ 0.15 | % | 0.01538 | 0.00244 | 0.02023 | model against extracted |
 | trimmed_yield (stretch) | ≥ 99 | % | 100 | 100 | 100 | model |
-| trimmed_accuracy_mismatch | ≤ 6 | % | 1.575 |  |  | extracted |
-| tc_trimmed_mismatch | ≤ 250 | ppm/C | 25.67 |  |  | extracted |
-| standby_supply | ≤ 100 | nA | 1.02 | 0.8403 | 1.465 | extracted |
-| standby_output | ≤ 1 | nA | 0.05115 | 0.04197 | 0.05955 | extracted |
-| wake_time | ≤ 20 | us | 7.331 | 6.985 | 9.177 | extracted |
-| wake_branch | ≤ 1 | uA | 0.1542 | 0.1226 | 0.1943 | extracted |
-| ena_pulse_recovery | ≤ 20 | us | 11.02 | 7.885 | 11.64 | extracted |
-| dip_restart | ≤ 20 | us | 11.11 | 6.786 | 15.6 | extracted |
-| wake_overshoot | ≤ 10 | % | 0.115 | 0.0005578 | 0.4235 | extracted |
-| pulse_overshoot | ≤ 10 | % | 1.018 | 1.06 | 0.6674 | extracted |
-| dip_overshoot | ≤ 10 | % | 1.947 | 1.321 | 1.778 | extracted |
-| enable_off | ≤ 1 | nA | 0.1991 | 0.1656 | 0.2284 | extracted |
-| enable_neighbour_peak | ≤ 1.5 | % | 1.533 | 1.862 | 1.378 | extracted |
-| enable_neighbour_settle | ≤ 5 | us | 3.417 | 2.694 | 4.262 | extracted |
-| enable_neighbour_steady | ≤ 0.1 | % | 0.005347 | 0.002811 | 0.003 | extracted |
-| enable_on_time | ≤ 5 | us | 0.916 | 0.7804 | 1.34 | extracted |
+| trimmed_accuracy_mismatch | ≤ 6 | % | 1.54 |  |  | extracted |
+| tc_trimmed_mismatch | ≤ 250 | ppm/C | 29.98 |  |  | extracted |
+| standby_supply | ≤ 100 | nA | 1.03 | 0.8341 | 1.482 | extracted |
+| standby_output | ≤ 1 | nA | 0.06225 | 0.05061 | 0.07289 | extracted |
+| wake_time | ≤ 20 | us | 8.004 | 7.503 | 9.814 | extracted |
+| wake_branch | ≤ 1 | uA | 0.1541 | 0.1226 | 0.1942 | extracted |
+| ena_pulse_recovery | ≤ 20 | us | 8.545 | 7.201 | 11.88 | extracted |
+| dip_restart | ≤ 20 | us | 10.43 | 4.393 | 14.94 | extracted |
+| wake_overshoot | ≤ 10 | % | 0.002218 | 0.0004643 | 0.08028 | extracted |
+| pulse_overshoot | ≤ 10 | % | 0.6705 | 0.5835 | 0.4962 | extracted |
+| dip_overshoot | ≤ 10 | % | 1.305 | 0.7217 | 1.349 | extracted |
+| enable_off | ≤ 1 | nA | 0.2743 | 0.2239 | 0.3194 | extracted |
+| enable_neighbour_peak | ≤ 1.5 | % | 1.5 | 1.847 | 1.365 | extracted |
+| enable_neighbour_settle | ≤ 5 | us | 3.41 | 2.695 | 4.245 | extracted |
+| enable_neighbour_steady | ≤ 0.1 | % | 0.004261 | 0.002485 | 0.002837 | extracted |
+| enable_on_time | ≤ 5 | us | 0.9237 | 0.7858 | 1.351 | extracted |
+| verilog_model | ≤ 0 |  | 0 |  |  | Verilog model, Icarus |
+| verilog_table | ≤ 0 |  | 0 |  |  | model |
+| symbol_ports | ≤ 0 |  | 0 |  |  | xschem netlist |
 
 The model's trim at each corner gives these codes, which `bench/codes.csv` holds for every bench that applies
 trimmed codes. The trim bench applies them to the extracted top from -40 to 85 C at the corner's supply. The
@@ -131,9 +134,9 @@ ten mismatch samples at tt are each trimmed on their own transistors, as a produ
 
 | corner | tc code | r1 code | worst output error, -40 to 85 C | box TC | model against transistors |
 |---|---|---|---|---|---|
-| tt | 18 | 19 | 0.70% | 19 ppm/C | 0.09% |
-| slow_cold | 16 | 7 | 1.14% | 36 ppm/C | 0.27% |
-| fast_hot | 19 | 26 | 1.42% | 36 ppm/C | 0.11% |
+| tt | 18 | 19 | 0.71% | 19 ppm/C | 0.08% |
+| slow_cold | 16 | 7 | 1.13% | 36 ppm/C | 0.26% |
+| fast_hot | 19 | 26 | 1.41% | 36 ppm/C | 0.10% |
 
 ![trimmed outputs](doc/trimmed_current.png)
 
@@ -154,17 +157,17 @@ otherwise move the other outputs by several percent. Switching an output off sav
 
 | ena | en_i | state | supply current (vdd and vdd_su) | outputs |
 |---|---|---|---|---|
-| 1 | 1 | running | 60.5 to 61.0 uA | 10 uA each after trim |
-| 1 | 0 | output i off | 60.9 to 61.5 uA | output i at most 0.23 nA, the others within 0.024% |
-| 0 | any | standby | 0.85 to 1.27 nA | each at most 0.06 nA |
+| 1 | 1 | running | 60.1 to 61.1 uA | 10 uA each after trim |
+| 1 | 0 | output i off | 60.7 to 61.6 uA | output i at most 0.32 nA, the others within 0.0043% |
+| 0 | any | standby | 0.83 to 1.48 nA | each at most 0.07 nA |
 
 The rows standby_supply to enable_on_time in the results table hold the modes at the three corners on the
-extracted top, and the table above is from the same run. The wake takes 7.0 to 9.2 us from ena rising, a pulse
-on ena of 20 ns to 20 us ends in a running reference within 11.6 us, and a dip to 0.8 V or to 0 V for 20 us
-restarts within 15.6 us of the supply's return through 1.62 V. The planted fault `fault_standby_leak`
+extracted top, and the table above is from the same run. The wake takes 7.5 to 9.8 us from ena rising, a pulse
+on ena of 20 ns to 20 us ends in a running reference within 11.9 us, and a dip to 0.8 V or to 0 V for 20 us
+restarts within 14.9 us of the supply's return through 1.62 V. The planted fault `fault_standby_leak`
 (`tests/faults/standby_leak.patch`) leaves a met2 strap across the feed-forward switch, in the drawn trim
-network and its netlist alike, and standby_supply catches it at 205 to 253 nA. enable_neighbour_peak is not met
-against its 1.5%: the other outputs move by up to 1.86% at slow_cold while one is switched, inside the 2% that
+network and its netlist alike, and standby_supply catches it at 204 to 253 nA. enable_neighbour_peak is not met
+against its 1.5%: the other outputs move by up to 1.85% at slow_cold while one is switched, inside the 2% that
 the output switch must keep at colder cases, and the row stands in `signoff/pending` after three recorded
 attempts (`doc/failures.rst`).
 
@@ -181,11 +184,11 @@ at vss, until a timer runs out about 2 us after the trip, or a second one 8 us a
 never trips. At the release the outputs rise once, through the steering gates' 230 kohm and 2 pF edge.
 
 In the wake after running at tt (`make transition`, extracted top) the kick ends at 1.3 us, the trip comes at
-3.5 us, the outputs are released at 5.9 us and stay within 1% of their running current from 7.2 us. Each
+3.6 us, the outputs are released at 6.0 us and stay within 1% of their running current from 7.9 us. Each
 gate's step ratio matches its DC transfer from x (14 pF from x to gb, 1.15 pF to ga), and the dividers'
 0.25 Mohm units let what is left decay within the hold, so no slow tail follows the release. The overshoot rows
 of the results table hold the largest output over its final current after each start-up, wake, pulse and dip at
-the three corners: 0.71% at most after a start-up, 0.42% after a wake, 1.06% after a pulse and 1.95% after a
+the three corners: 0.16% at most after a start-up, 0.08% after a wake, 0.67% after a pulse and 1.35% after a
 dip, against 10%.
 
 ![one wake's inner nodes](doc/transition.png)
@@ -194,7 +197,7 @@ dip, against 10%.
 
 The planted fault `fault_early_release` (`tests/faults/early_release.patch`) lets the outputs go at the trip
 instead of after the hold. The sinks have brought vp and vc to their running levels by then, so the wake
-overshoots by 1.9% at most (fast_hot) and wake_overshoot does not catch it; the fault stands in `signoff/pending`
+overshoots by 0.75% at most (fast_hot) and wake_overshoot does not catch it; the fault stands in `signoff/pending`
 (`doc/failures.rst`).
 
 ## Set-up
@@ -242,21 +245,27 @@ the model with the transistors at each corner.
 
 ## Layout
 
-Every block and the top cell are drawn by one klayout.db script, `layout/krestel_bias.py`, with a
-common-centroid mirror, the core's transistors in one common-centroid row, the two gate dividers interdigitated
-in one array of identical strips, and R1's base and segments interleaved. `doc/layout.rst` describes the
-floorplan, the pins and each cell's own row in `signoff/krestel_layout.toml`.
+Each block is drawn by its own klayout.db script beside its netlist's name (`layout/krestel_core.py` and so on),
+from the device helpers in `layout/devices.py`, and `layout/krestel_bias.py` places and wires them in the top
+cell and writes its LEF. The mirror is common-centroid, the core's transistors form one common-centroid row, the
+two gate dividers are interdigitated in one array of identical strips, and R1's base and segments are
+interleaved, each with dummies. The blocks stand in one row under a channel of met2 tracks, and every capacitor
+is a cap_mim_m3_2 stacked over its block's devices: the gate capacitors with x facing the divider array, the
+dampers over the feed-forward string, the vp and vc capacitors over the mirror on a vdd sheet, and the enable
+block's and start-up's capacitors over their own strips. `doc/layout.rst` describes the floorplan, the stacking
+rule, the pins and each cell's own row in `signoff/krestel_layout.toml`.
 
 | cell | size (um) | area (um²) |
 |---|---|---|
-| krestel_core | 128.8 x 260.1 | 33,511 |
-| krestel_trim | 85.8 x 510.1 | 43,746 |
-| krestel_mirror | 250.6 x 155.8 | 39,048 |
-| krestel_startup | 63.3 x 273.7 | 17,328 |
-| krestel_enable | 45.7 x 275.5 | 12,603 |
-| krestel_bias (top) | 606.2 x 537.1 | 325,619 |
+| krestel_trim | 89.8 x 260.1 | 23,364 |
+| krestel_core | 69.7 x 260.1 | 18,136 |
+| krestel_startup | 41.7 x 265.7 | 11,082 |
+| krestel_enable | 21.4 x 265.9 | 5,692 |
+| krestel_mirror | 87.0 x 256.4 | 22,302 |
+| krestel_bias (top) | 325.6 x 292.9 | 95,389 |
 
-Areas are CELL.area_um2 from `signoff run signoff/krestel_layout.toml`. Area is reported, not bound.
+Areas are CELL.area_um2 from `signoff run signoff/krestel_layout.toml`, whose goal bounds the top at
+100,000 um² (0.10 mm²). The top was 606.2 x 537.1 um (0.326 mm²) before the capacitors were stacked.
 
 ![layout of the top cell](doc/layout.png)
 
