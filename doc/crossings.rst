@@ -151,364 +151,364 @@ crossing. wake_code_extremes is a stretch row that gates nothing.
      - ≤ 1 uA
      - ≤ 20 us
    * - ff_cold_1v62_rhigh
-     - 6.198
+     - 7.037
      - 0
      - 0.1213
-     - 1.186e-05
-     - 0.5706
+     - 1.316e-05
+     - 0.125
      - 207.9
-     - 87.77
-     - 0.1771
-     - 4.647
-     - 0.3127
-     - 1.702
-     - 44.65
+     - 87.76
+     - 0.177
+     - 4.649
+     - 0.3108
+     - 1.694
+     - 44.62
      - 0
      - 0
-     - 18.2
-     - 4.773
-     - 0.2789
+     - 18.19
+     - 4.556
+     - 0.2714
      - 100
-     - 0.8431
-     - 0.04144
-     - 8.225
-     - 0.7983
-     - 0.1366
-     - 12.32
+     - 0.8366
+     - 0.05013
+     - 8.73
+     - 0.2691
+     - 0.1364
+     - 13.24
    * - ff_cold_1v62_rlow
-     - 4.259
+     - 4.756
      - 0
      - 0.1437
-     - 3.238e-07
-     - 0.4344
-     - 125.8
+     - 2.544e-07
+     - 0.006911
+     - 125.9
      - 91.23
      - 0.2151
-     - 6.433
-     - 0.3322
-     - 0.313
-     - 36.97
+     - 6.434
+     - 0.3298
+     - 0.323
+     - 37
      - 0
      - 0
-     - 13.95
-     - 6.297
-     - 0.2541
+     - 13.96
+     - 6.066
+     - 0.2441
      - 100
-     - 0.8418
-     - 0.04134
-     - 7.105
-     - 0.0007093
+     - 0.8351
+     - 0.04999
+     - 7.78
+     - 0.0005782
      - 0.1345
-     - 13.87
+     - 13.03
    * - ff_hot_1v62_rhigh
-     - 7.062
+     - 7.948
      - 0
      - 0.1221
-     - 6.259e-05
-     - 0.5508
-     - 493
-     - 83.48
-     - 0.1751
-     - 4.755
-     - 0.3669
-     - 1.702
-     - 44.65
+     - 2.075e-05
+     - 0.2119
+     - 493.2
+     - 83.47
+     - 0.175
+     - 4.757
+     - 0.3653
+     - 1.694
+     - 44.62
      - 0
      - 0
-     - 18.86
-     - 3.214
-     - 0.2789
+     - 18.85
+     - 3.058
+     - 0.2714
      - 100
-     - 1.297
-     - 0.05797
-     - 8.712
-     - 0.8353
-     - 0.1389
-     - 13.95
+     - 1.314
+     - 0.07131
+     - 9.213
+     - 0.3168
+     - 0.1388
+     - 14.94
    * - ff_hot_1v62_rlow
-     - 5.335
+     - 5.483
      - 0
      - 0.1447
-     - 1.081e-06
-     - 0.2327
-     - 328.6
-     - 88.22
+     - 8.888e-07
+     - 0.002574
+     - 328.7
+     - 88.21
      - 0.2143
-     - 6.632
-     - 0.3868
-     - 0.313
-     - 36.97
+     - 6.633
+     - 0.3849
+     - 0.323
+     - 37
      - 0
      - 0
-     - 14.36
-     - 4.052
-     - 0.2541
+     - 14.37
+     - 3.868
+     - 0.2441
      - 100
-     - 1.29
-     - 0.05769
-     - 7.805
-     - 0.001199
+     - 1.306
+     - 0.07098
+     - 8.694
+     - 0.001017
      - 0.1352
-     - 14.41
+     - 13.27
    * - ff_hot_1v98_rlow
-     - 5.583
+     - 6.204
      - 0
      - 0.1989
-     - 8.085e-07
-     - 0.03156
-     - 924.7
+     - 6.712e-07
+     - 0.03065
+     - 924.9
      - 71.8
-     - 0.2692
-     - 6.603
-     - 0.3875
-     - 0.289
-     - 42.07
+     - 0.2693
+     - 6.604
+     - 0.3856
+     - 0.301
+     - 42.08
      - 0
      - 0
-     - 14.42
-     - 3.778
-     - 0.1193
+     - 14.43
+     - 3.594
+     - 0.1075
      - 100
-     - 1.46
-     - 0.05929
-     - 8.404
-     - 0.001142
+     - 1.477
+     - 0.07259
+     - 9.155
+     - 0.0009656
      - 0.1893
-     - 14.62
+     - 13.89
    * - fs_hot_1v62_rhigh
-     - 6.309
+     - 7.015
      - 0
      - 0.1273
-     - 5.311e-05
-     - 0.7148
-     - 409.4
+     - 2.273e-05
+     - 0.3086
+     - 409.5
      - 84.31
-     - 0.1829
-     - 5
-     - 0.3614
-     - 0.4455
-     - 37.76
+     - 0.1828
+     - 5.001
+     - 0.3597
+     - 0.4378
+     - 37.7
      - 0
      - 0
      - 14.19
-     - 3.329
-     - 0.2006
+     - 3.169
+     - 0.1929
      - 100
-     - 1.202
-     - 0.0571
-     - 11.2
-     - 1.08
-     - 0.1411
-     - 13.26
+     - 1.217
+     - 0.07049
+     - 8.966
+     - 0.5357
+     - 0.141
+     - 14.2
    * - fs_hot_1v62_rlow
-     - 4.192
+     - 4.637
      - 0
      - 0.1509
-     - 6.916e-07
-     - 0.2367
-     - 261.3
+     - 5.897e-07
+     - 0.002523
+     - 261.4
      - 89.06
      - 0.2245
-     - 6.963
-     - 0.3824
-     - 0.354
-     - 45.66
+     - 6.964
+     - 0.3803
+     - 0.3442
+     - 45.76
      - 0
      - 0
-     - 20.75
-     - 4.347
-     - 0.1843
+     - 20.76
+     - 4.157
+     - 0.1733
      - 100
-     - 1.198
-     - 0.05683
-     - 7.496
-     - 0.001077
+     - 1.214
+     - 0.07017
+     - 8.335
+     - 0.0009198
      - 0.137
-     - 14.17
+     - 13.02
    * - sf_cold_1v62_rhigh
-     - 6.136
+     - 6.955
      - 0
      - 0.1054
-     - 2.049e-05
-     - 0.7101
-     - 145.3
+     - 1.444e-06
+     - 0.1926
+     - 145.4
      - 90.02
-     - 0.1577
-     - 4.599
-     - 0.3165
-     - 0.8263
-     - 42.34
+     - 0.1576
+     - 4.6
+     - 0.3145
+     - 0.8185
+     - 42.28
      - 0
      - 0
-     - 18.96
-     - 5.87
-     - 0.3263
+     - 18.95
+     - 5.651
+     - 0.3184
      - 100
-     - 0.8374
-     - 0.0428
-     - 8.067
-     - 0.7653
-     - 0.1208
-     - 11.98
+     - 0.8351
+     - 0.05146
+     - 8.554
+     - 0.2534
+     - 0.1207
+     - 12.87
    * - sf_cold_1v62_rlow
-     - 4.461
+     - 5.3
      - 0
      - 0.1266
-     - 2.4e-07
-     - 0.4084
-     - 82.88
+     - 2.066e-07
+     - 0.08577
+     - 82.95
      - 92.73
      - 0.1902
-     - 6.368
-     - 0.3347
-     - 0.9271
-     - 24.14
+     - 6.37
+     - 0.3324
+     - 0.9172
+     - 24.19
      - 0
      - 0
-     - 12.91
-     - 7.684
-     - 0.3239
+     - 12.93
+     - 7.463
+     - 0.3131
      - 100
-     - 0.8359
-     - 0.04268
-     - 7.048
-     - 0.000635
+     - 0.8334
+     - 0.0513
+     - 7.671
+     - 0.0005253
      - 0.1178
-     - 13.69
+     - 12.92
    * - ss_cold_1v62_rhigh
-     - 5.926
+     - 6.524
      - 0
      - 0.1135
-     - 1.726e-05
-     - 0.9274
-     - 135.6
+     - 3.736e-06
+     - 0.3634
+     - 135.7
      - 89.82
      - 0.1686
-     - 4.857
-     - 0.3117
-     - 1.221
-     - 48.74
+     - 4.858
+     - 0.3097
+     - 1.213
+     - 48.71
      - 0
      - 0
-     - 14.08
-     - 5.38
-     - 0.2785
+     - 14.07
+     - 5.161
+     - 0.2705
      - 100
-     - 0.8416
-     - 0.04209
-     - 10.11
-     - 1.074
-     - 0.1249
-     - 11.47
+     - 0.8358
+     - 0.05077
+     - 8.411
+     - 0.5614
+     - 0.1248
+     - 12.29
    * - ss_cold_1v98_rhigh
-     - 6.352
+     - 7.041
      - 0
      - 0.1728
-     - 2.675e-06
-     - 0.6679
-     - 643.5
+     - 8.008e-06
+     - 0.2311
+     - 643.7
      - 67.9
-     - 0.229
-     - 4.842
-     - 0.3127
-     - 0.8134
-     - 38.83
+     - 0.2289
+     - 4.843
+     - 0.3107
+     - 0.8033
+     - 38.78
      - 0
      - 0
-     - 13.93
-     - 4.046
-     - 0.08802
+     - 13.92
+     - 3.833
+     - 0.07869
      - 100
-     - 0.9995
-     - 0.04375
-     - 7.953
-     - 0.7909
-     - 0.1848
-     - 11.35
+     - 0.9912
+     - 0.05243
+     - 8.371
+     - 0.371
+     - 0.1847
+     - 12.11
    * - ss_cold_1v98_rlow
-     - 4.32
+     - 4.871
      - 0
      - 0.1953
-     - 2.866e-07
-     - 0.1882
-     - 446.5
+     - 2.729e-07
+     - 0.002011
+     - 446.7
      - 76.99
      - 0.2695
-     - 6.701
-     - 0.3333
-     - 1.113
-     - 43.82
+     - 6.703
+     - 0.3309
+     - 1.1
+     - 43.9
      - 0
      - 0
-     - 19.97
-     - 5.511
-     - 0.1132
+     - 19.99
+     - 5.27
+     - 0.1003
      - 100
-     - 0.997
-     - 0.04366
-     - 7.191
-     - 0.0005018
+     - 0.9886
+     - 0.0523
+     - 7.698
+     - 0.0004119
      - 0.1819
-     - 13.13
+     - 12.44
    * - ss_hot_1v62_rhigh
-     - 6.476
+     - 7.158
      - 0
      - 0.1119
-     - 5.284e-05
-     - 0.8415
-     - 305
-     - 87.32
-     - 0.1649
-     - 4.96
-     - 0.3656
-     - 1.221
-     - 48.74
+     - 2.918e-05
+     - 0.4099
+     - 305.1
+     - 87.31
+     - 0.1648
+     - 4.961
+     - 0.3639
+     - 1.213
+     - 48.71
      - 0
      - 0
-     - 14.82
-     - 3.433
-     - 0.2785
+     - 14.81
+     - 3.278
+     - 0.2705
      - 100
-     - 1.228
-     - 0.05912
-     - 11.4
-     - 1.275
-     - 0.1248
-     - 12.87
+     - 1.245
+     - 0.07246
+     - 8.619
+     - 0.6742
+     - 0.1247
+     - 13.79
    * - ss_hot_1v62_rlow
-     - 4.454
+     - 4.914
      - 0
      - 0.1344
-     - 6.356e-07
-     - 0.295
-     - 195.3
+     - 5.692e-07
+     - 0.002752
+     - 195.4
      - 90.9
      - 0.2046
-     - 6.91
-     - 0.3862
-     - 1.135
-     - 36.19
+     - 6.911
+     - 0.3842
+     - 1.125
+     - 36.25
      - 0
      - 0
-     - 19.93
-     - 4.456
-     - 0.2676
+     - 19.94
+     - 4.269
+     - 0.2565
      - 100
-     - 1.225
-     - 0.05882
-     - 7.278
-     - 0.0009417
+     - 1.242
+     - 0.07211
+     - 8.124
+     - 0.0008088
      - 0.121
-     - 13.98
+     - 12.91
 
-Summary over the fourteen crossings: settling after the 10 us ramp 4.2 to 7.1 us with at most 0.93% of
+Summary over the fourteen crossings: settling after the 10 us ramp 4.6 to 7.9 us with at most 0.41% of
 overshoot, start-up branch at most 0.20 uA (0.27 uA over the code extremes), the detector's trip at least 83%
 above the current that the core holds itself at and at least 68% below the operating current, loop-gain peak
-0.31 to 0.39, trimmed error at the model's codes 0.29 to 1.70% and box TC 24 to 49 ppm/C, the model within 0.09
-to 0.33% of the transistors, ripple 3.2 to 7.7 %/V at 1 MHz, a trimmed yield over the model's 10,000 mismatch
-samples of 100% at every crossing, standby supply 0.84 to 1.46 nA with every output under 0.06 nA, and a wake in
-7.0 to 11.4 us with at most 1.3% of overshoot. The run of ``signoff run signoff/krestel_crossings.toml`` took
-1719 s of simulation beside a run of ``make signoff``.
+0.31 to 0.39, trimmed error at the model's codes 0.30 to 1.69% and box TC 24 to 49 ppm/C, the model within 0.08
+to 0.32% of the transistors, ripple 3.1 to 7.5 %/V at 1 MHz, a trimmed yield over the model's 10,000 mismatch
+samples of 100% at every crossing, standby supply 0.83 to 1.48 nA with every output under 0.08 nA, and a wake in
+7.7 to 9.2 us with at most 0.67% of overshoot. The run of ``signoff run signoff/krestel_crossings.toml`` on the
+compacted floorplan took 2185 s of simulation beside a run of ``make signoff``.
 
 Failure found and mended
 ------------------------
@@ -518,26 +518,28 @@ every other row. The cause was 57 fF from ga to the substrate along its route in
 gives the trace. A met1 plate on x under that route took the crossing to 12.98 us, and the crossing's
 startup_10us row holds the case. The same change took the three locked corners from 9.9, 9.9 and 11.2 us to
 9.0, 8.4 and 10.4 us. With the power modes the crossing took 17.8 us and the three corners 10.5 to 11.9 us,
-and with the transitions' changes 6.5 us and 4.4 to 7.8 us.
+with the transitions' changes 6.5 us and 4.4 to 7.8 us, and on the compacted floorplan 7.2 us and 4.7 to
+8.7 us.
 
 Wake at the high-R crossings
 ----------------------------
 
 Before the transitions' changes the wake missed its 20 us at the five crossings that combine high R with a slow
 nfet or pfet, 21.0 to 25.2 us, in the tail of the gate dividers. With the gates' step ratios matched, the
-dividers' 0.25 Mohm units and the kick on vp and vc, the slowest of them, ss_hot_1v62_rhigh, wakes in 11.4 us
-and starts up in 6.5 us.
+dividers' 0.25 Mohm units and the kick on vp and vc, the slowest of them, ss_hot_1v62_rhigh, woke in 11.4 us
+and started up in 6.5 us; on the compacted floorplan every crossing wakes within 9.2 us.
 
 Cases recorded, not held by a row
 ---------------------------------
 
-At the code extremes (tc and r1 each 0 or 31) the outputs settle 4.0 to 11.9 us after a 10 us ramp (codes
-bench on the extracted top, at the three corners and the fourteen crossings), against 4.2 to 7.7 us at centred
-codes. The codes bench holds the branch current and the output floor at the code extremes, not their settling
+At the code extremes (tc and r1 each 0 or 31) the outputs settle 4.1 to 12.9 us after a 10 us ramp (codes
+bench on the extracted top of the compacted floorplan, at the three corners and the fourteen crossings), against
+4.6 to 8.7 us at centred codes. The codes bench holds the branch current and the output floor at the code extremes, not their settling
 time. A power-up never meets these codes: the trim register resets to 16/16 and every trim uses tap codes 15
 to 20.
 
-A wake at the same four code pairs, after a 10 us ramp with ena low, takes 6.9 to 14.3 us at the three corners
-(the worst pair 13.4 us at slow_cold, 14.3 us at tt and 14.0 us at fast_hot, ``signoff sim
-signoff/krestel_bias.toml wake_codes`` at each corner) and 11.4 to 14.6 us for the worst pair at the crossings
-(stretch row wake_code_extremes of the run above), inside the 20 us that the centred codes are held to.
+A wake at the same four code pairs, after a 10 us ramp with ena low, takes 7.6 to 14.9 us at the three corners
+on the compacted floorplan (the worst pair 11.1 us at tt, 12.6 us at slow_cold and 14.9 us at fast_hot,
+``signoff sim signoff/krestel_bias.toml wake_codes`` at each corner) and 12.1 to 14.9 us for the worst pair at
+the crossings (stretch row wake_code_extremes of the run above), inside the 20 us that the centred codes are held
+to.

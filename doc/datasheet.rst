@@ -123,8 +123,8 @@ dip or an ena pulse all pass through the same phases (Transitions below), and no
 the core runs.
 
 With the tap code forced to 0 or 31 through a power-up, codes that neither the reset nor any corner's trim
-gives (the trims use tap codes 15 to 20), the outputs settle in 4.0 to 11.9 us after a 10 us ramp, against 4.2
-to 7.7 us at centred codes (codes and startup benches on the extracted top, three corners and fourteen
+gives (the trims use tap codes 15 to 20), the outputs settle in 4.1 to 12.9 us after a 10 us ramp, against 4.6
+to 8.7 us at centred codes (codes and startup benches on the extracted top, three corners and fourteen
 crossings).
 
 .. image:: startup.png

@@ -99,8 +99,8 @@ cover below is run by ``make signoff``, or by ``make crossings`` where it names 
    * - A timed boost lifted the trip to within about 60 mV of the operating x after a fast ramp, where
        extraction or mismatch could cross it.
      - Erodes startup_10us and startup_branch_current
-     - Removed with the current detector. Settling is 4.4 to 7.8 us at the three corners and 4.2 to 7.1 us at
-       the crossings (extracted top).
+     - Removed with the current detector. Settling is 4.7 to 8.7 us at the three corners and 4.6 to 7.9 us at
+       the crossings (extracted top of the compacted floorplan).
      - startup_10us, startup_1ms
    * - ngspice printed time with seven digits, so two steps 20 fs apart read as one time and the start-up post
        stopped on a time axis that did not rise.

@@ -202,23 +202,25 @@ overshoots by 0.75% at most (fast_hot) and wake_overshoot does not catch it; the
 
 ## Set-up
 
-`signoff` is a required tool. It must be on the PATH with ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys
-and OpenROAD, with the SKY130 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failure stands in `signoff/pending`.
+`signoff` is a required tool. It must be on the PATH with ngspice, Magic, Netgen, KLayout, Icarus Verilog,
+xschem, Yosys and OpenROAD, with the SKY130 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under
+`$FLOW_HOME`; `.ci/run` installs xschem from Debian's packages if it is missing. Only a run whose last line reads
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 ```
 make test       # installs numpy, scipy, pytest, matplotlib and klayout, then runs the tests
 make signoff    # draws the layout, runs signoff on krestel_bias.toml and krestel_layout.toml, prints the pending list
 ```
 
-`bash .ci/run` runs both; a whole CI run from a fresh clone took 710 s on 8 cores. `make func CORNER=slow_cold` runs one bench at one corner (the power modes' benches are standby, pulse, dip and
-enable, the detector's trip is trip, and `make transition` records one wake's inner nodes and phases, outside
-CI), `make mismatch` runs the
-30-sample mismatch bench, `make logic` and `make flow` run the trim register's two benches, and `make crossings`
-runs `signoff/krestel_crossings.toml` (outside CI). `make codes` runs the model bench at every corner and
-crossing and writes the code table `bench/codes.csv` from the model's trims, then `bench/codes.sp` and the
-crossings' corners from it. After `make signoff`, `make datasheet` writes the datasheet's tables and plots from
-that run, with the transition bench's wake at tt.
+`bash .ci/run` runs both; a whole CI run from a fresh clone took 710 s on 8 cores. `make func CORNER=slow_cold`
+runs one bench at one corner (the power modes' benches are standby, pulse, dip and enable, the detector's trip
+is trip, and `make transition` records one wake's inner nodes and phases, outside CI). `make mismatch` runs the
+30-sample mismatch bench, `make logic` and `make flow` run the trim register's two benches, `make verilog_model`
+and `make symbol` run the views' checks, and `make crossings` runs `signoff/krestel_crossings.toml` (outside
+CI). `make codes` runs the model bench at every corner and crossing and writes the code table `bench/codes.csv`
+from the model's trims, then `bench/codes.sp` and the crossings' corners from it, and `make table` writes the
+Verilog model's table from the model bench at tt. After `make signoff`, `make datasheet` writes the datasheet's
+tables and plots from that run, with the transition bench's wake at tt, and redraws the layout plot.
 
 ## Trim register
 
@@ -348,9 +350,9 @@ kick, whichever comes first (datasheet, Transitions). The trip's margins are row
 (startup_trip_above_sustain, startup_trip_below_operating and, over ten mismatch samples at fast_hot,
 startup_trip_mismatch), and its off-condition depends on no code. The `codes` bench starts the reference at
 codes 0/0, 0/31, 31/0, 31/31 and 16/16 and steps the pins between them while running. The trim register resets
-to 16/16, so every power-up starts at centred codes, which settle in 4.2 to 7.7 us at every corner and crossing.
+to 16/16, so every power-up starts at centred codes, which settle in 4.6 to 8.7 us at every corner and crossing.
 With the tap code held at 0 or 31 through a power-up, which neither the reset nor any trim gives, the outputs
-settle in 4.0 to 11.9 us after a 10 us ramp.
+settle in 4.1 to 12.9 us after a 10 us ramp.
 
 Every deck instances the reference through one fixture, `bench/dut.sp`: the supply through 1 ohm, vdd_su and
 vss_su through their own ammeters, the trim pins through 2 kohm with 1 ns edges from levels that follow vdd, and each output into
