@@ -212,7 +212,7 @@ make test       # installs numpy, scipy, pytest, matplotlib and klayout, then ru
 make signoff    # draws the layout, runs signoff on krestel_bias.toml and krestel_layout.toml, prints the pending list
 ```
 
-`bash .ci/run` runs both; a whole CI run from a fresh clone took 710 s on 8 cores. `make func CORNER=slow_cold`
+`bash .ci/run` runs both; a whole CI run from a fresh clone took 1186 s on 8 cores. `make func CORNER=slow_cold`
 runs one bench at one corner (the power modes' benches are standby, pulse, dip and enable, the detector's trip
 is trip, and `make transition` records one wake's inner nodes and phases, outside CI). `make mismatch` runs the
 30-sample mismatch bench, `make logic` and `make flow` run the trim register's two benches, `make verilog_model`
