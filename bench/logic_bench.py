@@ -15,12 +15,15 @@ RUNS = [
 ]
 
 
-def simulate(work, name, top, testbench):
+def simulate(work, name, top, sources, includes=()):
+    """Compiles the sources with Icarus, runs the top and returns the log of both."""
     image = work / f"{name}.vvp"
     log = work / f"{name}.log"
     with open(log, "w") as handle:
-        compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), "-s", top,
-                           str(design), str(testbench)]
+        compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale"]
+        for folder in includes:
+            compile_command += ["-I", str(folder)]
+        compile_command += ["-o", str(image), "-s", top] + [str(source) for source in sources]
         subprocess.run(compile_command, stdout=handle, stderr=subprocess.STDOUT, check=True)
         subprocess.run(["vvp", "-n", str(image)], stdout=handle, stderr=subprocess.STDOUT, check=True)
     return log.read_text()
@@ -33,7 +36,7 @@ def main():
     figures = []
     try:
         for name, top, testbench, figure in RUNS:
-            log = simulate(work, name, top, testbench)
+            log = simulate(work, name, top, [design, testbench])
             figures.append((figure, logic_figures.read_count(log, figure)))
     except subprocess.CalledProcessError as error:
         print(f"error: {error.cmd[0]} exited with {error.returncode}, see {work}", file=sys.stderr)

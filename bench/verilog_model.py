@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "views"))
 
 import gen_table  # noqa: E402
+from logic_bench import simulate  # noqa: E402
 
 MODEL = ROOT / "views" / "krestel_bias.sv"
 TESTBENCH = ROOT / "tb" / "krestel_bias_model_tb.sv"
@@ -91,21 +92,12 @@ def judge(probes, expected, table):
     return failed
 
 
-def simulate(work):
-    image, log = work / "model_tb.vvp", work / "model_tb.log"
-    with open(log, "w") as handle:
-        subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(MODEL.parent), "-o", str(image),
-                        "-s", TOP, str(MODEL), str(TESTBENCH)], stdout=handle, stderr=subprocess.STDOUT, check=True)
-        subprocess.run(["vvp", "-n", str(image)], stdout=handle, stderr=subprocess.STDOUT, check=True)
-    return log.read_text()
-
-
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "verilog_model").resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
         table = gen_table.read_table(Path(gen_table.TABLE).read_text())
-        probes = read_probes(simulate(work))
+        probes = read_probes(simulate(work, "model_tb", TOP, [MODEL, TESTBENCH], includes=[MODEL.parent]))
     except subprocess.CalledProcessError as error:
         print(f"error: {error.cmd[0]} exited with {error.returncode}, see {work}", file=sys.stderr)
         return 1
